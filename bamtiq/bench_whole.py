@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# bench_whole.py : whole macro converting a full-scale sine
+# ----------------------------------------------------------------------------
+"""Command bench whole.
+
+The trim code comes from the search's rule run on the transistor LDO and
+bank, because the model's search does not exist yet. The bank's own DC
+transitions at that code are the reference for every output code. The
+transient starts in calibration (sel_ref high, the rail settled by the
+operating point), hands over to the sine, and runs the conversions.
+"""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+from bamtiq import corners, measure, search, spice, stress
+
+PERIOD = 10e-9
+EDGE = 50e-12
+HANDOVER = 20e-9
+SINE_HZ = 2e6
+READ_BEFORE_CAPTURE = 0.2e-9
+STDCELL = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def crossings(t, wave, level, falling):
+    above = wave > level
+    change = numpy.nonzero(above[1:] != above[:-1])[0]
+    times = []
+    for index in change:
+        if falling != bool(above[index]):
+            continue
+        t0, t1 = t[index], t[index + 1]
+        v0, v1 = wave[index], wave[index + 1]
+        times.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return numpy.array(times)
+
+
+def at(t, wave, instants):
+    return numpy.interp(instants, t, wave)
+
+
+def transient_deck(header, netlist, top, code, mid, amplitude, stop, saves):
+    stdcell = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / STDCELL
+    loads = "\n".join(f"xload_{pin} load_{pin} {pin} vdd 0 sg13g2_inv_1"
+                      for pin in ("d0", "d1", "d2", "d3", "t8", "vtiq_ok"))
+    return f"""* whole macro at trim {code}
+{header}
+.include {stdcell}
+{netlist}
+{top}
+vdd vdd 0 {{vdd}}
+vddio vddio 0 {{vddio}}
+vref_source vref_source 0 {{vref}}
+rref vref_source vref {search.SOURCE_OHMS}
+vin_source vin_source 0 sin({mid:.6f} {amplitude:.6f} {SINE_HZ:g} {HANDOVER:g})
+rin vin_source vin {search.SOURCE_OHMS}
+vclk_source clk_source 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
+rclk clk_source clk 50
+vsel_source sel_source 0 pwl(0 {{vdd}} {HANDOVER:g} {{vdd}} {HANDOVER + 0.1e-9:g} 0)
+rsel sel_source sel_ref 200
+{search.trim_sources(code)}
+xdut vin vref clk sel_ref trim0 trim1 trim2 trim3 trim4 d0 d1 d2 d3 t8 vtiq_ok vdd vddio 0 bamtiq
+{loads}
+.save {' '.join(sorted(saves))}
+.tran 0.2n {stop:g}
+.end
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--conversions", type=int, default=256)
+    arguments = parser.parse_args(argv)
+    header, netlist, folder = search.signoff_inputs()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    log = lambda text: print(text, file=sys.stderr)
+
+    code = search.trim_search(header, netlist, folder, log=log)
+    sweep = search.transfer(header, netlist, folder, code, vdd)
+    levels = measure.transitions(sweep["inputs"], sweep["codes"], search.LEVELS)
+    linear = measure.linearity(levels)
+    lsb = linear["lsb"]
+    mid = 0.5 * (levels[0] + levels[-1])
+    amplitude = 0.5 * linear["full_scale"]
+
+    top = (corners.ROOT / "netlist" / "bamtiq.spice").read_text()
+    table = stress.subcircuits(netlist + "\n" + top)
+    devices = list(stress.flatten(table, "bamtiq", "xdut.", {
+        port: port for port in table["bamtiq"][0]} | {"vss": "0"}))
+    saves = {f"v({node})" for *_, nodes in devices for node in nodes if node != "0"}
+    saves |= {"v(xdut.ck)", "v(xdut.hold)", "v(xdut.vtiq)", "v(vin_source)", "v(sel_ref)",
+              "v(d0)", "v(d1)", "v(d2)", "v(d3)", "i(vdd)", "i(vddio)"}
+    stop = HANDOVER + (arguments.conversions + 4) * PERIOD
+
+    started = time.process_time()
+    raw, _ = spice.run(transient_deck(header, netlist, top, code, mid, amplitude, stop, saves),
+                       folder, "whole", timeout=3600)
+    data = spice.read_raw(raw)
+    log(f"transient: {len(data['time'])} points, {time.process_time() - started:.0f} s of this process")
+    t = numpy.real(data["time"])
+
+    falls = crossings(t, numpy.real(data["v(xdut.ck)"]), 0.5 * vdd, falling=True)
+    rises = crossings(t, numpy.real(data["v(xdut.ck)"]), 0.5 * vdd, falling=False)
+    samples = falls[falls > HANDOVER + PERIOD][:arguments.conversions]
+    if samples.size != arguments.conversions:
+        raise SystemExit(f"only {samples.size} sampling edges after the hand-over")
+    captures = numpy.array([rises[rises > s][0] for s in samples])
+    reads = captures + 1.5 * PERIOD
+    if reads[-1] > t[-1]:
+        raise SystemExit("the run ends before the last code is read")
+
+    held = at(t, numpy.real(data["v(xdut.hold)"]), captures - READ_BEFORE_CAPTURE)
+    source = at(t, numpy.real(data["v(vin_source)"]), samples)
+    expected = numpy.searchsorted(levels, held)
+    bits = [measure.codes_from_levels(at(t, numpy.real(data[f"v(d{n})"]), reads), vdd)
+            for n in range(4)]
+    codes = measure.code_from_bits(bits)
+    error = numpy.abs(codes - expected)
+
+    window = (t >= samples[0]) & (t <= reads[-1])
+    power = (vdd * -numpy.real(data["i(vdd)"]) + float(os.environ["SIGNOFF_VDDIO"])
+             * -numpy.real(data["i(vddio)"]))
+    span = t[window]
+    power_mean = numpy.trapezoid(power[window], span) / (span[-1] - span[0])
+    rail = numpy.real(data["v(xdut.vtiq)"])[window]
+    disturbance = numpy.max(numpy.abs(rail - numpy.trapezoid(rail, span) / (span[-1] - span[0])))
+    worst = stress.worst(devices, data)
+
+    for n in numpy.nonzero(error > 1)[0][:10]:
+        log(f"sample {n}: held {held[n]:.4f} V expected {expected[n]} read {codes[n]}")
+    log(f"worst lv device {worst['lv'][1]}, worst hv device {worst['hv'][1]}")
+    print(f"trim_code = {code}")
+    print(f"max_code_error_lsb = {int(error.max())}")
+    print(f"held_error_lsb = {numpy.max(numpy.abs(held - source)) / lsb:.4f}")
+    print(f"codes_seen = {len(set(int(c) for c in codes))}")
+    print(f"power_mw = {1e3 * power_mean:.4f}")
+    print(f"vtiq_disturbance_mv = {1e3 * disturbance:.3f}")
+    print(f"lv_stress_v = {worst['lv'][0]:.4f}")
+    print(f"hv_stress_v = {worst['hv'][0]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

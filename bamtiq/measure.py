@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# measure.py : transfer-curve and ripple measurements
+# ----------------------------------------------------------------------------
+import numpy
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _vector(values, name, minimum=2):
+    array = numpy.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum:
+        raise MeasurementError(f"{name} needs at least {minimum} values")
+    if not numpy.all(numpy.isfinite(array)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return array
+
+
+def codes_from_levels(levels, vdd):
+    """Logic codes from output voltages, refusing levels that are neither 0 nor 1."""
+    levels = _vector(levels, "levels", minimum=1)
+    high = levels > 0.5 * vdd
+    undecided = (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
+    if numpy.any(undecided):
+        raise MeasurementError(f"{int(undecided.sum())} output levels are between 20% and 80% of vdd")
+    return high.astype(int)
+
+
+def code_from_bits(bits):
+    """Code from a list of bit vectors, least significant first."""
+    code = numpy.zeros_like(numpy.asarray(bits[0], dtype=int))
+    for weight, bit in enumerate(bits):
+        code = code + (numpy.asarray(bit, dtype=int) << weight)
+    return code
+
+
+def transitions(inputs, codes, levels):
+    """Input at which the code first reaches k, for k = 1 .. levels.
+
+    The input must rise. Each transition is the midpoint between the last
+    point below k and the first point at or above it.
+    """
+    inputs = _vector(inputs, "inputs")
+    codes = numpy.asarray(codes)
+    if codes.shape != inputs.shape:
+        raise MeasurementError("inputs and codes differ in length")
+    if numpy.any(numpy.diff(inputs) <= 0):
+        raise MeasurementError("inputs must rise")
+    found = []
+    for k in range(1, levels + 1):
+        reached = numpy.nonzero(codes >= k)[0]
+        if reached.size == 0 or reached[0] == 0:
+            raise MeasurementError(f"code {k} is not crossed inside the sweep")
+        first = reached[0]
+        found.append(0.5 * (inputs[first - 1] + inputs[first]))
+    return numpy.array(found)
+
+
+def linearity(levels):
+    """Endpoint-fit DNL, INL (LSB) and full scale (V) from the transitions."""
+    levels = _vector(levels, "transitions", minimum=3)
+    steps = levels.size - 1
+    lsb = (levels[-1] - levels[0]) / steps
+    if lsb <= 0:
+        raise MeasurementError("the last transition is not above the first")
+    widths = numpy.diff(levels) / lsb
+    dnl = widths - 1
+    ideal = levels[0] + lsb * numpy.arange(levels.size)
+    inl = (levels - ideal) / lsb
+    return {
+        "lsb": lsb,
+        "full_scale": lsb * (levels.size + 1),
+        "dnl_codes": dnl,
+        "inl_levels": inl,
+        "dnl": float(numpy.max(numpy.abs(dnl))),
+        "inl": float(numpy.max(numpy.abs(inl))),
+        "min_code_width": float(numpy.min(widths)),
+    }
+
+
+def missing_codes(codes, levels):
+    seen = set(int(code) for code in numpy.asarray(codes))
+    return sum(1 for code in range(levels + 1) if code not in seen)
+
+
+def nonmonotonic_steps(codes):
+    codes = numpy.asarray(codes)
+    if codes.size < 2:
+        raise MeasurementError("a sweep needs at least two points")
+    return int(numpy.sum(numpy.diff(codes) < 0))
+
+
+def worst_abs(values):
+    """The value of largest magnitude, sign kept."""
+    values = _vector(values, "values", minimum=1)
+    return float(values[numpy.argmax(numpy.abs(values))])
+
+
+def ripple_shift(time, rail, settle_time, slope, lsb):
+    """Peak shift (LSB) of a transition whose rail sensitivity is slope V/V.
+
+    The rail's reference is its mean after settle_time, so the figure is the
+    peak of the ripple about its own average, referred to the input.
+    """
+    time = _vector(time, "time")
+    rail = _vector(rail, "rail")
+    if time.shape != rail.shape:
+        raise MeasurementError("time and rail differ in length")
+    if lsb <= 0:
+        raise MeasurementError("the LSB must be positive")
+    window = time >= settle_time
+    if numpy.count_nonzero(window) < 10:
+        raise MeasurementError("fewer than ten points after the settling time")
+    span_time = time[window]
+    span = rail[window]
+    mean = numpy.trapezoid(span, span_time) / (span_time[-1] - span_time[0])
+    return float(abs(slope) * numpy.max(numpy.abs(span - mean)) / lsb)

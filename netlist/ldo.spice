@@ -1,0 +1,241 @@
+* ----------------------------------------------------------------------------
+* ldo.spice : bank rail regulator with 5-bit tap trim
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Transmission-gate 2:1 mux, lv devices on vdd
+* ----------------------------------------------------------------------------
+.subckt ldo_mux2 in0 in1 out sel selb vdd vss
+* in0 path, on while sel is low
+xn0 in0 selb out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xp0 in0 sel  out vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* in1 path, on while sel is high
+xn1 in1 sel  out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xp1 in1 selb out vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.ends ldo_mux2
+
+* ----------------------------------------------------------------------------
+* Inverter, lv devices
+* ----------------------------------------------------------------------------
+.subckt ldo_inv a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends ldo_inv
+
+* ----------------------------------------------------------------------------
+* Regulator core, feedback tap (select) and follower gate (sense) apart
+* ----------------------------------------------------------------------------
+.subckt ldo_core vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio vss
++ select sense
+
+* bias, 5 uA at tt
+xrb0 vddio nb1   vss rppd w=0.5u l=248u
+xrb1 nb1   nb2   vss rppd w=0.5u l=248u
+xrb2 nb2   nb3   vss rppd w=0.5u l=248u
+xrb3 nb3   nbias vss rppd w=0.5u l=248u
+xmb  nbias nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* mirrors: tail 10 uA, sink 0.3 mA, follower reference 2.5 uA
+xmtail tail  nbias vss vss sg13_hv_nmos w=4u   l=2u ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmsink vtiq  nbias vss vss sg13_hv_nmos w=120u l=2u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
+xmpn   pbias nbias vss vss sg13_hv_nmos w=1u   l=2u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpd   pbias pbias vddio vddio sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* reference filter, 0.5 us
+xrf0 vref  vrf1   vss rppd w=0.5u l=243u
+xrf1 vrf1  vref_f vss rppd w=0.5u l=243u
+xcf  vref_f vss cap_cmim w=36.5u l=36.5u
+
+* level-shift followers, 2.5 uA each, bulk tied to source
+xmsr  inr   pbias vddio vddio sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmst  int   pbias vddio vddio sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmfr  vss   vref_f inr inr  sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmft  vss   sense  int int  sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+* error amplifier, pair and mirror scaled 8:1 so that the pull-up on the
+* pass gate reaches eight times the share of the tap side
+xm1  drive inr  tail vss sg13_hv_nmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+xm2  mir   int  tail vss sg13_hv_nmos w=4u  l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmmd mir   mir  vddio vddio sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmmo drive mir  vddio vddio sg13_hv_pmos w=8u l=1u ng=8 ad=1.52p as=1.546p pd=11.04u ps=14.74u
+
+* pass device, weak inversion at the 0.32 mA floor for gm
+xmpass vtiq drive vddio vddio sg13_hv_pmos w=1600u l=0.5u ng=80 ad=304p as=310p pd=1630u ps=1671u
+
+* Miller capacitor, 12 pF, with a 10 kohm series resistor whose zero
+* offsets the output pole at light load
+xrz  drive miller vss rppd w=1u l=38.6u
+xcc0 miller vtiq cap_cmim w=51.6u l=51.6u
+xcc1 miller vtiq cap_cmim w=51.6u l=51.6u
+xcc2 miller vtiq cap_cmim w=51.6u l=51.6u
+
+* rail capacitor, 1 nF of lv gate
+xcr0 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u
+xcr1 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u
+xcr2 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u
+xcr3 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u
+
+* feedback string, 60 kohm, tap k at vref / vtiq(k)
+xrtop  vtiq   tap0   vss rppd w=1u l=102.910u
+xrs0   tap0   tap1   vss rppd w=2u l=1.560u
+xrs1   tap1   tap2   vss rppd w=2u l=1.535u
+xrs2   tap2   tap3   vss rppd w=2u l=1.510u
+xrs3   tap3   tap4   vss rppd w=2u l=1.485u
+xrs4   tap4   tap5   vss rppd w=2u l=1.460u
+xrs5   tap5   tap6   vss rppd w=2u l=1.435u
+xrs6   tap6   tap7   vss rppd w=2u l=1.415u
+xrs7   tap7   tap8   vss rppd w=2u l=1.390u
+xrs8   tap8   tap9   vss rppd w=2u l=1.370u
+xrs9   tap9   tap10  vss rppd w=2u l=1.345u
+xrs10  tap10  tap11  vss rppd w=2u l=1.325u
+xrs11  tap11  tap12  vss rppd w=2u l=1.305u
+xrs12  tap12  tap13  vss rppd w=2u l=1.285u
+xrs13  tap13  tap14  vss rppd w=2u l=1.265u
+xrs14  tap14  tap15  vss rppd w=2u l=1.245u
+xrs15  tap15  tap16  vss rppd w=2u l=1.225u
+xrs16  tap16  tap17  vss rppd w=2u l=1.205u
+xrs17  tap17  tap18  vss rppd w=2u l=1.185u
+xrs18  tap18  tap19  vss rppd w=2u l=1.165u
+xrs19  tap19  tap20  vss rppd w=2u l=1.150u
+xrs20  tap20  tap21  vss rppd w=2u l=1.130u
+xrs21  tap21  tap22  vss rppd w=2u l=1.115u
+xrs22  tap22  tap23  vss rppd w=2u l=1.095u
+xrs23  tap23  tap24  vss rppd w=2u l=1.080u
+xrs24  tap24  tap25  vss rppd w=2u l=1.065u
+xrs25  tap25  tap26  vss rppd w=2u l=1.050u
+xrs26  tap26  tap27  vss rppd w=2u l=1.030u
+xrs27  tap27  tap28  vss rppd w=2u l=1.015u
+xrs28  tap28  tap29  vss rppd w=2u l=1.000u
+xrs29  tap29  tap30  vss rppd w=2u l=0.985u
+xrs30  tap30  tap31  vss rppd w=2u l=0.970u
+xrbot  tap31  vss    vss rppd w=1u l=105.255u
+* trim complements
+xib0 trim0 trimb0 vdd vss ldo_inv
+xib1 trim1 trimb1 vdd vss ldo_inv
+xib2 trim2 trimb2 vdd vss ldo_inv
+xib3 trim3 trimb3 vdd vss ldo_inv
+xib4 trim4 trimb4 vdd vss ldo_inv
+
+* tap select tree, trim0 at the leaves
+xm1_0  tap0   tap1   l1_0   trim0 trimb0 vdd vss ldo_mux2
+xm1_1  tap2   tap3   l1_1   trim0 trimb0 vdd vss ldo_mux2
+xm1_2  tap4   tap5   l1_2   trim0 trimb0 vdd vss ldo_mux2
+xm1_3  tap6   tap7   l1_3   trim0 trimb0 vdd vss ldo_mux2
+xm1_4  tap8   tap9   l1_4   trim0 trimb0 vdd vss ldo_mux2
+xm1_5  tap10  tap11  l1_5   trim0 trimb0 vdd vss ldo_mux2
+xm1_6  tap12  tap13  l1_6   trim0 trimb0 vdd vss ldo_mux2
+xm1_7  tap14  tap15  l1_7   trim0 trimb0 vdd vss ldo_mux2
+xm1_8  tap16  tap17  l1_8   trim0 trimb0 vdd vss ldo_mux2
+xm1_9  tap18  tap19  l1_9   trim0 trimb0 vdd vss ldo_mux2
+xm1_10 tap20  tap21  l1_10  trim0 trimb0 vdd vss ldo_mux2
+xm1_11 tap22  tap23  l1_11  trim0 trimb0 vdd vss ldo_mux2
+xm1_12 tap24  tap25  l1_12  trim0 trimb0 vdd vss ldo_mux2
+xm1_13 tap26  tap27  l1_13  trim0 trimb0 vdd vss ldo_mux2
+xm1_14 tap28  tap29  l1_14  trim0 trimb0 vdd vss ldo_mux2
+xm1_15 tap30  tap31  l1_15  trim0 trimb0 vdd vss ldo_mux2
+xm2_0  l1_0   l1_1   l2_0   trim1 trimb1 vdd vss ldo_mux2
+xm2_1  l1_2   l1_3   l2_1   trim1 trimb1 vdd vss ldo_mux2
+xm2_2  l1_4   l1_5   l2_2   trim1 trimb1 vdd vss ldo_mux2
+xm2_3  l1_6   l1_7   l2_3   trim1 trimb1 vdd vss ldo_mux2
+xm2_4  l1_8   l1_9   l2_4   trim1 trimb1 vdd vss ldo_mux2
+xm2_5  l1_10  l1_11  l2_5   trim1 trimb1 vdd vss ldo_mux2
+xm2_6  l1_12  l1_13  l2_6   trim1 trimb1 vdd vss ldo_mux2
+xm2_7  l1_14  l1_15  l2_7   trim1 trimb1 vdd vss ldo_mux2
+xm3_0  l2_0   l2_1   l3_0   trim2 trimb2 vdd vss ldo_mux2
+xm3_1  l2_2   l2_3   l3_1   trim2 trimb2 vdd vss ldo_mux2
+xm3_2  l2_4   l2_5   l3_2   trim2 trimb2 vdd vss ldo_mux2
+xm3_3  l2_6   l2_7   l3_3   trim2 trimb2 vdd vss ldo_mux2
+xm4_0  l3_0   l3_1   l4_0   trim3 trimb3 vdd vss ldo_mux2
+xm4_1  l3_2   l3_3   l4_1   trim3 trimb3 vdd vss ldo_mux2
+xm5_0  l4_0   l4_1   select trim4 trimb4 vdd vss ldo_mux2
+* rail detector, trips near 0.9 V
+xmdet okn  vtiq vss vss sg13_hv_nmos w=0.5u l=4.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpu  okn  vss  vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xid0  okn  ok0     vdd vss ldo_inv
+xid1  ok0  ok1     vdd vss ldo_inv
+xid2  ok1  vtiq_ok vdd vss ldo_inv
+
+* wire loads (estimates)
+cw_nbias nbias  vss 10f
+cw_pbias pbias  vss 5f
+cw_tail  tail   vss 3f
+cw_vreff vref_f vss 5f
+cw_inr   inr    vss 5f
+cw_int   int    vss 5f
+cw_mir   mir    vss 3f
+cw_drive drive  vss 30f
+cw_mill  miller vss 10f
+cw_vtiq  vtiq   vss 100f
+cw_sel   select vss 5f
+cw_sense sense  vss 5f
+cw_okn   okn    vss 2f
+ct0  tap0   vss 2f
+ct1  tap1   vss 2f
+ct2  tap2   vss 2f
+ct3  tap3   vss 2f
+ct4  tap4   vss 2f
+ct5  tap5   vss 2f
+ct6  tap6   vss 2f
+ct7  tap7   vss 2f
+ct8  tap8   vss 2f
+ct9  tap9   vss 2f
+ct10 tap10  vss 2f
+ct11 tap11  vss 2f
+ct12 tap12  vss 2f
+ct13 tap13  vss 2f
+ct14 tap14  vss 2f
+ct15 tap15  vss 2f
+ct16 tap16  vss 2f
+ct17 tap17  vss 2f
+ct18 tap18  vss 2f
+ct19 tap19  vss 2f
+ct20 tap20  vss 2f
+ct21 tap21  vss 2f
+ct22 tap22  vss 2f
+ct23 tap23  vss 2f
+ct24 tap24  vss 2f
+ct25 tap25  vss 2f
+ct26 tap26  vss 2f
+ct27 tap27  vss 2f
+ct28 tap28  vss 2f
+ct29 tap29  vss 2f
+ct30 tap30  vss 2f
+ct31 tap31  vss 2f
+cl1_0  l1_0   vss 2f
+cl1_1  l1_1   vss 2f
+cl1_2  l1_2   vss 2f
+cl1_3  l1_3   vss 2f
+cl1_4  l1_4   vss 2f
+cl1_5  l1_5   vss 2f
+cl1_6  l1_6   vss 2f
+cl1_7  l1_7   vss 2f
+cl1_8  l1_8   vss 2f
+cl1_9  l1_9   vss 2f
+cl1_10 l1_10  vss 2f
+cl1_11 l1_11  vss 2f
+cl1_12 l1_12  vss 2f
+cl1_13 l1_13  vss 2f
+cl1_14 l1_14  vss 2f
+cl1_15 l1_15  vss 2f
+cl2_0  l2_0   vss 3f
+cl2_1  l2_1   vss 3f
+cl2_2  l2_2   vss 3f
+cl2_3  l2_3   vss 3f
+cl2_4  l2_4   vss 3f
+cl2_5  l2_5   vss 3f
+cl2_6  l2_6   vss 3f
+cl2_7  l2_7   vss 3f
+cl3_0  l3_0   vss 4f
+cl3_1  l3_1   vss 4f
+cl3_2  l3_2   vss 4f
+cl3_3  l3_3   vss 4f
+cl4_0  l4_0   vss 5f
+cl4_1  l4_1   vss 5f
+.ends ldo_core
+
+* ----------------------------------------------------------------------------
+* Regulator, feedback tap to follower gate
+* ----------------------------------------------------------------------------
+.subckt ldo vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio vss
+xcore vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio vss feedback feedback ldo_core
+.ends ldo

@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# test_measure.py : transfer-curve and ripple measurements
+# ----------------------------------------------------------------------------
+import numpy
+import pytest
+
+from bamtiq import measure
+
+LSB = 0.025
+FIRST = 0.425
+
+
+def staircase(levels, step=1e-4, start=0.3, stop=0.9):
+    inputs = numpy.arange(start, stop, step)
+    codes = numpy.searchsorted(numpy.asarray(levels), inputs, side="right")
+    return inputs, codes
+
+
+def ideal_levels():
+    return FIRST + LSB * numpy.arange(15)
+
+
+# ideal staircase
+
+def test_ideal_staircase_transitions():
+    inputs, codes = staircase(ideal_levels())
+    found = measure.transitions(inputs, codes, 15)
+    assert numpy.allclose(found, ideal_levels(), atol=1e-4)
+
+
+def test_ideal_staircase_linearity():
+    result = measure.linearity(ideal_levels())
+    assert result["lsb"] == pytest.approx(LSB, rel=1e-9)
+    assert result["full_scale"] == pytest.approx(16 * LSB, rel=1e-9)
+    assert result["dnl"] == pytest.approx(0, abs=1e-9)
+    assert result["inl"] == pytest.approx(0, abs=1e-9)
+
+
+def test_one_shifted_transition_has_known_signs():
+    levels = ideal_levels()
+    levels[6] += 0.3 * LSB
+    result = measure.linearity(levels)
+    assert result["inl_levels"][6] == pytest.approx(0.3, abs=1e-9)
+    assert result["dnl_codes"][5] == pytest.approx(0.3, abs=1e-9)
+    assert result["dnl_codes"][6] == pytest.approx(-0.3, abs=1e-9)
+    assert result["dnl"] == pytest.approx(0.3, abs=1e-9)
+    assert result["min_code_width"] == pytest.approx(0.7, abs=1e-9)
+
+
+def test_gain_error_leaves_endpoint_fit_clean():
+    levels = FIRST + 2 * LSB * numpy.arange(15)
+    result = measure.linearity(levels)
+    assert result["full_scale"] == pytest.approx(32 * LSB, rel=1e-9)
+    assert result["inl"] == pytest.approx(0, abs=1e-9)
+
+
+def test_bow_gives_known_inl():
+    bow = 0.4 * LSB * numpy.sin(numpy.pi * numpy.arange(15) / 14)
+    result = measure.linearity(ideal_levels() + bow)
+    assert result["inl"] == pytest.approx(0.4, abs=1e-9)
+
+
+# unequal worst cases in both orders
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.45), (-0.45, 0.2)])
+def test_worst_dnl_either_order(first, second):
+    levels = ideal_levels()
+    levels[3] += first * LSB
+    levels[10] += second * LSB
+    result = measure.linearity(levels)
+    assert result["inl"] == pytest.approx(0.45, abs=1e-9)
+    assert result["dnl"] == pytest.approx(0.45, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [[0.1, -0.3, 0.2], [0.2, -0.3, 0.1], [-0.3, 0.2, 0.1]])
+def test_worst_abs_keeps_sign(values):
+    assert measure.worst_abs(values) == pytest.approx(-0.3)
+
+
+# missing codes and monotonicity
+
+def test_missing_code_counted():
+    levels = ideal_levels()
+    levels[5] = levels[6]
+    inputs, codes = staircase(levels)
+    assert measure.missing_codes(codes, 15) == 1
+    assert measure.missing_codes(staircase(ideal_levels())[1], 15) == 0
+
+
+def test_nonmonotonic_steps_counted():
+    codes = numpy.array([0, 1, 2, 1, 2, 3, 3, 2, 4])
+    assert measure.nonmonotonic_steps(codes) == 2
+    assert measure.nonmonotonic_steps(numpy.arange(16)) == 0
+
+
+def test_falling_sweep_refused():
+    inputs, codes = staircase(ideal_levels())
+    with pytest.raises(measure.MeasurementError):
+        measure.transitions(inputs[::-1], codes[::-1], 15)
+
+
+def test_uncrossed_code_refused():
+    inputs, codes = staircase(ideal_levels(), stop=0.6)
+    with pytest.raises(measure.MeasurementError):
+        measure.transitions(inputs, codes, 15)
+
+
+def test_reversed_levels_refused():
+    with pytest.raises(measure.MeasurementError):
+        measure.linearity(ideal_levels()[::-1])
+
+
+def test_undecided_level_refused():
+    with pytest.raises(measure.MeasurementError):
+        measure.codes_from_levels([0.0, 1.2, 0.6], 1.2)
+    assert list(measure.codes_from_levels([0.05, 1.15], 1.2)) == [0, 1]
+
+
+def test_bits_weighted_lsb_first():
+    bits = [numpy.array([1, 0]), numpy.array([0, 0]), numpy.array([0, 1]), numpy.array([1, 0])]
+    assert list(measure.code_from_bits(bits)) == [9, 4]
+
+
+# ripple
+
+def test_ripple_shift_peak_not_peak_to_peak():
+    time = numpy.linspace(0, 40e-6, 4001)
+    rail = 1.2 + 0.005 * numpy.sin(2 * numpy.pi * 1e5 * time)
+    shift = measure.ripple_shift(time, rail, 10e-6, 0.55, LSB)
+    assert shift == pytest.approx(0.55 * 0.005 / LSB, rel=2e-3)
+
+
+def test_ripple_shift_ignores_start_up():
+    time = numpy.linspace(0, 40e-6, 4001)
+    rail = 1.2 + 0.002 * numpy.sin(2 * numpy.pi * 1e5 * time)
+    rail[time < 5e-6] = 0.5
+    shift = measure.ripple_shift(time, rail, 10e-6, 0.5, LSB)
+    assert shift == pytest.approx(0.5 * 0.002 / LSB, rel=2e-3)
+
+
+def test_ripple_shift_refuses_short_window():
+    time = numpy.linspace(0, 1e-6, 50)
+    with pytest.raises(measure.MeasurementError):
+        measure.ripple_shift(time, numpy.ones(50), 0.99e-6, 0.5, LSB)
+
+
+def test_nan_refused():
+    with pytest.raises(measure.MeasurementError):
+        measure.linearity([0.4, float("nan"), 0.5])
