@@ -14,6 +14,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     code = search.trim_search(header, netlist, folder, log=lambda text: print(text, file=sys.stderr))
     sweep = search.transfer(header, netlist, folder, code, vdd)
+    print(f"sweep points between levels dropped: {sweep['dropped']}", file=sys.stderr)
     levels = measure.transitions(sweep["inputs"], sweep["codes"], search.LEVELS)
     result = measure.linearity(levels)
     print(f"trim_code = {code}")

@@ -27,6 +27,39 @@ def codes_from_levels(levels, vdd):
     return high.astype(int)
 
 
+def settled_codes(inputs, bit_levels, vdd, max_gap):
+    """Codes of a DC sweep, dropping points where a bit sits between levels.
+
+    Without a latch a DC sweep can stop a bit between levels exactly at a
+    transition. Such a run of points is dropped when it spans at most max_gap
+    volts and has decided points on both sides. Returns the kept inputs,
+    their codes and the number of points dropped.
+    """
+    inputs = _vector(inputs, "inputs")
+    rows = [_vector(levels, "levels") for levels in bit_levels]
+    if any(row.size != inputs.size for row in rows):
+        raise MeasurementError("inputs and bit levels differ in length")
+    undecided = numpy.zeros(inputs.size, dtype=bool)
+    for row in rows:
+        undecided |= (row > 0.2 * vdd) & (row < 0.8 * vdd)
+    index = 0
+    while index < inputs.size:
+        if not undecided[index]:
+            index += 1
+            continue
+        end = index
+        while end + 1 < inputs.size and undecided[end + 1]:
+            end += 1
+        if index == 0 or end == inputs.size - 1:
+            raise MeasurementError("the sweep starts or ends between levels")
+        if inputs[end + 1] - inputs[index - 1] > max_gap + 1e-12:
+            raise MeasurementError(f"bits between levels from {inputs[index]:.4f} to {inputs[end]:.4f} V")
+        index = end + 1
+    kept = ~undecided
+    bits = [(row[kept] > 0.5 * vdd).astype(int) for row in rows]
+    return inputs[kept], code_from_bits(bits), int(undecided.sum())
+
+
 def code_from_bits(bits):
     """Code from a list of bit vectors, least significant first."""
     code = numpy.zeros_like(numpy.asarray(bits[0], dtype=int))
@@ -95,6 +128,22 @@ def worst_abs(values):
     """The value of largest magnitude, sign kept."""
     values = _vector(values, "values", minimum=1)
     return float(values[numpy.argmax(numpy.abs(values))])
+
+
+def rising_crossing(inputs, wave, level):
+    """Input at which a rising output first reaches level, interpolated."""
+    inputs = _vector(inputs, "inputs")
+    wave = _vector(wave, "wave")
+    if wave.shape != inputs.shape:
+        raise MeasurementError("inputs and wave differ in length")
+    if numpy.any(numpy.diff(inputs) <= 0):
+        raise MeasurementError("inputs must rise")
+    reached = numpy.nonzero(wave >= level)[0]
+    if reached.size == 0 or reached[0] == 0:
+        raise MeasurementError(f"the output does not rise through {level:.4f} V inside the sweep")
+    k = reached[0]
+    share = (level - wave[k - 1]) / (wave[k] - wave[k - 1])
+    return float(inputs[k - 1] + share * (inputs[k] - inputs[k - 1]))
 
 
 def ripple_shift(time, rail, settle_time, slope, lsb):

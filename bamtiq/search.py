@@ -21,6 +21,7 @@ SOURCE_OHMS = 100
 SWEEP_START = 0.15
 SWEEP_STOP = 1.05
 SWEEP_STEP = 0.001
+MAX_GAP = 0.003
 
 
 def signoff_inputs():
@@ -94,12 +95,13 @@ def transfer(header, netlist, folder, code, vdd):
     deck = rail_deck(header, netlist, code, sweep, saves, extra)
     raw, _ = spice.run(deck, folder, "transfer")
     data = spice.read_raw(raw)
-    inputs = numpy.real(data["v(in)"])
-    bits = [measure.codes_from_levels(numpy.real(data[f"v(b{n})"]), vdd) for n in range(4)]
-    codes = measure.code_from_bits(bits)
+    levels = [numpy.real(data[f"v(b{n})"]) for n in range(4)]
+    inputs, codes, dropped = measure.settled_codes(numpy.real(data["v(in)"]), levels, vdd,
+                                                   MAX_GAP)
     return {
         "inputs": inputs,
         "codes": codes,
+        "dropped": dropped,
         "rail": numpy.real(data["v(vtiq)"]),
         "supply_current": -numpy.real(data["i(vddio)"]),
     }

@@ -20,8 +20,12 @@ VREF = 0.600
 RAIL_CODE16 = 1.20
 RAIL_LOW = 1.08
 RAIL_HIGH = 1.32
+# 3 sigma of mismatch, LDO offset and pedestal on T8
+T8_BUDGET = 0.020
 GRID_UM = 0.01
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5)
+# Chosen by the sweep (make bank-sweep): flattest range over corners.
+CHOSEN_LENGTH_UM = 0.5
 FULL_SCALE_TARGET = 0.40
 STEP_FRACTION = 0.1
 PEAK_CURRENT_UA = 12.0
@@ -243,19 +247,27 @@ def check(bank, folder, report):
 
 
 def skewed(bank, folder, report):
-    """T8 at the code 16 rail for the kit's skewed MOS corners, against tt."""
+    """T8 at the code 16 rail for the kit's skewed MOS corners, against tt.
+
+    The rail that puts T8 on vref must leave room inside the trim range for
+    the mismatch, offset and pedestal budget on T8 as well.
+    """
     table = corners.corner_table()
     middle = len(bank.comparators) // 2
     levels = {}
-    for process in ("tt", "sf", "fs"):
-        corner = dict(table["tt"], process=process)
+    cases = [("tt", 27)] + [(p, t) for p in ("sf", "fs") for t in (-40, 27, 85)]
+    for process, temp in cases:
+        corner = dict(table["tt"], process=process, temp=temp)
         vm, _ = switching_points(corner, bank.length,
                                  [(c.wn, c.wp, RAIL_CODE16) for c in bank.comparators],
                                  folder)
-        levels[process] = vm[middle]
+        levels[(process, temp)] = vm[middle]
         result = evaluate(bank, corner, folder)
-        report.append(f"{process} at 27 C: T8 at code 16 {vm[middle]:.4f} V, rail for "
-                      f"T8 = vref {result['rail']:.4f} V (inside trim range: {result['rail_inside']})")
+        room = min(result["rail"] - RAIL_LOW, RAIL_HIGH - result["rail"]) * result["rail_slope"]
+        enough = result["rail_inside"] and room >= T8_BUDGET
+        report.append(f"{process} at {temp:3d} C: T8 at code 16 {vm[middle]:.4f} V, rail for "
+                      f"T8 = vref {result['rail']:.4f} V, room {1e3 * room:.1f} mV "
+                      f"of T8 (budget {1e3 * T8_BUDGET:.0f} mV met: {enough})")
     return levels
 
 
@@ -307,13 +319,14 @@ def netlist(bank, results):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bits", type=int, default=4)
-    parser.add_argument("--length", type=float, default=None, help="skip the L sweep")
-    parser.add_argument("--out", default=str(corners.ROOT / "netlist" / "tiq_bank.spice"))
+    parser.add_argument("--length", type=float, default=CHOSEN_LENGTH_UM)
+    parser.add_argument("--sweep", action="store_true", help="rerun the L sweep")
+    parser.add_argument("--out", default=str(corners.ROOT / "build" / "bank" / "tiq_bank.spice"))
     parser.add_argument("--report", default=str(corners.ROOT / "build" / "bank" / "report.txt"))
     arguments = parser.parse_args(argv)
     report = []
     with tempfile.TemporaryDirectory(prefix="size_bank_") as folder:
-        lengths = [arguments.length] if arguments.length else LENGTHS_UM
+        lengths = LENGTHS_UM if arguments.sweep else [arguments.length]
         candidates = []
         for length in lengths:
             bank = size(length, arguments.bits, folder, report)
@@ -333,6 +346,7 @@ def main(argv=None):
         skewed(bank, folder, report)
         for c in bank.comparators:
             report.append(f"  comparator {c.index:2d}: wn {c.wn:.2f} um  wp {c.wp:.2f} um  ratio {c.ratio:.3f}")
+        Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.out).write_text(netlist(bank, results))
     Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.report).write_text("\n".join(report) + "\n")

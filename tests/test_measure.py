@@ -147,3 +147,69 @@ def test_ripple_shift_refuses_short_window():
 def test_nan_refused():
     with pytest.raises(measure.MeasurementError):
         measure.linearity([0.4, float("nan"), 0.5])
+
+
+# DC sweep with bits between levels
+
+def bit_rows(codes, vdd=1.2):
+    codes = numpy.asarray(codes)
+    return [vdd * ((codes >> bit) & 1).astype(float) for bit in range(4)]
+
+
+def test_settled_codes_drops_one_point_between_levels():
+    inputs = numpy.array([0.100, 0.101, 0.102, 0.103, 0.104])
+    rows = bit_rows([6, 6, 7, 7, 7])
+    rows[0][2] = 0.6
+    kept, codes, dropped = measure.settled_codes(inputs, rows, 1.2, 0.003)
+    assert dropped == 1
+    assert list(kept) == [0.100, 0.101, 0.103, 0.104]
+    assert list(codes) == [6, 6, 7, 7]
+
+
+def test_settled_codes_refuses_a_wide_undecided_run():
+    inputs = numpy.arange(10) * 0.001
+    rows = bit_rows([3] * 5 + [4] * 5)
+    for index in (3, 4, 5, 6):
+        rows[2][index] = 0.5
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_codes(inputs, rows, 1.2, 0.003)
+
+
+def test_settled_codes_refuses_an_undecided_end():
+    inputs = numpy.arange(4) * 0.001
+    rows = bit_rows([0, 0, 1, 1])
+    rows[0][3] = 0.7
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_codes(inputs, rows, 1.2, 0.003)
+
+
+def test_settled_codes_refuses_garbled_levels():
+    inputs = numpy.arange(4) * 0.001
+    rows = bit_rows([0, 0, 1, 1])
+    rows[1][2] = numpy.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_codes(inputs, rows, 1.2, 0.003)
+
+
+# analog crossing
+
+def test_rising_crossing_known_answer():
+    inputs = numpy.linspace(0.0, 1.0, 101)
+    wave = numpy.clip(12.0 * (inputs - 0.55) + 0.6, 0.0, 1.2)
+    assert measure.rising_crossing(inputs, wave, 0.6) == pytest.approx(0.55, abs=1e-9)
+    assert measure.rising_crossing(inputs, wave, 0.3) == pytest.approx(0.525, abs=1e-9)
+
+
+def test_rising_crossing_refuses_a_falling_output():
+    inputs = numpy.linspace(0.0, 1.0, 101)
+    wave = 1.2 - numpy.clip(12.0 * (inputs - 0.55) + 0.6, 0.0, 1.2)
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_crossing(inputs, wave, 0.6)
+
+
+def test_rising_crossing_refuses_garbled_input():
+    inputs = numpy.linspace(0.0, 1.0, 5)
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_crossing(inputs, [0.0, 0.1, numpy.inf, 1.0, 1.2], 0.6)
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_crossing(inputs, [0.0, 0.1, 1.0], 0.6)

@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# Makefile : build, test and sign off Bamtiq
+# ----------------------------------------------------------------------------
+
+PYTHON ?= python3
+
+.PHONY: all bank bank-sweep bank-install test signoff clean
+
+all: bank
+
+# bank netlist
+bank: build/bank/tiq_bank.spice
+
+build/bank/tiq_bank.spice: bamtiq/size_bank.py bamtiq/devices.py bamtiq/corners.py bamtiq/spice.py signoff/bamtiq.limits.toml
+	$(PYTHON) -m bamtiq.size_bank --out $@ --report build/bank/report.txt
+
+# Reruns the L sweep of about three minutes; the chosen L is set in size_bank.py.
+bank-sweep:
+	$(PYTHON) -m bamtiq.size_bank --sweep --out build/bank/sweep/tiq_bank.spice --report build/bank/sweep/report.txt
+
+bank-install: build/bank/tiq_bank.spice
+	cp build/bank/tiq_bank.spice netlist/tiq_bank.spice
+
+# measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# sign-off
+signoff: all
+	signoff run signoff/bamtiq.toml
+
+clean:
+	rm -rf build
