@@ -44,6 +44,10 @@ def at(t, wave, instants):
     return numpy.interp(instants, t, wave)
 
 
+# The clock starts high, in track, because the hold node has no DC path in
+# hold and the operating point then fails to converge. reltol 1e-3 keeps the
+# run inside its time budget; held voltages agreed with 1e-4 and gear within
+# 0.25 mV over a 70 ns run.
 def transient_deck(header, netlist, top, code, mid, amplitude, stop, saves):
     stdcell = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / STDCELL
     loads = "\n".join(f"xload_{pin} load_{pin} {pin} vdd 0 sg13g2_inv_1"
@@ -59,7 +63,7 @@ vref_source vref_source 0 {{vref}}
 rref vref_source vref {search.SOURCE_OHMS}
 vin_source vin_source 0 sin({mid:.6f} {amplitude:.6f} {SINE_HZ:g} {HANDOVER:g})
 rin vin_source vin {search.SOURCE_OHMS}
-vclk_source clk_source 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
+vclk_source clk_source 0 pulse({{vdd}} 0 {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
 rclk clk_source clk 50
 vsel_source sel_source 0 pwl(0 {{vdd}} {HANDOVER:g} {{vdd}} {HANDOVER + 0.1e-9:g} 0)
 rsel sel_source sel_ref 200
@@ -67,6 +71,7 @@ rsel sel_source sel_ref 200
 xdut vin vref clk sel_ref trim0 trim1 trim2 trim3 trim4 d0 d1 d2 d3 t8 vtiq_ok vdd vddio 0 bamtiq
 {loads}
 .save {' '.join(sorted(saves))}
+.option method=trap reltol=1e-3
 .tran 0.2n {stop:g}
 .end
 """
@@ -131,7 +136,8 @@ def main(argv=None):
     disturbance = numpy.max(numpy.abs(rail - numpy.trapezoid(rail, span) / (span[-1] - span[0])))
     worst = stress.worst(devices, data)
 
-    for n in numpy.nonzero(error > 1)[0][:10]:
+    log(f"codes off by one: {int(numpy.count_nonzero(error == 1))} of {error.size}")
+    for n in numpy.nonzero(error >= 1)[0][:20]:
         log(f"sample {n}: held {held[n]:.4f} V expected {expected[n]} read {codes[n]}")
     log(f"worst lv device {worst['lv'][1]}, worst hv device {worst['hv'][1]}")
     print(f"trim_code = {code}")
