@@ -11,26 +11,25 @@
 .subckt ff_tiq d ck ckb q vdd vss
 
 * master input, transparent while ck low
-* small data devices keep the bank's load near 2 fF
-XMP1 mp1 d   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMP2 x   ck  mp1 vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMN2 x   ckb mn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN1 mn1 d   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP1 mp1 d   vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u $ setup 0.3 ns at ss_cold, bank load about 3 fF
+XMP2 x   ck  mp1 vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u $ as XMP1, stacked
+XMN2 x   ckb mn1 vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ setup 0.3 ns at ss_cold, bank load about 3 fF
+XMN1 mn1 d   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as XMN2, stacked
 
 * master regeneration loop, closed while ck high
-XMP3 y   x   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMN3 y   x   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP4 fp  y   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMP5 x   ckb fp  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMN5 x   ck  fn  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN4 fn  y   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP3 y   x   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ minimum load on x
+XMN3 y   x   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum load on x
+XMP4 fp  y   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ regenerates x within 1 ns
+XMP5 x   ckb fp  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ as XMP4, stacked
+XMN5 x   ck  fn  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ regenerates x within 1 ns
+XMN4 fn  y   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMN5, stacked
 
 * slave, transparent while ck high
-* sized for three MAJ3 inputs, about 12 fF
-XMP6 sp  x   vdd vdd sg13_lv_pmos w=0.80u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XMP7 q   ckb sp  vdd sg13_lv_pmos w=0.80u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XMN7 q   ck  sn  vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XMN6 sn  x   vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* sized for three MAJ3 inputs, about 8 fF
+XMP6 sp  x   vdd vdd sg13_lv_pmos w=0.80u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ drives three MAJ3 inputs
+XMP7 q   ckb sp  vdd sg13_lv_pmos w=0.80u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ as XMP6, stacked
+XMN7 q   ck  sn  vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ drives three MAJ3 inputs
+XMN6 sn  x   vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ as XMN7, stacked
 
 * wire estimates
 Cx x vss 1f
@@ -44,28 +43,28 @@ Cy y vss 1f
 .subckt ff_code d ck ckb q vdd vss
 
 * master input, transparent while ck low
-XMP1 mp1 d   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMP2 x   ck  mp1 vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMN2 x   ckb mn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN1 mn1 d   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP3 y   x   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMN3 y   x   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP1 mp1 d   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ same input stage as the row
+XMP2 x   ck  mp1 vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ same input stage as the row
+XMN2 x   ckb mn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same input stage as the row
+XMN1 mn1 d   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same input stage as the row
+XMP3 y   x   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ minimum load on x
+XMN3 y   x   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum load on x
 
 * slave, transparent while ck high
-XMP4 sp  y   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMP5 z   ckb sp  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMN5 z   ck  sn  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN4 sn  y   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP4 sp  y   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ drives the output inverter only
+XMP5 z   ckb sp  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ as XMP4, stacked
+XMN5 z   ck  sn  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the output inverter only
+XMN4 sn  y   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMN5, stacked
 
 * output driver, one inv_1 and wire
-XMP6 q   z   vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
-XMN6 q   z   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP6 q   z   vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u $ one cell input and wire
+XMN6 q   z   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ one cell input and wire
 
 * slave keeper, closed while ck low
-XMP7 kp  q   vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.075p as=0.075p pd=1.12u ps=1.12u
-XMP8 z   ck  kp  vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.075p as=0.075p pd=1.12u ps=1.12u
-XMN8 z   ckb kn  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN7 kn  q   vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMP7 kp  q   vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.075p as=0.075p pd=1.12u ps=1.12u $ weak keeper, overdriven by the slave
+XMP8 z   ck  kp  vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.075p as=0.075p pd=1.12u ps=1.12u $ weak keeper, overdriven by the slave
+XMN8 z   ckb kn  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak keeper, overdriven by the slave
+XMN7 kn  q   vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak keeper, overdriven by the slave
 
 * wire estimates
 Cx x vss 1f
@@ -104,10 +103,10 @@ Xd2 b2 ck ckb d2 vdd vss ff_code
 Xd3 b3 ck ckb d3 vdd vss ff_code
 
 * t8 pin buffer, one cell input and the search logic
-XMP1 t8b  q8  vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-XMN1 t8b  q8  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP2 t8out t8b vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
-XMN2 t8out t8b vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP1 t8b  q8  vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ small, loads q8 lightly
+XMN1 t8b  q8  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, loads q8 lightly
+XMP2 t8out t8b vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u $ one cell input and the logic's wire
+XMN2 t8out t8b vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ one cell input and the logic's wire
 
 * wire estimates
 * clock spine along the row
