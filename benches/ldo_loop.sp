@@ -1,6 +1,6 @@
 LDO loop gain
 * ----------------------------------------------------------------------------
-* ldo_loop.sp : LDO loop gain at trim 16 with an added load
+* ldo_loop.sp : LDO loop gain at trim 16 with the bank and an added load
 * ----------------------------------------------------------------------------
 .param iload=0
 
@@ -9,35 +9,44 @@ vdd   vdd   0 {vdd}
 vio   vddio 0 {vddio}
 vrs   vrs   0 {vref}
 rref  vrs   vref 100
-vhi   hi    0 {vdd}
-rt4   hi    t4   100
+
+* trim 16 through 100 ohm
+rt4   vdd   t4   100
 rt0   0     t0   100
 
-* The core is the regulator with its feedback tap (select) and follower
-* gate (sense) apart, so that the loop opens there. The closed regulator
-* beside it runs from the same supplies and shows the operating point that
-* the opened core must reproduce.
-xdut    vref t0 t0 t0 t0 t4 vtiq  ok  vdd vddio 0 select sense ldo_core
-xclosed vref t0 t0 t0 t0 t4 vtiqc okc vdd vddio 0 ldo
-
-* loop break: L closes DC, C injects AC
+* The core is the regulator with its feedback tap (select) and follower gate
+* (sense) apart, so that the loop opens at a gate. L closes the loop at DC
+* and C injects the test signal.
+xdut  vref t0 t0 t0 t0 t4 vtiq ok vdd vddio 0 select sense ldo_core
 lbreak select sense 1e6
 cbreak sense  inj   1
 vinj   inj    0     dc 0 ac 1
-* select keeps the follower gate as its load (estimate)
-cgate  select 0     27f
 
-* loads
-iload  vtiq  0 {iload}
-iloadc vtiqc 0 {iload}
-cok    ok    0 5f
-cokc   okc   0 5f
+* select also carries what sense holds in the closed loop, its wire load
+* and the follower gate, measured at about 7 fF
+cgate  select 0     7f
+
+* loads: bank with its input at vref, logic input, added load
+rbin   vrs   bin   100
+xbank  bin b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 vtiq 0 tiq_bank
+iload  vtiq  0     {iload}
+cok    ok    0     5f
+
+* The closed regulator beside it, loaded alike, brings in the cell and shows
+* the rail that the opened core must reproduce.
+xclosed vref t0 t0 t0 t0 t4 vtiqc okc vdd vddio 0 ldo
+rbinc   vrs   binc  100
+xbankc  binc c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vtiqc 0 tiq_bank
+iloadc  vtiqc 0     {iload}
+cokc    okc   0     5f
 
 .ac dec 40 10 1e9
 .save v(select) v(sense) v(vtiq) v(vtiqc)
 .control
 op
-print v(vtiq) v(vtiqc) > /dev/null
+let vtiq_v = v(vtiq)
+let vtiq_closed_v = v(vtiqc)
+print vtiq_v vtiq_closed_v
 run
 let loop = -v(select)/v(sense)
 let loopdb = db(loop)

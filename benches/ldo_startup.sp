@@ -9,20 +9,20 @@ vio   vddio 0 pwl(0 0 1u 0 2u {vddio})
 vrs   vrs   0 {vref}
 rref  vrs   vref 100
 
-* trim 16 through 100 ohm
-vhi   hi    0 {vdd}
-rt4   hi    t4   100
+* trim 16 through 100 ohm, as the search holds it after reset
+rt4   vdd   t4   100
 rt0   0     t0   100
 
 xdut vref t0 t0 t0 t0 t4 vtiq ok vdd vddio 0 ldo
 
-* loads: bank as 3.43 kohm (0.35 mA at 1.2 V), logic input
-rload vtiq  0 3.43k
-cok   ok   0 5f
+* loads: bank with its input at vref, logic input
+rbin  vrs   bin  100
+xbank bin b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 vtiq 0 tiq_bank
+cok   ok    0    5f
 
 .option method=gear reltol=1e-4
 .tran 5n 12u 0 10n
-.save v(vtiq) v(vddio) v(ok)
+.save v(vtiq) v(vddio)
 .control
 run
 let time_s = time
@@ -48,6 +48,9 @@ while abs(rail[k] - rail_final) <= 0.01*rail_final
   let k = k - 1
 end
 let settle_us = (time_s[k+1] - t90)*1e6
-print settle_us
+
+* overshoot, which the bank's lv devices see
+let vtiq_peak_v = maximum(rail)
+print settle_us vtiq_peak_v
 .endc
 .end

@@ -3,23 +3,26 @@
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Transmission-gate 2:1 mux, lv devices on vdd
+* Transmission-gate 2:1 mux
 * ----------------------------------------------------------------------------
-.subckt ldo_mux2 in0 in1 out sel selb vdd vss
+* Gates swing on vdd. The PMOS wells sit on vtiq rather than vdd, so that with
+* vdd down no tap forward-biases a well diode and the string still closes
+* the loop near mid-code.
+.subckt ldo_mux2 in0 in1 out sel selb well vss
 * in0 path, on while sel is low
-xn0 in0 selb out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xp0 in0 sel  out vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xn0 in0 selb out vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2u puts the tree pole near 18 MHz at ss_cold
+xp0 in0 sel  out well sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same W, both sides weakly on near 0.6 V
 * in1 path, on while sel is high
-xn1 in1 sel  out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xp1 in1 selb out vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xn1 in1 sel  out vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xn0
+xp1 in1 selb out well sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xp0
 .ends ldo_mux2
 
 * ----------------------------------------------------------------------------
-* Inverter, lv devices
+* Inverter
 * ----------------------------------------------------------------------------
 .subckt ldo_inv a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static trim and flag, small
+xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the NMOS for a mid-rail trip
 .ends ldo_inv
 
 * ----------------------------------------------------------------------------
@@ -28,87 +31,90 @@ xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 .subckt ldo_core vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio vss
 + select sense
 
-* bias, 5 uA at tt
-xrb0 vddio nb1   vss rppd w=0.5u l=248u
-xrb1 nb1   nb2   vss rppd w=0.5u l=248u
-xrb2 nb2   nb3   vss rppd w=0.5u l=248u
-xrb3 nb3   nbias vss rppd w=0.5u l=248u
-xmb  nbias nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* bias
+xrb0 vddio nb1   vss rppd w=0.5u l=248u                                                   $ 4 x 129 kohm, 4.7 uA at tt
+xrb1 nb1   nb2   vss rppd w=0.5u l=248u                                                   $ as xrb0
+xrb2 nb2   nb3   vss rppd w=0.5u l=248u                                                   $ as xrb0
+xrb3 nb3   nbias vss rppd w=0.5u l=248u                                                   $ as xrb0
+xmb  nbias nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ diode, long L for mirror accuracy
 
-* mirrors: tail 10 uA, sink 0.3 mA, follower reference 2.5 uA
-xmtail tail  nbias vss vss sg13_hv_nmos w=4u   l=2u ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmsink vtiq  nbias vss vss sg13_hv_nmos w=120u l=2u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
-xmpn   pbias nbias vss vss sg13_hv_nmos w=1u   l=2u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpd   pbias pbias vddio vddio sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* mirrors
+xmtail tail  nbias vss   vss   sg13_hv_nmos w=7u   l=2u ng=1  ad=2.38p as=2.38p pd=14.68u ps=14.68u $ 3.5x, 17 uA tail, gm for 0.7 MHz at ss_hot
+xmsink vtiq  nbias vss   vss   sg13_hv_nmos w=120u l=2u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u $ 60x, 0.29 mA floor on the pass current at tt
+xmpn   pbias nbias vss   vss   sg13_hv_nmos w=1u   l=2u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ half, 2.7 uA into the PMOS diode
+xmpd   pbias pbias vddio vddio sg13_hv_pmos w=2u   l=2u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ PMOS diode for the follower sources
 
 * reference filter, 0.5 us
-xrf0 vref  vrf1   vss rppd w=0.5u l=243u
-xrf1 vrf1  vref_f vss rppd w=0.5u l=243u
-xcf  vref_f vss cap_cmim w=36.5u l=36.5u
+xrf0 vref   vrf1   vss rppd w=0.5u l=243u                                                 $ 2 x 126 kohm
+xrf1 vrf1   vref_f vss rppd w=0.5u l=243u                                                 $ as xrf0
+xcf  vref_f vss    cap_cmim w=36.5u l=36.5u                                               $ 2 pF, with 252 kohm gives 0.5 us
 
-* level-shift followers, 2.5 uA each, bulk tied to source
-xmsr  inr   pbias vddio vddio sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmst  int   pbias vddio vddio sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmfr  vss   vref_f inr inr  sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xmft  vss   sense  int int  sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* level-shift followers, bulk tied to source
+xmsr inr pbias  vddio vddio sg13_hv_pmos w=2u  l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ copy of xmpd, 2.7 uA
+xmst int pbias  vddio vddio sg13_hv_pmos w=2u  l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ copy of xmpd, 2.7 uA
+xmfr vss vref_f inr   inr   sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u   $ weak inversion, shift about 0.75 V
+xmft vss sense  int   int   sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u   $ matches xmfr, offset trimmed by the search
 
-* error amplifier, pair and mirror scaled 8:1 so that the pull-up on the
-* pass gate reaches eight times the share of the tap side
-xm1  drive inr  tail vss sg13_hv_nmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
-xm2  mir   int  tail vss sg13_hv_nmos w=4u  l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmmd mir   mir  vddio vddio sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmmo drive mir  vddio vddio sg13_hv_pmos w=8u l=1u ng=8 ad=1.52p as=1.546p pd=11.04u ps=14.74u
+* error amplifier
+* The pair and the mirror are both scaled 8:1, so the pull-up on the pass gate
+* can reach eight times the tap side's share of the tail.
+xm1  drive inr  tail  vss   sg13_hv_nmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ 8 x xm2, weak inversion for gm
+xm2  mir   int  tail  vss   sg13_hv_nmos w=4u  l=1u ng=1 ad=1.36p as=1.36p pd=8.68u  ps=8.68u  $ tap side, 1/9 of the tail
+xmmd mir   mir  vddio vddio sg13_hv_pmos w=1u  l=1u ng=1 ad=0.34p as=0.34p pd=2.68u  ps=2.68u  $ mirror input, small for a fast mirror pole
+xmmo drive mir  vddio vddio sg13_hv_pmos w=8u  l=1u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ 8 x xmmd, pass gate pull-up
 
-* pass device, weak inversion at the 0.32 mA floor for gm
-xmpass vtiq drive vddio vddio sg13_hv_pmos w=1600u l=0.5u ng=80 ad=304p as=310p pd=1630u ps=1671u
+* pass device
+xmpass vtiq drive vddio vddio sg13_hv_pmos w=1600u l=0.5u ng=80 ad=304p as=310p pd=1630u ps=1671u $ weak inversion at the 0.3 mA floor, 1.5 mA within 0.9 V Vsg
 
-* Miller capacitor, 12 pF, with a 10 kohm series resistor whose zero
-* offsets the output pole at light load
-xrz  drive miller vss rppd w=1u l=38.6u
-xcc0 miller vtiq cap_cmim w=51.6u l=51.6u
-xcc1 miller vtiq cap_cmim w=51.6u l=51.6u
-xcc2 miller vtiq cap_cmim w=51.6u l=51.6u
+* Miller compensation, 12 pF with 12 kohm
+* The resistor sits on the rail side, so the node between holds a defined DC
+* level and the operating point converges at every trim code.
+xcc0 drive  miller cap_cmim w=51.6u l=51.6u                                              $ 4 pF, 3 in all, about 1 MHz crossover at light load
+xcc1 drive  miller cap_cmim w=51.6u l=51.6u                                              $ as xcc0
+xcc2 drive  miller cap_cmim w=51.6u l=51.6u                                              $ as xcc0
+xrz  miller vtiq   vss rppd w=1u l=46.3u                                                 $ zero near 1.1 MHz, best margin at 0 to 1 mA
 
 * rail capacitor, 1 nF of lv gate
-xcr0 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u
-xcr1 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u
-xcr2 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u
-xcr3 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u
+xcr0 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u $ 0.25 nF, 4 in all, long L as no speed is needed
+xcr1 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u $ as xcr0
+xcr2 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u $ as xcr0
+xcr3 vss vtiq vss vss sg13_lv_nmos w=2000u l=10u ng=200 ad=380p as=383p pd=2076u ps=2097u $ as xcr0
 
-* feedback string, 60 kohm, tap k at vref / vtiq(k)
-xrtop  vtiq   tap0   vss rppd w=1u l=102.910u
-xrs0   tap0   tap1   vss rppd w=2u l=1.560u
-xrs1   tap1   tap2   vss rppd w=2u l=1.535u
-xrs2   tap2   tap3   vss rppd w=2u l=1.510u
-xrs3   tap3   tap4   vss rppd w=2u l=1.485u
-xrs4   tap4   tap5   vss rppd w=2u l=1.460u
-xrs5   tap5   tap6   vss rppd w=2u l=1.435u
-xrs6   tap6   tap7   vss rppd w=2u l=1.415u
-xrs7   tap7   tap8   vss rppd w=2u l=1.390u
-xrs8   tap8   tap9   vss rppd w=2u l=1.370u
-xrs9   tap9   tap10  vss rppd w=2u l=1.345u
-xrs10  tap10  tap11  vss rppd w=2u l=1.325u
-xrs11  tap11  tap12  vss rppd w=2u l=1.305u
-xrs12  tap12  tap13  vss rppd w=2u l=1.285u
-xrs13  tap13  tap14  vss rppd w=2u l=1.265u
-xrs14  tap14  tap15  vss rppd w=2u l=1.245u
-xrs15  tap15  tap16  vss rppd w=2u l=1.225u
-xrs16  tap16  tap17  vss rppd w=2u l=1.205u
-xrs17  tap17  tap18  vss rppd w=2u l=1.185u
-xrs18  tap18  tap19  vss rppd w=2u l=1.165u
-xrs19  tap19  tap20  vss rppd w=2u l=1.150u
-xrs20  tap20  tap21  vss rppd w=2u l=1.130u
-xrs21  tap21  tap22  vss rppd w=2u l=1.115u
-xrs22  tap22  tap23  vss rppd w=2u l=1.095u
-xrs23  tap23  tap24  vss rppd w=2u l=1.080u
-xrs24  tap24  tap25  vss rppd w=2u l=1.065u
-xrs25  tap25  tap26  vss rppd w=2u l=1.050u
-xrs26  tap26  tap27  vss rppd w=2u l=1.030u
-xrs27  tap27  tap28  vss rppd w=2u l=1.015u
-xrs28  tap28  tap29  vss rppd w=2u l=1.000u
-xrs29  tap29  tap30  vss rppd w=2u l=0.985u
-xrs30  tap30  tap31  vss rppd w=2u l=0.970u
-xrbot  tap31  vss    vss rppd w=1u l=105.255u
+* feedback string, about 60 kohm, tap k at vref / vtiq(k)
+xrtop  vtiq   tap0   vss rppd w=1u l=102.910u $ vtiq down to alpha 0.556
+xrs0   tap0   tap1   vss rppd w=2u l=1.560u   $ step k sized for equal rail steps
+xrs1   tap1   tap2   vss rppd w=2u l=1.535u   $ step
+xrs2   tap2   tap3   vss rppd w=2u l=1.510u   $ step
+xrs3   tap3   tap4   vss rppd w=2u l=1.485u   $ step
+xrs4   tap4   tap5   vss rppd w=2u l=1.460u   $ step
+xrs5   tap5   tap6   vss rppd w=2u l=1.435u   $ step
+xrs6   tap6   tap7   vss rppd w=2u l=1.415u   $ step
+xrs7   tap7   tap8   vss rppd w=2u l=1.390u   $ step
+xrs8   tap8   tap9   vss rppd w=2u l=1.370u   $ step
+xrs9   tap9   tap10  vss rppd w=2u l=1.345u   $ step
+xrs10  tap10  tap11  vss rppd w=2u l=1.325u   $ step
+xrs11  tap11  tap12  vss rppd w=2u l=1.305u   $ step
+xrs12  tap12  tap13  vss rppd w=2u l=1.285u   $ step
+xrs13  tap13  tap14  vss rppd w=2u l=1.265u   $ step
+xrs14  tap14  tap15  vss rppd w=2u l=1.245u   $ step
+xrs15  tap15  tap16  vss rppd w=2u l=1.225u   $ step
+xrs16  tap16  tap17  vss rppd w=2u l=1.205u   $ step
+xrs17  tap17  tap18  vss rppd w=2u l=1.185u   $ step
+xrs18  tap18  tap19  vss rppd w=2u l=1.165u   $ step
+xrs19  tap19  tap20  vss rppd w=2u l=1.150u   $ step
+xrs20  tap20  tap21  vss rppd w=2u l=1.130u   $ step
+xrs21  tap21  tap22  vss rppd w=2u l=1.115u   $ step
+xrs22  tap22  tap23  vss rppd w=2u l=1.095u   $ step
+xrs23  tap23  tap24  vss rppd w=2u l=1.080u   $ step
+xrs24  tap24  tap25  vss rppd w=2u l=1.065u   $ step
+xrs25  tap25  tap26  vss rppd w=2u l=1.050u   $ step
+xrs26  tap26  tap27  vss rppd w=2u l=1.030u   $ step
+xrs27  tap27  tap28  vss rppd w=2u l=1.015u   $ step
+xrs28  tap28  tap29  vss rppd w=2u l=1.000u   $ step
+xrs29  tap29  tap30  vss rppd w=2u l=0.985u   $ step
+xrs30  tap30  tap31  vss rppd w=2u l=0.970u   $ step
+xrbot  tap31  vss    vss rppd w=1u l=105.255u $ alpha 0.455 at tap31
+
 * trim complements
 xib0 trim0 trimb0 vdd vss ldo_inv
 xib1 trim1 trimb1 vdd vss ldo_inv
@@ -117,43 +123,44 @@ xib3 trim3 trimb3 vdd vss ldo_inv
 xib4 trim4 trimb4 vdd vss ldo_inv
 
 * tap select tree, trim0 at the leaves
-xm1_0  tap0   tap1   l1_0   trim0 trimb0 vdd vss ldo_mux2
-xm1_1  tap2   tap3   l1_1   trim0 trimb0 vdd vss ldo_mux2
-xm1_2  tap4   tap5   l1_2   trim0 trimb0 vdd vss ldo_mux2
-xm1_3  tap6   tap7   l1_3   trim0 trimb0 vdd vss ldo_mux2
-xm1_4  tap8   tap9   l1_4   trim0 trimb0 vdd vss ldo_mux2
-xm1_5  tap10  tap11  l1_5   trim0 trimb0 vdd vss ldo_mux2
-xm1_6  tap12  tap13  l1_6   trim0 trimb0 vdd vss ldo_mux2
-xm1_7  tap14  tap15  l1_7   trim0 trimb0 vdd vss ldo_mux2
-xm1_8  tap16  tap17  l1_8   trim0 trimb0 vdd vss ldo_mux2
-xm1_9  tap18  tap19  l1_9   trim0 trimb0 vdd vss ldo_mux2
-xm1_10 tap20  tap21  l1_10  trim0 trimb0 vdd vss ldo_mux2
-xm1_11 tap22  tap23  l1_11  trim0 trimb0 vdd vss ldo_mux2
-xm1_12 tap24  tap25  l1_12  trim0 trimb0 vdd vss ldo_mux2
-xm1_13 tap26  tap27  l1_13  trim0 trimb0 vdd vss ldo_mux2
-xm1_14 tap28  tap29  l1_14  trim0 trimb0 vdd vss ldo_mux2
-xm1_15 tap30  tap31  l1_15  trim0 trimb0 vdd vss ldo_mux2
-xm2_0  l1_0   l1_1   l2_0   trim1 trimb1 vdd vss ldo_mux2
-xm2_1  l1_2   l1_3   l2_1   trim1 trimb1 vdd vss ldo_mux2
-xm2_2  l1_4   l1_5   l2_2   trim1 trimb1 vdd vss ldo_mux2
-xm2_3  l1_6   l1_7   l2_3   trim1 trimb1 vdd vss ldo_mux2
-xm2_4  l1_8   l1_9   l2_4   trim1 trimb1 vdd vss ldo_mux2
-xm2_5  l1_10  l1_11  l2_5   trim1 trimb1 vdd vss ldo_mux2
-xm2_6  l1_12  l1_13  l2_6   trim1 trimb1 vdd vss ldo_mux2
-xm2_7  l1_14  l1_15  l2_7   trim1 trimb1 vdd vss ldo_mux2
-xm3_0  l2_0   l2_1   l3_0   trim2 trimb2 vdd vss ldo_mux2
-xm3_1  l2_2   l2_3   l3_1   trim2 trimb2 vdd vss ldo_mux2
-xm3_2  l2_4   l2_5   l3_2   trim2 trimb2 vdd vss ldo_mux2
-xm3_3  l2_6   l2_7   l3_3   trim2 trimb2 vdd vss ldo_mux2
-xm4_0  l3_0   l3_1   l4_0   trim3 trimb3 vdd vss ldo_mux2
-xm4_1  l3_2   l3_3   l4_1   trim3 trimb3 vdd vss ldo_mux2
-xm5_0  l4_0   l4_1   select trim4 trimb4 vdd vss ldo_mux2
+xm1_0  tap0   tap1   l1_0   trim0 trimb0 vtiq vss ldo_mux2
+xm1_1  tap2   tap3   l1_1   trim0 trimb0 vtiq vss ldo_mux2
+xm1_2  tap4   tap5   l1_2   trim0 trimb0 vtiq vss ldo_mux2
+xm1_3  tap6   tap7   l1_3   trim0 trimb0 vtiq vss ldo_mux2
+xm1_4  tap8   tap9   l1_4   trim0 trimb0 vtiq vss ldo_mux2
+xm1_5  tap10  tap11  l1_5   trim0 trimb0 vtiq vss ldo_mux2
+xm1_6  tap12  tap13  l1_6   trim0 trimb0 vtiq vss ldo_mux2
+xm1_7  tap14  tap15  l1_7   trim0 trimb0 vtiq vss ldo_mux2
+xm1_8  tap16  tap17  l1_8   trim0 trimb0 vtiq vss ldo_mux2
+xm1_9  tap18  tap19  l1_9   trim0 trimb0 vtiq vss ldo_mux2
+xm1_10 tap20  tap21  l1_10  trim0 trimb0 vtiq vss ldo_mux2
+xm1_11 tap22  tap23  l1_11  trim0 trimb0 vtiq vss ldo_mux2
+xm1_12 tap24  tap25  l1_12  trim0 trimb0 vtiq vss ldo_mux2
+xm1_13 tap26  tap27  l1_13  trim0 trimb0 vtiq vss ldo_mux2
+xm1_14 tap28  tap29  l1_14  trim0 trimb0 vtiq vss ldo_mux2
+xm1_15 tap30  tap31  l1_15  trim0 trimb0 vtiq vss ldo_mux2
+xm2_0  l1_0   l1_1   l2_0   trim1 trimb1 vtiq vss ldo_mux2
+xm2_1  l1_2   l1_3   l2_1   trim1 trimb1 vtiq vss ldo_mux2
+xm2_2  l1_4   l1_5   l2_2   trim1 trimb1 vtiq vss ldo_mux2
+xm2_3  l1_6   l1_7   l2_3   trim1 trimb1 vtiq vss ldo_mux2
+xm2_4  l1_8   l1_9   l2_4   trim1 trimb1 vtiq vss ldo_mux2
+xm2_5  l1_10  l1_11  l2_5   trim1 trimb1 vtiq vss ldo_mux2
+xm2_6  l1_12  l1_13  l2_6   trim1 trimb1 vtiq vss ldo_mux2
+xm2_7  l1_14  l1_15  l2_7   trim1 trimb1 vtiq vss ldo_mux2
+xm3_0  l2_0   l2_1   l3_0   trim2 trimb2 vtiq vss ldo_mux2
+xm3_1  l2_2   l2_3   l3_1   trim2 trimb2 vtiq vss ldo_mux2
+xm3_2  l2_4   l2_5   l3_2   trim2 trimb2 vtiq vss ldo_mux2
+xm3_3  l2_6   l2_7   l3_3   trim2 trimb2 vtiq vss ldo_mux2
+xm4_0  l3_0   l3_1   l4_0   trim3 trimb3 vtiq vss ldo_mux2
+xm4_1  l3_2   l3_3   l4_1   trim3 trimb3 vtiq vss ldo_mux2
+xm5_0  l4_0   l4_1   select trim4 trimb4 vtiq vss ldo_mux2
+
 * rail detector, trips near 0.9 V
-xmdet okn  vtiq vss vss sg13_hv_nmos w=0.5u l=4.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmpu  okn  vss  vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xid0  okn  ok0     vdd vss ldo_inv
-xid1  ok0  ok1     vdd vss ldo_inv
-xid2  ok1  vtiq_ok vdd vss ldo_inv
+xmdet okn vtiq vss vss sg13_hv_nmos w=0.5u  l=3.5u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u $ L sets the trip, 0.85 to 0.94 V
+xmpu  okn vss  vdd vdd sg13_lv_pmos w=0.15u l=8u   ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak load, under 1 uA
+xid0  okn ok0     vdd vss ldo_inv
+xid1  ok0 ok1     vdd vss ldo_inv
+xid2  ok1 vtiq_ok vdd vss ldo_inv
 
 * wire loads (estimates)
 cw_nbias nbias  vss 10f
