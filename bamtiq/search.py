@@ -45,7 +45,11 @@ def trim_sources(code):
 
 
 def rail_deck(header, netlist, code, analysis, saves, extra=""):
-    """LDO and bank, with the bank input on a 100 ohm source."""
+    """LDO and bank, with the bank input on a 100 ohm source.
+
+    The default 50 iterations a sweep point stalled at one point of some
+    mismatch samples at ss_cold, so the limits are raised.
+    """
     return f"""* bank and rail at trim {code}
 {header}
 {netlist}
@@ -59,6 +63,7 @@ rin vin_source in {SOURCE_OHMS}
 xldo vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo
 xbank in {' '.join(f't{k}' for k in range(1, LEVELS + 1))} vtiq 0 tiq_bank
 {extra}
+.option itl1=500 itl2=200
 .save {' '.join(saves)}
 {analysis}
 .end
