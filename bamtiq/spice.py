@@ -45,7 +45,9 @@ def run(deck, folder, name="run", timeout=1800):
     return raw_path, result.stdout
 
 
-FATAL = re.compile(r"(^Error|error:|Timestep too small|singular matrix|"
+# A 'singular matrix' warning alone is not fatal: gmin stepping often follows
+# it and completes, and a run that stays singular ends in one of these.
+FATAL = re.compile(r"(^Error|error:|Timestep too small|"
                    r"simulation\(s\) aborted|could not find a valid modelname|"
                    r"unknown subckt|Too many iterations without convergence)",
                    re.IGNORECASE | re.MULTILINE)

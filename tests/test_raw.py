@@ -78,3 +78,12 @@ def test_failed_run_reported(tmp_path):
         spice.check_log("Error: unknown subckt: xfoo", 0, tmp_path / "run.log")
     with pytest.raises(spice.SimulationError):
         spice.check_log("", 1, tmp_path / "run.log")
+
+
+def test_recovered_singular_warning_passes(tmp_path):
+    text = ("Warning: singular matrix:  check node xldo.miller\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    spice.check_log(text, 0, tmp_path / "run.log")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(text + "Error: The operating point could not be simulated successfully.\n",
+                        0, tmp_path / "run.log")
