@@ -47,7 +47,8 @@ def at(t, wave, instants):
 # The clock starts high, in track, because the hold node has no DC path in
 # hold and the operating point then fails to converge. reltol 1e-3 keeps the
 # run inside its time budget; held voltages agreed with 1e-4 and gear within
-# 0.25 mV over a 70 ns run.
+# 0.25 mV over a 70 ns run. At ss_cold the operating point needs the same
+# raised iteration limits as the rail decks of the search.
 def transient_deck(header, netlist, top, code, mid, amplitude, stop, saves):
     stdcell = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / STDCELL
     loads = "\n".join(f"xload_{pin} load_{pin} {pin} vdd 0 sg13g2_inv_1"
@@ -71,7 +72,7 @@ rsel sel_source sel_ref 200
 xdut vin vref clk sel_ref trim0 trim1 trim2 trim3 trim4 d0 d1 d2 d3 t8 vtiq_ok vdd vddio 0 bamtiq
 {loads}
 .save {' '.join(sorted(saves))}
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 itl1=500 itl2=200
 .tran 0.2n {stop:g}
 .end
 """

@@ -11,6 +11,11 @@ Flip-flop row metastability at mid-scale
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* With ck low the thermometer outputs are dynamic and have no DC path, so
+* the DC search of the trip failed through gmin stepping. 10 Gohm on every
+* node defines them and moves a held 8 fF node by under 1 mV in 5 ns.
+.option itl1=500 itl2=200 rshunt=1e10
+
 .param uc = 0.6
 .param du = 1m
 .param te = 25p

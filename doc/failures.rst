@@ -57,7 +57,11 @@ which put 1.77 V across two lv devices at ff_hot. Both are now hv devices.
 The whole-circuit transient started with the clock low, in hold. The hold
 node then has no DC path, and the operating point failed through gmin and
 source stepping. The bench now starts the clock high, in track, which
-converges at once.
+converges at once at tt and ff_hot. At ss_cold the operating point still
+failed, with ngspice naming the vref node. The bias and rail nodes at -40 C
+need more Newton iterations than the default limits allow, as in the rail
+decks of the search. With itl1 at 500 and itl2 at 200 the operating point
+converges through dynamic gmin stepping.
 
 2 TIQ bank
 ==========
@@ -72,6 +76,13 @@ of overdrive within 10 ns, and comparators 1 and 8 took 4 to 5.7 ns against
 the 4.0 ns budget. No fix is in place yet. The bank keeps one L for every
 device, so the ratio cannot move to L.
 
+In whole at ss_cold the upper comparators lag the held voltage by one to two
+samples, and the worst code is 2 LSB from the bank's DC code. At the top
+of the range the PMOS of comparators 13 to 15 works below threshold, with
+about 0.43 V of source-gate voltage on the 1.2 V rail, and charges the large
+gate of the second stage. Longer NMOS would not help, since the load and the
+current then shrink together. The row stays open in the pending list.
+
 2.2 Encoder bits between levels in the DC sweep
 -----------------------------------------------
 
@@ -80,3 +91,53 @@ a millivolt of a transition a comparator output can sit at mid-rail and
 leave an encoder bit between levels. Two of 30 mismatch samples failed on
 this. The measurement now drops a run of such points when it spans at most
 3 mV and has decided points on both sides, and refuses any wider run.
+
+3 LDO
+=====
+
+3.1 Rail ran away with vddio up first
+-------------------------------------
+
+The PMOS of the tap tree had their wells on vdd. With vddio up and vdd
+still at 0 V, the string's taps forward-biased those wells, the loop lost
+its feedback and the rail rose to 2.34 V. The wells now sit on vtiq, the
+node that the tap tree switches within.
+
+3.2 Loop failed its operating point at ff_hot, code 13
+------------------------------------------------------
+
+With the zero resistor between the OTA output and the Miller capacitor,
+the DC solution at ff_hot, code 13, settled on a false state at the Miller
+node. The resistor now sits on the rail side of the capacitor, where it
+sets the same zero and the OTA output has a DC path.
+
+3.3 Crossover too low at ss_cold
+--------------------------------
+
+The first cut crossed over at 0.645 MHz at ss_cold, below the 0.7 MHz goal.
+Wider tap-tree gates (2 um), a 7 um OTA tail and a 12 kohm zero resistor
+raised it to 1.04 MHz.
+
+3.4 vtiq_ok tripped too high
+----------------------------
+
+The detector's threshold sat above the lowest rail at ss_cold. Its input
+device was shortened from 4.6 um to 3.5 um, which moved the trip to about
+0.9 V.
+
+4 Flip-flop row and encoder
+===========================
+
+4.1 Thermometer master slow at ss_cold
+--------------------------------------
+
+The master stage of the first thermometer flip-flop needed 0.40 to 0.47 ns
+of setup at ss_cold. Its clocked input stacks were doubled in width, which
+brought it to 0.341 ns. The 0.3 ns goal is still missed.
+
+4.2 Floating C2MOS outputs at the operating point
+-------------------------------------------------
+
+With ck low, the slave of each code flip-flop is off and its output had no
+DC path, so the operating point and the held code wandered. The slave now
+has a weak keeper that closes while ck is low.
