@@ -44,7 +44,7 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
-def rail_deck(header, netlist, code, analysis, saves, extra=""):
+def rail_deck(header, netlist, code, analysis, saves, extra="", options=""):
     """LDO and bank, with the bank input on a 100 ohm source.
 
     The default 50 iterations a sweep point stalled at one point of some
@@ -63,7 +63,7 @@ rin vin_source in {SOURCE_OHMS}
 xldo vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo
 xbank in {' '.join(f't{k}' for k in range(1, LEVELS + 1))} vtiq 0 tiq_bank
 {extra}
-.option itl1=500 itl2=200
+.option itl1=500 itl2=200 {options}
 .save {' '.join(saves)}
 {analysis}
 .end
@@ -96,8 +96,12 @@ def transfer(header, netlist, folder, code, vdd):
     extra = ("xencoder " + " ".join(f"t{k}" for k in range(1, LEVELS + 1))
              + " b0 b1 b2 b3 vdd 0 encoder")
     sweep = f".dc vin_source {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}"
+    # At ss_cold one point of the sweep near a middle transition failed in 10
+    # of 30 mismatch samples, one of them even with 1000 iterations. 10 Gohm
+    # from each node let it converge. It moved the rail by 0.2 mV and the
+    # transitions by under 2 uV in the sample that was compared.
     saves = ["v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(in)", "v(vtiq)", "i(vddio)", "i(vdd)"]
-    deck = rail_deck(header, netlist, code, sweep, saves, extra)
+    deck = rail_deck(header, netlist, code, sweep, saves, extra, "rshunt=1e10")
     raw, _ = spice.run(deck, folder, "transfer")
     data = spice.read_raw(raw)
     levels = [numpy.real(data[f"v(b{n})"]) for n in range(4)]

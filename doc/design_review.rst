@@ -108,7 +108,11 @@ shortest run that shows it. The table below gives the outcome.
    * - 2
      - At the rising clock edge a boosted gate can lead a held 0.2 V by
        about 2.1 V when the input jumps to 1.0 V.
-     - See the overrange results in the README.
+     - Holds for the plan. The boost is staged through a 6 um hv device
+       that lets the gate climb only as fast as the hold node follows, and
+       the devices that see the bottom plate's dip are hv. With vin
+       alternating between 0 and vddio every sample, the worst lv device
+       sees 1.591 V and the worst hv device 3.117 V over the three corners.
      - overrange with vin alternating between 0 and vddio every sample, rows
        overrange_lv_stress and overrange_hv_stress.
    * - 3
@@ -125,4 +129,7 @@ shortest run that shows it. The table below gives the outcome.
        encoder read 0 or 15 at mid-scale.
      - Holds for a plain C2MOS row. Each thermometer flip-flop has clocked
        cross-coupled feedback on its master, closed from the rising edge.
-     - See the flip-flop row results in the README.
+       The input of a copy of comparator 8's output stage was stepped across
+       the trip in steps as fine as 0.07 to 5 uV. At each corner all 63
+       levels gave code 7 or 8, and every q8 reached a rail.
+     - ff_meta, project rows meta_capture and meta_resolved.

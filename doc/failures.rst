@@ -92,6 +92,16 @@ leave an encoder bit between levels. Two of 30 mismatch samples failed on
 this. The measurement now drops a run of such points when it spans at most
 3 mV and has decided points on both sides, and refuses any wider run.
 
+2.3 DC sweep stalled at ss_cold
+-------------------------------
+
+In 10 of 30 mismatch samples at ss_cold, the DC sweep of LDO, bank and
+encoder failed at one point between 0.62 and 0.64 V, through gmin and
+source stepping. Raising the iteration limit to 1000 cleared all but one.
+The sweep now adds 10 Gohm from every node to ground (ngspice's rshunt),
+which moved the rail by 0.2 mV and no transition by more than 2 uV in the
+sample that was run both ways.
+
 3 LDO
 =====
 
