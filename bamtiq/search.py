@@ -98,8 +98,8 @@ def transfer(header, netlist, folder, code, vdd):
     sweep = f".dc vin_source {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}"
     # At ss_cold one point of the sweep near a middle transition failed in 10
     # of 30 mismatch samples, one of them even with 1000 iterations. 10 Gohm
-    # from each node let it converge. It moved the rail by 0.2 mV and the
-    # transitions by under 2 uV in the sample that was compared.
+    # from each node let it converge. It moved the rail by 0.2 mV, and left
+    # every transition of the sample compared on the same 1 mV step.
     saves = ["v(b0)", "v(b1)", "v(b2)", "v(b3)", "v(in)", "v(vtiq)", "i(vddio)", "i(vdd)"]
     deck = rail_deck(header, netlist, code, sweep, saves, extra, "rshunt=1e10")
     raw, _ = spice.run(deck, folder, "transfer")

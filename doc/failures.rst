@@ -81,7 +81,14 @@ samples, and the worst code is 2 LSB from the bank's DC code. At the top
 of the range the PMOS of comparators 13 to 15 works below threshold, with
 about 0.43 V of source-gate voltage on the 1.2 V rail, and charges the large
 gate of the second stage. Longer NMOS would not help, since the load and the
-current then shrink together. The row stays open in the pending list.
+current then shrink together. In a bench of comparator 15 alone at ss_cold,
+with its input stepping between 0.5 LSB below and 0.5 LSB above its trip,
+the first stage's output moved about 0.2 V of the 0.4 V that it needs in
+10 ns. A second stage with a quarter of the PMOS gate and a 2 um NMOS moved
+it about 0.3 V, which is not enough either. The current at the trip point
+is about 1 uA into some 200 fF, so the next step is a shorter L from the
+L sweep, weighted by resolution time at ss_cold. The row stays open in the
+pending list.
 
 2.2 Encoder bits between levels in the DC sweep
 -----------------------------------------------
@@ -99,8 +106,9 @@ In 10 of 30 mismatch samples at ss_cold, the DC sweep of LDO, bank and
 encoder failed at one point between 0.62 and 0.64 V, through gmin and
 source stepping. Raising the iteration limit to 1000 cleared all but one.
 The sweep now adds 10 Gohm from every node to ground (ngspice's rshunt),
-which moved the rail by 0.2 mV and no transition by more than 2 uV in the
-sample that was run both ways.
+which moved the rail by 0.2 mV. Every transition of the sample that was run
+both ways stayed on the same 1 mV step of the sweep. In the nominal run at
+ss_cold the DNL moved from 0.043 to 0.037 LSB.
 
 3 LDO
 =====
