@@ -103,11 +103,11 @@ def main(argv=None):
               "v(d0)", "v(d1)", "v(d2)", "v(d3)", "i(vdd)", "i(vddio)"}
     stop = HANDOVER + (arguments.conversions + 4) * PERIOD
 
-    started = time.process_time()
+    started = time.monotonic()
     raw, _ = spice.run(transient_deck(header, netlist, top, code, mid, amplitude, stop, saves),
                        folder, "whole", timeout=3600)
     data = spice.read_raw(raw)
-    log(f"transient: {len(data['time'])} points, {time.process_time() - started:.0f} s of this process")
+    log(f"transient: {len(data['time'])} points in {time.monotonic() - started:.0f} s of wall time")
     t = numpy.real(data["time"])
 
     falls = crossings(t, numpy.real(data["v(xdut.ck)"]), 0.5 * vdd, falling=True)

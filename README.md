@@ -124,7 +124,10 @@ lifted above vdd by the clock edges while both devices of the stack are
 off. A run of the same circuit with the default DC iteration limits put
 the worst lv device elsewhere, at 1.548 V, so this figure depends on the
 state in which the run starts. The wall times of whole were taken while
-other simulations shared the machine.
+other simulations shared the machine. A slice of whole at ss_cold with 16
+conversions (220 ns) took 85 s of transient on the tree of commit e2bbc2d.
+Scaled to 256 conversions that is about 17 minutes, against the 14.4
+minutes that the full run at ss_cold took in all.
 
 The whole bench takes its trim code from a search of the transistor LDO and
 bank by the search's rule, since the model and the search logic are not
