@@ -66,8 +66,13 @@ node of the DC sweep, which bank_dc and whole use for the bank's
 transitions. The layout is not drawn yet, and no figure comes from an
 extracted netlist or from a model. Mismatch rows ran 30 fixed seeds at each
 corner. `signoff run` draws those samples at tt only, so the mismatch
-figures at ss_cold and ff_hot come from `signoff sim` alone. Corners are tt (1.20 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V,
--40 C) and ff_hot (1.32 V, 3.6 V, 85 C).
+figures at ss_cold and ff_hot come from `signoff sim` alone. Corners are tt
+(1.20 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_hot (1.32 V,
+3.6 V, 85 C).
+
+The `signoff run` of commit fb10ae6 in CI, on a clean clone, repeated the
+figures of the first two tables to the digits shown, for every nominal run
+and for the mismatch samples at tt. It took 14.7 minutes on eight cores.
 
 The table below gives the specification's rows for the transistors.
 
