@@ -12,7 +12,7 @@ import sys
 
 import numpy
 
-from bamtiq import search, spice, stress
+from bamtiq import measure, search, spice, stress
 from bamtiq.measure import MeasurementError
 
 PERIOD = 10e-9
@@ -93,19 +93,13 @@ def windowed(data, start, stop):
 def held_levels(time, clock, hold, threshold, delay):
     """Hold voltage a fixed delay after every falling clock edge."""
     time = numpy.asarray(time, dtype=float)
-    clock = numpy.asarray(clock, dtype=float)
     hold = numpy.asarray(hold, dtype=float)
-    if not (time.size == clock.size == hold.size) or time.size < 2:
-        raise MeasurementError("time, clock and hold differ in length or are empty")
-    if not (numpy.all(numpy.isfinite(clock)) and numpy.all(numpy.isfinite(hold))):
-        raise MeasurementError("clock or hold holds a value that is not finite")
-    above = clock > threshold
-    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    edges = []
-    for index in falls:
-        share = (threshold - clock[index]) / (clock[index + 1] - clock[index])
-        edges.append(time[index] + share * (time[index + 1] - time[index]))
-    edges = numpy.array([edge for edge in edges if edge + delay <= time[-1]])
+    if hold.shape != time.shape:
+        raise MeasurementError("time and hold differ in length")
+    if not numpy.all(numpy.isfinite(hold)):
+        raise MeasurementError("hold holds a value that is not finite")
+    edges = measure.edge_times(time, clock, threshold, falling=True)
+    edges = edges[edges + delay <= time[-1]]
     if edges.size == 0:
         raise MeasurementError("no falling clock edge with a full hold phase after it")
     return numpy.interp(edges + delay, time, hold)

@@ -27,19 +27,6 @@ READ_BEFORE_CAPTURE = 0.2e-9
 STDCELL = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def crossings(t, wave, level, falling):
-    above = wave > level
-    change = numpy.nonzero(above[1:] != above[:-1])[0]
-    times = []
-    for index in change:
-        if falling != bool(above[index]):
-            continue
-        t0, t1 = t[index], t[index + 1]
-        v0, v1 = wave[index], wave[index + 1]
-        times.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    return numpy.array(times)
-
-
 def at(t, wave, instants):
     return numpy.interp(instants, t, wave)
 
@@ -110,8 +97,9 @@ def main(argv=None):
     log(f"transient: {len(data['time'])} points in {time.monotonic() - started:.0f} s of wall time")
     t = numpy.real(data["time"])
 
-    falls = crossings(t, numpy.real(data["v(xdut.ck)"]), 0.5 * vdd, falling=True)
-    rises = crossings(t, numpy.real(data["v(xdut.ck)"]), 0.5 * vdd, falling=False)
+    clock = numpy.real(data["v(xdut.ck)"])
+    falls = measure.edge_times(t, clock, 0.5 * vdd, falling=True)
+    rises = measure.edge_times(t, clock, 0.5 * vdd, falling=False)
     samples = falls[falls > HANDOVER + PERIOD][:arguments.conversions]
     if samples.size != arguments.conversions:
         raise SystemExit(f"only {samples.size} sampling edges after the hand-over")

@@ -146,6 +146,23 @@ def rising_crossing(inputs, wave, level):
     return float(inputs[k - 1] + share * (inputs[k] - inputs[k - 1]))
 
 
+def edge_times(time, wave, level, falling):
+    """Times at which a waveform crosses level in one direction, interpolated."""
+    time = _vector(time, "time")
+    wave = _vector(wave, "wave")
+    if wave.shape != time.shape:
+        raise MeasurementError("time and wave differ in length")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasurementError("time must not fall")
+    above = wave > level
+    if falling:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
 def ripple_shift(time, rail, settle_time, slope, lsb):
     """Peak shift (LSB) of a transition whose rail sensitivity is slope V/V.
 

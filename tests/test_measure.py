@@ -213,3 +213,32 @@ def test_rising_crossing_refuses_garbled_input():
         measure.rising_crossing(inputs, [0.0, 0.1, numpy.inf, 1.0, 1.2], 0.6)
     with pytest.raises(measure.MeasurementError):
         measure.rising_crossing(inputs, [0.0, 0.1, 1.0], 0.6)
+
+
+def clock_case():
+    # low, up at 1.0 to 1.2 ns, high, down at 3.0 to 3.4 ns
+    time = numpy.array([0.0, 1.0, 1.2, 3.0, 3.4, 4.0]) * 1e-9
+    wave = numpy.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+    return time, wave
+
+
+def test_edge_times_known_answer_each_direction():
+    time, wave = clock_case()
+    assert measure.edge_times(time, wave, 0.6, falling=False) == pytest.approx([1.1e-9])
+    assert measure.edge_times(time, wave, 0.6, falling=True) == pytest.approx([3.2e-9])
+
+
+def test_edge_times_level_sets_the_instant():
+    time, wave = clock_case()
+    assert measure.edge_times(time, wave, 0.3, falling=True) == pytest.approx([3.3e-9])
+    assert measure.edge_times(time, wave, 0.3, falling=False) == pytest.approx([1.05e-9])
+
+
+def test_edge_times_refuses_truncated_or_garbled_input():
+    time, wave = clock_case()
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_times(time, wave[:-2], 0.6, falling=True)
+    garbled = wave.copy()
+    garbled[2] = numpy.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_times(time, garbled, 0.6, falling=True)
