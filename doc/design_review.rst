@@ -11,6 +11,8 @@ Bamtiq design review
 ==============================
 
 The plan was reviewed against the specification before design work began.
+The figures in its failing cases are estimates worked from the plan, not
+simulation results.
 Each finding below gives the case that fails, its severity, the fix taken
 and the bench and row that cover it.
 
@@ -75,7 +77,8 @@ and the bench and row that cover it.
        samples.
      - Low
      - Budget of 3 mV with more area on the middle comparators. The present
-       bank reaches 5.1 mV (six seeds), so the fix is not done yet.
+       bank reaches 5.1 mV (six seeds, sizing report of make bank, schematic,
+       commit 029f6c5), so the fix is not done yet.
      - bank_dc row dnl_mismatch (stretch, 30 samples).
    * - R8
      - The resolution time at ss_cold and the run time of whole were not
@@ -112,7 +115,8 @@ shortest run that shows it. The table below gives the outcome.
        that lets the gate climb only as fast as the hold node follows, and
        the devices that see the bottom plate's dip are hv. With vin
        alternating between 0 and vddio every sample, the worst lv device
-       sees 1.591 V and the worst hv device 3.117 V over the three corners.
+       sees 1.591 V and the worst hv device 3.117 V over the three corners
+       (overrange, schematic, commit 08cad7c).
      - overrange with vin alternating between 0 and vddio every sample, rows
        overrange_lv_stress and overrange_hv_stress.
    * - 3
@@ -121,7 +125,8 @@ shortest run that shows it. The table below gives the outcome.
      - Does not hold for this bank. The sizing report runs sf and fs at -40,
        27 and 85 C. T8 at code 16 moves from 0.567 to 0.635 V, and the rail
        that puts T8 on vref leaves at least 31 mV of T8 inside the trim
-       range, beyond the 20 mV budget.
+       range, beyond the 20 mV budget (sizing report of make bank,
+       schematic, commit 029f6c5).
      - Sizing report (make bank). Calibration at sf and fs waits for the
        model (pending).
    * - 4
@@ -131,5 +136,6 @@ shortest run that shows it. The table below gives the outcome.
        cross-coupled feedback on its master, closed from the rising edge.
        The input of a copy of comparator 8's output stage was stepped across
        the trip in steps as fine as 0.07 to 5 uV. At each corner all 63
-       levels gave code 7 or 8, and every q8 reached a rail.
+       levels gave code 7 or 8, and every q8 reached a rail (ff_meta,
+       schematic, commit 08cad7c).
      - ff_meta, project rows meta_capture and meta_resolved.

@@ -7,8 +7,16 @@
 Bamtiq design failures
 =======================
 
+Every figure in these notes comes from the schematic. Each section names
+the benches that showed the failure and the commit that brought the fix.
+Runs made while a block was designed, before that commit, name no commit
+of their own.
+
 1 Track-and-hold
 ================
+
+Benches th_track, overrange and whole. Fixes 1.1 to 1.5 and the first
+part of 1.6 came with commit d947b53, the rest of 1.6 with commit 08cad7c.
 
 1.1 Bootstrap capacitor drained at every sampling edge
 ------------------------------------------------------
@@ -66,6 +74,12 @@ converges through dynamic gmin stepping.
 2 TIQ bank
 ==========
 
+The sizing report of make bank, and benches whole and bank_dc. The
+whole figures of 2.1 come from commit 08cad7c at ss_cold, and its
+comparator-15 figures from a scratch deck at ss_cold that was not kept.
+The fix of 2.2 came with commit 2ea3e9d and that of 2.3 with commit
+029f6c5.
+
 2.1 End comparator slow at ss_cold
 ----------------------------------
 
@@ -113,6 +127,9 @@ ss_cold the DNL moved from 0.043 to 0.037 LSB.
 3 LDO
 =====
 
+Benches ldo_dc, ldo_loop and ldo_startup. The fixes came with commit
+d2aa3a4.
+
 3.1 Rail ran away with vddio up first
 -------------------------------------
 
@@ -145,6 +162,8 @@ device was shortened from 4.6 um to 3.5 um, which moved the trip to about
 
 4 Flip-flop row and encoder
 ===========================
+
+Bench ff_row. The fixes came with commit a602ecc.
 
 4.1 Thermometer master slow at ss_cold
 --------------------------------------
