@@ -14,9 +14,9 @@ bank: build/bank/tiq_bank.spice
 build/bank/tiq_bank.spice: bamtiq/size_bank.py bamtiq/devices.py bamtiq/corners.py bamtiq/spice.py signoff/bamtiq.limits.toml
 	$(PYTHON) -m bamtiq.size_bank --out $@ --report build/bank/report.txt
 
-# Reruns the L sweep of about three minutes; the chosen L is set in size_bank.py.
+# Reruns the L sweep, three lengths at a time; the chosen L is set in size_bank.py.
 bank-sweep:
-	$(PYTHON) -m bamtiq.size_bank --sweep --out build/bank/sweep/tiq_bank.spice --report build/bank/sweep/report.txt
+	$(PYTHON) -m bamtiq.size_bank --sweep --jobs 3 --out build/bank/sweep/tiq_bank.spice --report build/bank/sweep/report.txt
 
 bank-install: build/bank/tiq_bank.spice
 	cp build/bank/tiq_bank.spice netlist/tiq_bank.spice

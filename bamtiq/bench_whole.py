@@ -131,6 +131,7 @@ def main(argv=None):
     log(f"worst lv device {worst['lv'][1]}, worst hv device {worst['hv'][1]}")
     print(f"trim_code = {code}")
     print(f"max_code_error_lsb = {int(error.max())}")
+    print(f"codes_off_by_one = {int(numpy.count_nonzero(error == 1))}")
     print(f"held_error_lsb = {numpy.max(numpy.abs(held - source)) / lsb:.4f}")
     print(f"codes_seen = {len(set(int(c) for c in codes))}")
     print(f"power_mw = {1e3 * power_mean:.4f}")

@@ -182,3 +182,27 @@ def ripple_shift(time, rail, settle_time, slope, lsb):
     span = rail[window]
     mean = numpy.trapezoid(span, span_time) / (span_time[-1] - span_time[0])
     return float(abs(slope) * numpy.max(numpy.abs(span - mean)) / lsb)
+
+
+def resolution_time(time, wave, start, stop, level, rising):
+    """Time from start to the first crossing of level, in one direction, before stop."""
+    time = _vector(time, "time")
+    wave = _vector(wave, "wave")
+    if wave.shape != time.shape:
+        raise MeasurementError("time and wave differ in length")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run")
+    keep = (time >= start) & (time <= stop)
+    crossings = edge_times(time[keep], wave[keep], level, falling=not rising)
+    if crossings.size == 0:
+        direction = "rise" if rising else "fall"
+        raise MeasurementError(f"the output does not {direction} through {level:.4f} V "
+                               f"between {start:g} and {stop:g} s")
+    return float(crossings[0] - start)
+
+
+def worst_index(values):
+    """Index and value of the largest entry."""
+    values = _vector(values, "values", minimum=1)
+    index = int(numpy.argmax(values))
+    return index, float(values[index])

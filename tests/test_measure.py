@@ -242,3 +242,59 @@ def test_edge_times_refuses_truncated_or_garbled_input():
     garbled[2] = numpy.nan
     with pytest.raises(measure.MeasurementError):
         measure.edge_times(time, garbled, 0.6, falling=True)
+
+
+# resolution time
+
+def exponential(tau=1e-9, start=2e-9, rising=True, rail=1.2):
+    time = numpy.linspace(0, 20e-9, 4001)
+    after = numpy.clip(time - start, 0, None)
+    wave = rail * (1 - numpy.exp(-after / tau))
+    return time, (wave if rising else rail - wave)
+
+
+def test_resolution_time_of_known_exponential():
+    time, wave = exponential()
+    taken = measure.resolution_time(time, wave, 2e-9, 15e-9, 0.96, rising=True)
+    assert taken == pytest.approx(1e-9 * numpy.log(5), rel=1e-3)
+
+
+def test_resolution_time_falling_known_exponential():
+    time, wave = exponential(tau=2e-9, rising=False)
+    taken = measure.resolution_time(time, wave, 2e-9, 19e-9, 0.24, rising=False)
+    assert taken == pytest.approx(2e-9 * numpy.log(5), rel=1e-3)
+
+
+def test_resolution_time_wrong_direction_fails():
+    time, wave = exponential()
+    with pytest.raises(measure.MeasurementError):
+        measure.resolution_time(time, wave, 2e-9, 15e-9, 0.96, rising=False)
+
+
+def test_resolution_time_too_slow_fails():
+    time, wave = exponential(tau=10e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.resolution_time(time, wave, 2e-9, 5e-9, 0.96, rising=True)
+
+
+def test_resolution_time_window_outside_run_fails():
+    time, wave = exponential()
+    with pytest.raises(measure.MeasurementError):
+        measure.resolution_time(time, wave, 2e-9, 30e-9, 0.96, rising=True)
+
+
+def test_resolution_time_garbled_wave_fails():
+    time, wave = exponential()
+    wave[100] = numpy.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.resolution_time(time, wave, 2e-9, 15e-9, 0.96, rising=True)
+
+
+def test_worst_index_both_orders():
+    assert measure.worst_index([1.2e-9, 3.4e-9]) == (1, 3.4e-9)
+    assert measure.worst_index([3.4e-9, 1.2e-9]) == (0, 3.4e-9)
+
+
+def test_worst_index_empty_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_index([])
