@@ -4,9 +4,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all bank bank-sweep bank-install test signoff clean
+.PHONY: all bank bank-sweep bank-install layout layout-png layout-rules test signoff clean
 
-all: bank
+all: bank layout
 
 # bank netlist
 bank: build/bank/tiq_bank.spice
@@ -20,6 +20,18 @@ bank-sweep:
 
 bank-install: build/bank/tiq_bank.spice
 	cp build/bank/tiq_bank.spice netlist/tiq_bank.spice
+
+# drawn bank, under a second; the GDS stays in build/layout
+layout:
+	$(PYTHON) layout/tiq_bank.py --netlist netlist/tiq_bank.spice --gds build/layout/tiq_bank.gds
+
+# committed picture of the drawn bank
+layout-png:
+	$(PYTHON) layout/tiq_bank.py --netlist netlist/tiq_bank.spice --gds build/layout/tiq_bank.gds --png layout/tiq_bank.png
+
+# project's own measure of LU.b and wide-line spacing
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/layout/tiq_bank.gds
 
 # measurement tests
 test:

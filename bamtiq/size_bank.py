@@ -29,7 +29,6 @@ CHOSEN_LENGTH_UM = 0.5
 FULL_SCALE_TARGET = 0.40
 STEP_FRACTION = 0.1
 PEAK_CURRENT_UA = 12.0
-WIRE_FF = 2.0
 FLIP_FLOP_INPUT_FF = 3.0
 
 
@@ -311,7 +310,6 @@ def netlist(bank, results):
         lines.append(devices.mos(f"p{k}a", "pmos", first, "in", "vtiq", "vtiq", c.wp, bank.length, "ratio sets Vm"))
         lines.append(devices.mos(f"n{k}b", "nmos", f"t{k}", first, "vss", "vss", c.wn, bank.length, "copy of first stage"))
         lines.append(devices.mos(f"p{k}b", "pmos", f"t{k}", first, "vtiq", "vtiq", c.wp, bank.length, "copy of first stage"))
-        lines.append(f"c{k}x {first} vss {WIRE_FF:.0f}f $ estimate, stage wire")
     lines += ["", ".ends tiq_bank", ""]
     return "\n".join(lines)
 
