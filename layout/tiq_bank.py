@@ -145,6 +145,8 @@ def um(value):
 
 class Drawing:
     def __init__(self):
+        if not (KLAYOUT / "python" / "sg13g2_pycell_lib").is_dir():
+            raise LayoutError("no KLayout PCells of ihp-sg13g2 under $PDK_ROOT")
         import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 
         self.layout = db.Layout()
