@@ -16,8 +16,10 @@ their neighbours.
 import argparse
 import os
 import re
+import shutil
 import struct
 import sys
+import tempfile
 import zlib
 from pathlib import Path
 
@@ -147,7 +149,15 @@ class Drawing:
     def __init__(self):
         if not (KLAYOUT / "python" / "sg13g2_pycell_lib").is_dir():
             raise LayoutError("no KLayout PCells of ihp-sg13g2 under $PDK_ROOT")
-        import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+        # The kit's library writes its preprocessed modules under fixed names in
+        # the temporary folder and deletes them, so two drawings at once collide.
+        private = tempfile.mkdtemp(prefix="tiq_bank_")
+        shared, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+        finally:
+            tempfile.tempdir = shared
+            shutil.rmtree(private, ignore_errors=True)
 
         self.layout = db.Layout()
         self.layout.dbu = 1.0 / NM
