@@ -30,8 +30,9 @@ RAIL_HIGH = 1.32
 T8_BUDGET = 0.020
 GRID_UM = 0.01
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5)
-# Chosen by the sweep (make bank-sweep): resolution at ss_cold, then range.
-CHOSEN_LENGTH_UM = 0.5
+# Chosen by the sweep (make bank-sweep): linearity and range at three
+# corners, sigma(Vm), resolution at ss_cold, then the range ratio.
+CHOSEN_LENGTH_UM = 0.35
 FULL_SCALE_TARGET = 0.40
 STEP_FRACTION = 0.1
 PEAK_CURRENT_UA = 12.0
