@@ -20,9 +20,9 @@ from bamtiq import corners, devices, measure, spice
 VREF = 0.600
 RAIL_CODE16 = 1.20
 # T8 is sized to sit on vref at tt on a rail above code 16. The top
-# comparators' PMOS then gain source-gate voltage, and their current below
-# threshold grows about threefold at ss_cold, while the rail for T8 = vref
-# at the skewed corners stays inside the trim range with its budget.
+# comparators' PMOS then gain source-gate voltage, so comparator 15 needs
+# about half the ratio at ss_cold that a 1.20 V centre would ask, while the
+# rail for T8 = vref at the skewed corners stays inside the trim range.
 RAIL_CENTRE = 1.23
 RAIL_LOW = 1.08
 RAIL_HIGH = 1.32

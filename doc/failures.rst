@@ -80,29 +80,29 @@ comparator-15 figures from a scratch deck at ss_cold that was not kept.
 The fix of 2.2 came with commit 2ea3e9d and that of 2.3 with commit
 029f6c5.
 
-2.1 End comparator slow at ss_cold
-----------------------------------
+2.1 End comparators slow at ss_cold
+-----------------------------------
 
-Comparator 15 needs a PMOS 600 times stronger than its NMOS, so its first
-stage drives the 90 um PMOS gate of the identical second stage from a
-minimum NMOS. In the resolution check at ss_cold it did not resolve 0.5 LSB
-of overdrive within 10 ns, and comparators 1 and 8 took 4 to 5.7 ns against
-the 4.0 ns budget. No fix is in place yet. The bank keeps one L for every
-device, so the ratio cannot move to L.
+In the first cut every comparator was two identical inverters. Comparator
+15 needed a PMOS 600 times wider than its NMOS, so its first stage drove
+the 90 um PMOS gate of its own copy from a minimum NMOS. In whole at
+ss_cold the upper comparators lagged the held voltage by one to two
+samples, and the worst code was 2 LSB from the bank's DC code, with 68 of
+256 codes off by one (commit 08cad7c). In bank_resolution at ss_cold on
+that bank, comparators 14 and 15 did not reach a resolved level within
+15 ns and comparators 6 to 13 took 4.5 to 11.2 ns (schematic, tree of
+commit 1b974b5 with the bench added).
 
-In whole at ss_cold the upper comparators lag the held voltage by one to two
-samples, and the worst code is 2 LSB from the bank's DC code. At the top
-of the range the PMOS of comparators 13 to 15 works below threshold, with
-about 0.43 V of source-gate voltage on the 1.2 V rail, and charges the large
-gate of the second stage. Longer NMOS would not help, since the load and the
-current then shrink together. In a bench of comparator 15 alone at ss_cold,
-with its input stepping between 0.5 LSB below and 0.5 LSB above its trip,
-the first stage's output moved about 0.2 V of the 0.4 V that it needs in
-10 ns. A second stage with a quarter of the PMOS gate and a 2 um NMOS moved
-it about 0.3 V, which is not enough either. The current at the trip point
-is about 1 uA into some 200 fF, so the next step is a shorter L from the
-L sweep, weighted by resolution time at ss_cold. The row stays open in the
-pending list.
+The second inverter is now a restoring stage a quarter of the first
+stage's weak width, with its ratio clipped to 6, so it loads the first
+stage with a few fF. T8 is sized to sit on vref at tt on a 1.23 V rail
+rather than 1.20 V, which gives the top comparators' PMOS about 30 mV
+more source-gate voltage at every corner and leaves at least 26 mV of T8
+inside the trim range at the kit's sf and fs corners. L is chosen by a
+sweep that also times every comparator at ss_cold. The fix came with
+commits 3ff11a5 and 866171d. In whole at ss_cold on the extracted bank the
+worst code is now 1 LSB from the bank's DC code, with 17 of 256 codes off
+by one (commit 866171d).
 
 2.2 Encoder bits between levels in the DC sweep
 -----------------------------------------------
@@ -123,6 +123,34 @@ The sweep now adds 10 Gohm from every node to ground (ngspice's rshunt),
 which moved the rail by 0.2 mV. Every transition of the sample that was run
 both ways stayed on the same 1 mV step of the sweep. In the nominal run at
 ss_cold the DNL moved from 0.043 to 0.037 LSB.
+
+2.4 Wire estimates refused by LVS
+---------------------------------
+
+The generated bank netlist carried a 2 fF capacitor on each stage node as
+an estimate of its wire. LVS refuses ideal elements in a schematic, so the
+first match of the drawn bank failed on c1x to c15x. bamtiq/size_bank.py
+no longer writes the estimates, and every bench now simulates the bank's
+extraction, which gives comparator 15's stage node 14.8 fF of wiring and
+the middle comparators about 4 fF (commit 866171d). The fix came with
+commit b7bc757.
+
+2.5 Top comparator's resolution bound by its PMOS below threshold
+-----------------------------------------------------------------
+
+At the top of the range the PMOS of comparator 15 has about 0.44 V of
+source-gate voltage at ss_cold and works below threshold. Its current
+density at the trip is at most 0.09 uA per um of width over the L sweep
+from 0.13 to 2 um, and its own drain and overlap capacitance grows with
+the same width. A wider comparator therefore resolves no faster, and a
+smaller or differently clipped second stage moved the time by less than
+15% in scratch runs at ss_cold, which were not kept. The sizing report gives 6.1 ns at ss_cold
+for L 0.35 um with the schematic's wire estimates, and bank_resolution on
+the extracted bank gives 9.2 ns with the flip-flop input and 14.8 fF of
+extracted wiring on the stage node (commit 866171d). Comparators 1 to 13
+resolve within 3.3 ns there. Only more headroom on the rail would speed
+comparator 15 further, and the trim range with its mismatch budget bounds
+the rail. The row stays in the pending list with its three attempts.
 
 3 LDO
 =====
