@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all bank bank-sweep bank-install test signoff clean
+.PHONY: all bank bank-sweep bank-install test signoff crossings clean
 
 all: bank
 
@@ -28,6 +28,19 @@ test:
 # sign-off
 signoff: all
 	signoff run signoff/bamtiq.toml
+
+# block benches at the crossings, outside CI
+# Every bench at every crossing takes about three hours of one core. The
+# variables narrow a run, for example CROSSING_BENCHES=ldo_loop
+# CROSSING_CORNERS=sf_cold,fs_hot.
+CROSSING_BENCHES ?= ldo_loop ldo_startup ldo_dc ff_row ff_meta encoder clk_skew th_track bank_dc
+CROSSING_CORNERS ?=
+CROSSING_JOBS    ?= 2
+CROSSING_OUT     ?= build/crossings
+
+crossings:
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --samples 0 \
+		$(if $(CROSSING_CORNERS),--corner $(CROSSING_CORNERS)) --out $(CROSSING_OUT)
 
 clean:
 	rm -rf build

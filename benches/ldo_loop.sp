@@ -1,6 +1,6 @@
 LDO loop gain
 * ----------------------------------------------------------------------------
-* ldo_loop.sp : LDO loop gain at trim 16 with the bank and an added load
+* ldo_loop.sp : LDO loop gain with the bank and an added load
 * ----------------------------------------------------------------------------
 .param iload=0
 
@@ -10,14 +10,23 @@ vio   vddio 0 {vddio}
 vrs   vrs   0 {vref}
 rref  vrs   vref 100
 
-* trim 16 through 100 ohm
-rt4   vdd   t4   100
-rt0   0     t0   100
+* trim bits through 100 ohm, trim 16 unless a corner sets trim_code
+.param trim_code = 16
+vt0   s0    0    {vdd * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}
+vt1   s1    0    {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vt2   s2    0    {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vt3   s3    0    {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vt4   s4    0    {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+rt0   s0    t0   100
+rt1   s1    t1   100
+rt2   s2    t2   100
+rt3   s3    t3   100
+rt4   s4    t4   100
 
 * The core is the regulator with its feedback tap (select) and follower gate
 * (sense) apart, so that the loop opens at a gate. L closes the loop at DC
 * and C injects the test signal.
-xdut  vref t0 t0 t0 t0 t4 vtiq ok vdd vddio 0 select sense ldo_core
+xdut  vref t0 t1 t2 t3 t4 vtiq ok vdd vddio 0 select sense ldo_core
 lbreak select sense 1e6
 cbreak sense  inj   1
 vinj   inj    0     dc 0 ac 1
@@ -34,7 +43,7 @@ cok    ok    0     5f
 
 * The closed regulator beside it, loaded alike, brings in the cell and shows
 * the rail that the opened core must reproduce.
-xclosed vref t0 t0 t0 t0 t4 vtiqc okc vdd vddio 0 ldo
+xclosed vref t0 t1 t2 t3 t4 vtiqc okc vdd vddio 0 ldo
 rbinc   vrs   binc  100
 xbankc  binc c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vtiqc 0 tiq_bank
 iloadc  vtiqc 0     {iload}

@@ -1,6 +1,6 @@
 LDO start-up
 * ----------------------------------------------------------------------------
-* ldo_startup.sp : LDO start-up from a vddio ramp at trim 16
+* ldo_startup.sp : LDO start-up from a vddio ramp
 * ----------------------------------------------------------------------------
 
 * supplies: vdd up first, vddio ramps 0 to final in 1 us from 1 us
@@ -9,11 +9,21 @@ vio   vddio 0 pwl(0 0 1u 0 2u {vddio})
 vrs   vrs   0 {vref}
 rref  vrs   vref 100
 
-* trim 16 through 100 ohm, as the search holds it after reset
-rt4   vdd   t4   100
-rt0   0     t0   100
+* trim bits through 100 ohm, trim 16 as the search holds it after reset,
+* unless a corner sets trim_code
+.param trim_code = 16
+vt0   s0    0    {vdd * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}
+vt1   s1    0    {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vt2   s2    0    {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vt3   s3    0    {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vt4   s4    0    {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+rt0   s0    t0   100
+rt1   s1    t1   100
+rt2   s2    t2   100
+rt3   s3    t3   100
+rt4   s4    t4   100
 
-xdut vref t0 t0 t0 t0 t4 vtiq ok vdd vddio 0 ldo
+xdut vref t0 t1 t2 t3 t4 vtiq ok vdd vddio 0 ldo
 
 * loads: bank with its input at vref, logic input
 rbin  vrs   bin  100
