@@ -190,8 +190,10 @@ while case le 2
     meas tran tck when v(ck)=$&vmid rise=$&nr > /dev/null
     let tc = tck + 0
     let expect = (n % 2) eq 0
+    * The fifteenth stage's 0.15 um NMOS takes over 3 ns to pull its output
+    * to mid-rail at some crossings, so data is looked for up to 5 ns late.
     let tlo = tc - 1.5n
-    let thi = tc + 3n
+    let thi = tc + 5n
     let tpre = tc - 0.05n
     let tpost = tc + 4n
     let k = 1
