@@ -1,0 +1,329 @@
+..
+   ----------------------------------------------------------------------------
+   crossings.rst : block benches at the crossings of the ranges
+   ----------------------------------------------------------------------------
+
+=========================
+Bamtiq corner crossings
+=========================
+
+1 Crossings
+===========
+
+The sign-off corners tt, ss_cold and ff_hot move process, supplies,
+temperature and passives together. The crossings below are combinations
+that the specification's ranges allow and that those three corners do not
+reach. crossings/crossings.toml lists them as corners, and ``make
+crossings`` runs the block benches there through ``signoff sim``, with its
+output under build/crossings/. CI does not run this configuration, because
+it is kept outside signoff/. Every figure in this document comes from the
+schematic, with junction areas and estimated wire loads.
+
+The crossings are listed in the table below. Res and cap give the kit's
+corner for the rppd and cap_cmim devices, and typ stands for the kit's
+typical models. Trim is the code on the LDO's tap in ldo_loop and
+ldo_startup. ldo_dc sweeps every code at every crossing.
+
+==================== ===== ====== ======== ====== ========= ====
+Crossing             MOS   vdd, V vddio, V Temp,  Res, cap  Trim
+                                           C
+==================== ===== ====== ======== ====== ========= ====
+ss_cold_vdd_high     ss    1.32   3.0      -40    wcs       16
+ff_hot_supplies_low  ff    1.08   3.0      85     bcs       16
+ss_cold_vddio_high   ss    1.08   3.6      -40    wcs       16
+sf_cold              sf    1.20   3.3      -40    typ       16
+sf_hot               sf    1.20   3.3      85     typ       16
+fs_cold              fs    1.20   3.3      -40    typ       16
+fs_hot               fs    1.20   3.3      85     typ       16
+ff_hot_passives_wcs  ff    1.32   3.6      85     wcs       16
+ss_cold_passives_bcs ss    1.08   3.0      -40    bcs       16
+trim0_vdd_high       ff    1.32   3.6      85     bcs       0
+trim31_vdd_low       ss    1.08   3.0      -40    wcs       31
+==================== ===== ====== ======== ====== ========= ====
+
+trim0_vdd_high is ff_hot with the rail near 1.08 V under a 1.32 V vdd, and
+trim31_vdd_low is ss_cold with the rail near 1.32 V under a 1.08 V vdd.
+
+The flip-flop row, encoder and clock buffer benches use no kit resistor or
+capacitor and no vddio, so only MOS corner, vdd and temperature bear on
+them. For those benches ss_cold_vddio_high, ss_cold_passives_bcs and
+trim31_vdd_low repeat the sign-off case ss_cold, and ff_hot_passives_wcs
+and trim0_vdd_high repeat ff_hot. The encoder and clock buffer ran at every
+crossing and gave equal figures within each of these groups. ff_meta and
+ff_row ran at the six crossings that are new for them. ff_row sets the
+bank's rail itself, once at 1.08 V and once at 1.32 V, at every crossing,
+so it covers both trim crossings at each vdd.
+
+2 Runs
+======
+
+Each figure below comes from one of the runs in the next table. A run set
+is one ``make crossings`` with the benches and crossings shown, and it is
+named by its output folder under build/crossings/. Every run used one
+ngspice thread a simulation and no mismatch samples.
+
+============ ======= ================================ ========================================
+Run set      Commit  Benches                          Crossings
+============ ======= ================================ ========================================
+fast         df53377 ldo_loop, ldo_startup, ldo_dc,   all eleven
+                     encoder, clk_skew
+meta         df53377 ff_meta                          ss_cold_vdd_high, ff_hot_supplies_low
+meta_skew    56436de ff_meta                          sf_cold, sf_hot, fs_cold, fs_hot
+row          56436de ff_row                           ff_hot_supplies_low, fs_cold
+row_window   c36d823 ff_row                           ss_cold_vdd_high, ff_hot_supplies_low
+row_skew     c36d823 ff_row                           sf_cold, sf_hot
+row_fs_hot   c36d823 ff_row                           fs_hot
+redesign     c36d823 th_track, bank_dc                ss_cold_vdd_high
+============ ======= ================================ ========================================
+
+The three commits differ only in the planted fault's files (56436de) and in
+the data window of ff_row (c36d823, section 8). The set meta was stopped
+during its third crossing, once the rest were seen to repeat sign-off
+cases, and its figures come from the logs of the first two. In the set row,
+ff_hot_supplies_low gave no figures, and its figures come from row_window.
+
+ldo_loop and ldo_startup take the trim code as the parameter trim_code
+since commit df53377, 16 unless a corner sets it. On that tree both benches
+gave at tt, ss_cold and ff_hot the figures that they gave before, a phase
+margin of 72.4 to 82.5 deg and a start-up of 0.56 to 1.25 us.
+
+3 LDO
+=====
+
+3.1 Loop
+--------
+
+ldo_loop opens the loop at the follower gate with the bank and an added
+load on the rail. The specification's phase margin of at least 45 deg and
+the block budget of at least 0.7 MHz crossover hold at every crossing, as
+the table below shows. Phase margin is given at each added load, and the
+crossover and gain margin at their worst load.
+
+==================== ====== ========= ======= ============== ===========
+Crossing             PM at  PM at     PM at   Crossover,     Gain margin,
+                     0 mA,  0.1 mA,   1 mA,   lowest, MHz    lowest, dB
+                     deg    deg       deg
+==================== ====== ========= ======= ============== ===========
+ss_cold_vdd_high     82.5   84.4      82.0    1.05           15.1
+ff_hot_supplies_low  73.4   75.0      82.6    1.20           17.7
+ss_cold_vddio_high   75.7   75.4      62.6    1.38           10.2
+sf_cold              71.7   72.9      70.3    1.47           14.1
+sf_hot               67.7   73.0      89.1    1.12           17.2
+fs_cold              76.0   76.7      72.7    1.47           14.6
+fs_hot               75.1   77.0      83.7    1.12           17.1
+ff_hot_passives_wcs  80.9   81.5      78.8    1.34           15.1
+ss_cold_passives_bcs 69.2   70.8      74.3    1.22           12.7
+trim0_vdd_high       68.5   69.8      72.9    1.48           16.9
+trim31_vdd_low       75.9   82.4      85.2    1.08           11.7
+==================== ====== ========= ======= ============== ===========
+
+The lowest margin, 62.6 deg at 1 mA on ss_cold_vddio_high, is also the
+lowest gain margin. A 3.6 V vddio at ss -40 C gives the highest crossover,
+2.94 MHz at 1 mA.
+
+3.2 Start-up
+------------
+
+ldo_startup ramps vddio from 0 to its final value in 1 us with vdd already
+up. The next table gives the time from vddio at 90% to the rail within 1%
+of its final value, against the specification's 5 us, and the rail's peak.
+
+==================== =============== ===============
+Crossing             Settling, us    Rail peak, V
+==================== =============== ===============
+ss_cold_vdd_high     1.27            1.407
+ff_hot_supplies_low  0.58            1.436
+ss_cold_vddio_high   1.29            1.444
+sf_cold              1.06            1.422
+sf_hot               1.23            1.486
+fs_cold              0.79            1.410
+fs_hot               0.64            1.469
+ff_hot_passives_wcs  1.03            1.495
+ss_cold_passives_bcs 1.14            1.390
+trim0_vdd_high       0.70            1.320
+trim31_vdd_low       0.98            1.523
+==================== =============== ===============
+
+The highest peak, 1.523 V with trim 31 at ss_cold, stays below the 1.65 V
+that an lv device of the bank may see.
+
+3.3 Rail, trim and detector
+---------------------------
+
+ldo_dc sets each trim code in turn with the bank loaded at vref, then
+measures the ripple gain at 100 kHz at code 16 and the rail at which
+vtiq_ok rises. The rails at codes 0 and 31 are held to the pins table's
+1.08 V and 1.32 V within one trim step, and the ripple gain to the block
+budget of 0.15. The results are in the table below.
+
+==================== ======= ======= ======= ========= ======== ======= ==========
+Crossing             Code 0, Code    Code    Step,     Falling  Ripple  vtiq_ok
+                     V       16, V   31, V   min to    steps    gain    rises at,
+                                             max, mV                    V
+==================== ======= ======= ======= ========= ======== ======= ==========
+ss_cold_vdd_high     1.0775  1.2010  1.3165  7.66-7.73 0        0.078   1.028
+ff_hot_supplies_low  1.0794  1.2040  1.3209  7.76-7.83 0        0.068   0.774
+ss_cold_vddio_high   1.0771  1.2005  1.3160  7.66-7.73 0        0.066   0.939
+sf_cold              1.0756  1.2006  1.3183  7.78-7.87 0        0.061   0.983
+sf_hot               1.0813  1.2044  1.3193  7.62-7.72 0        0.078   0.879
+fs_cold              1.0756  1.2006  1.3182  7.77-7.88 0        0.058   0.919
+fs_hot               1.0811  1.2041  1.3187  7.60-7.71 0        0.074   0.814
+ff_hot_passives_wcs  1.0823  1.2038  1.3164  7.46-7.62 0        0.079   0.851
+ss_cold_passives_bcs 1.0741  1.2010  1.3216  7.88-8.08 0        0.057   0.939
+trim0_vdd_high       1.0798  1.2044  1.3214  7.76-7.83 0        0.058   0.850
+trim31_vdd_low       1.0775  1.2010  1.3165  7.66-7.73 0        0.077   0.939
+==================== ======= ======= ======= ========= ======== ======= ==========
+
+The tap tree passes code 0 under a 1.32 V vdd and code 31 under a 1.08 V
+vdd, and every step rises. The rail with the loop opened in ldo_loop agrees
+with ldo_dc, at 1.0798 V on trim0_vdd_high and 1.3165 V on trim31_vdd_low.
+
+The detector's threshold follows vdd, from 0.774 V at ff with a 1.08 V vdd
+to 1.028 V at ss -40 C with a 1.32 V vdd. The latter lies outside the
+0.85 to 0.94 V for which the detector was sized, and 50 mV below the lowest
+rail of the trim range (1.0775 V at code 0). vtiq_ok therefore stays high
+over the whole trim range at every crossing. The threshold rises with vdd,
+since both the load PMOS on vdd and the trip of the first inverter rise
+with it while the hv NMOS that senses the rail does not change.
+
+4 Flip-flop row
+===============
+
+4.1 Metastability
+-----------------
+
+ff_meta holds t8 within microvolts of the master's trip and reads the code
+after the next edge. The project's rows require every code to be 7 or 8
+and every captured level to be within 10% of vdd of a rail 0.5 ns before
+the next edge. The next table gives the figures.
+
+==================== ======== ============ ==============
+Crossing             Levels   Unresolved   Worst code
+                                           error, LSB
+==================== ======== ============ ==============
+ss_cold_vdd_high     63       0            0
+ff_hot_supplies_low  63       0            0
+sf_cold              63       0            0
+sf_hot               63       0            0
+fs_cold              63       0            0
+fs_hot               63       0            0
+==================== ======== ============ ==============
+
+4.2 Codes, setup and hold
+-------------------------
+
+ff_row drives the row from copies of the bank's output stages on a rail of
+1.08 V and then of 1.32 V. The next table gives the wrong codes of 17, the
+codes read with a bit between levels, and the worst setup, hold and
+clock-to-q over both rails. Setup is held to the block budget of 0.3 ns.
+
+==================== ====== ======== ========= ========= ============
+Crossing             Wrong  Between  Setup, ns Hold, ns  Clock-to-q,
+                     codes  levels                       ns
+==================== ====== ======== ========= ========= ============
+ss_cold_vdd_high     0      0        0.240     -0.074    0.109
+ff_hot_supplies_low  0      0        0.258     -0.081    0.125
+sf_cold              0      0        0.261     -0.067    0.123
+sf_hot               0      0        0.284     -0.077    0.132
+fs_cold              0      0        0.208     -0.065    0.119
+fs_hot               0      0        0.278     -0.074    0.124
+==================== ====== ======== ========= ========= ============
+
+Every hold figure is negative, so it stays below the track-and-hold's
+turn-on delay as the block budget requires. The worst setup, 0.284 ns at
+sf_hot, is within the budget at every crossing. At the sign-off corner
+ss_cold the setup of 0.341 ns is listed as a miss of the first cut.
+
+5 Encoder
+=========
+
+encoder checks the 16 codes and 182 single bubbles at operating points,
+then times the slowest output steps. The budget is 5 ns. The table below
+gives the results.
+
+==================== ======== ======== ============
+Crossing             Cases    Errors   Settling, ns
+==================== ======== ======== ============
+ss_cold_vdd_high     198      0        0.56
+ff_hot_supplies_low  198      0        0.55
+ss_cold_vddio_high   198      0        0.99
+sf_cold              198      0        0.56
+sf_hot               198      0        0.57
+fs_cold              198      0        0.56
+fs_hot               198      0        0.56
+ff_hot_passives_wcs  198      0        0.39
+ss_cold_passives_bcs 198      0        0.99
+trim0_vdd_high       198      0        0.39
+trim31_vdd_low       198      0        0.99
+==================== ======== ======== ============
+
+6 Clock buffer
+==============
+
+clk_skew loads the buffer with the row, the encoder and the track-and-hold
+gates and measures the midpoint skew between ck and ckb, against the
+budget of 30 ps. The next table gives the skew with the 10% to 90% edges
+and the delay from the clock pin.
+
+==================== ========= ========= ========== =========
+Crossing             Skew, ps  ck edge,  ckb edge,  ck delay,
+                               ps        ps         ps
+==================== ========= ========= ========== =========
+ss_cold_vdd_high     9.6       75        85         114
+ff_hot_supplies_low  11.7      83        93         120
+ss_cold_vddio_high   10.9      110       126        175
+sf_cold              8.7       71        81         117
+sf_hot               10.3      79        90         122
+fs_cold              9.2       80        91         114
+fs_hot               12.0      91        103        120
+ff_hot_passives_wcs  9.4       64        72         89
+ss_cold_passives_bcs 10.9      110       126        175
+trim0_vdd_high       9.4       64        72         89
+trim31_vdd_low       10.9      110       126        175
+==================== ========= ========= ========== =========
+
+7 Track-and-hold and bank
+=========================
+
+The track-and-hold and the comparator bank are being redesigned, so their
+crossings are run after the redesign. Their rows stand in
+crossings/crossings.toml, th_track for the track-and-hold and bank_dc for
+the bank, and bank_resolution joins them once that bench exists. The
+table below shows what is open.
+
+=========== ========================== ===================================
+Block       Bench                      Figures at the crossings
+=========== ========================== ===================================
+th          th_track                   run after the redesign
+tiq_bank    bank_dc                    run after the redesign
+tiq_bank    bank_resolution            run after the redesign
+=========== ========================== ===================================
+
+Both present benches ran once at ss_cold_vdd_high on the first-cut
+circuits, only to show that they run from this configuration (set
+redesign). th_track gave a switch on-resistance of 32 ohm, a track time
+constant of 0.51 ns and a held error of 21.6 mV against the 2.5 mV budget,
+the miss already listed for the first cut. bank_dc found trim code 16 and
+gave a DNL of 0.037 LSB, an INL of 0.020 LSB and a full scale of 0.399 Vpp
+with no missing code.
+
+8 Misses
+========
+
+No row of the LDO, the flip-flop row, the encoder or the clock buffer
+misses at any crossing. The closest are the row's setup of 0.284 ns at
+sf_hot against its 0.3 ns budget, and the detector's threshold of 1.028 V
+at ss_cold_vdd_high (section 3.3).
+
+Before commit c36d823, ff_row gave no figures at ss_cold_vdd_high and
+ff_hot_supplies_low. The bench looked for each data crossing up to 3 ns
+after the clock edge, and in the hold test of edge 24 its copy of the
+bank's fifteenth output stage (a 0.15 um NMOS against a 90 um PMOS) reached
+mid-rail later than that. On ss_cold_vdd_high it took 4.4 ns from the step
+of its input with a 1.08 V rail and 3.2 ns with a 1.32 V rail, and on
+ff_hot_supplies_low 3.1 ns with a 1.08 V rail. The window now reaches 5 ns
+after the edge. The measure takes the first crossing after the window
+opens, so a crossing found within 3 ns is the same with the wider window.
+The row captured every code in both runs. The slow falling edge is that of
+the bank's own last stage, and it bears on the bank's resolution time,
+which is part of the bank's redesign.
