@@ -206,3 +206,18 @@ brought it to 0.341 ns. The 0.3 ns goal is still missed.
 With ck low, the slave of each code flip-flop is off and its output had no
 DC path, so the operating point and the held code wandered. The slave now
 has a weak keeper that closes while ck is low.
+
+4.3 Row bench missed late data at two crossings
+-----------------------------------------------
+
+Bench ff_row at the crossings ss_cold_vdd_high and ff_hot_supplies_low of
+crossings/crossings.toml. The bench looked for each data crossing up to
+3 ns after the clock edge. In the hold test of edge 24, its copy of the
+first cut's fifteenth output stage, a 0.15 um NMOS against a 90 um PMOS,
+reached mid-rail 4.4 ns after its input stepped at ss, -40 C, with a
+1.08 V rail under a 1.32 V vdd, and 3.1 ns after at ff, 85 C, with a
+1.08 V vdd. The measure found nothing and the run was void. The window now
+reaches 5 ns. A crossing found within 3 ns is the same with the wider
+window, since the measure takes the first crossing after the window opens.
+The row captured every code in both runs. The fix came with commit
+c36d823.
