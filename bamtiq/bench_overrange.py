@@ -5,7 +5,9 @@
 
 The track-and-hold drives the bank while vin sits at 0, sits at vddio,
 alternates between 0 and vddio from one sample to the next, and alternates
-between 0.15 and 1.05 V. Every kit MOS of both blocks is checked over the
+between 0.15 and 1.05 V. The bank runs on the LDO at a fixed trim code and
+drives the flip-flop row and encoder, clocked by the clock buffer as in the
+macro. Every kit device of the track-and-hold and bank is checked over the
 whole run, and the highest held and switch-input voltages are printed.
 """
 import sys
@@ -19,8 +21,9 @@ PERIOD = 10e-9
 EDGE = 50e-12
 INPUT_EDGE = 0.2e-9
 HOLD_DELAY = 4.5e-9
-BANK_RAIL = 1.2
+TRIM_CODE = 16
 LEVELS = 15
+OUTPUTS = ("d0", "d1", "d2", "d3", "t8", "vtiq_ok")
 
 # case name, samples, input per sample ("io" is vddio)
 CASES = [
@@ -35,7 +38,9 @@ def input_wave():
     """PWL of vin, the time window of each case, and the sample count.
 
     Sample n tracks from (n + 0.5) PERIOD and is taken at (n + 1) PERIOD. The
-    input steps in the middle of the hold phase before it.
+    input steps in the middle of the hold phase before it. The clock starts
+    high, in track, since the operating point of the LDO and the hold node
+    fails in hold.
     """
     levels = []
     windows = []
@@ -54,25 +59,36 @@ def input_wave():
 
 def deck(header, netlist, wave, stop, saves):
     outputs = " ".join(f"t{k}" for k in range(1, LEVELS + 1))
+    captured = " ".join(f"q{k}" for k in range(1, LEVELS + 1))
+    loads = "\n".join(f"cload_{pin} {pin} 0 5f" for pin in OUTPUTS)
+    wires = "\n".join(f"cwire_t{k} t{k} 0 3f" for k in range(1, LEVELS + 1))
     return f"""* track-and-hold and bank with the input at the rails
 {header}
 {netlist}
 vdd vdd 0 {{vdd}}
 vddio vddio 0 {{vddio}}
-vtiq vtiq 0 {BANK_RAIL}
 vref_source vref_source 0 {{vref}}
 rref vref_source vref {search.SOURCE_OHMS}
 vin_source vin_source 0 pwl({wave})
 rin vin_source vin {search.SOURCE_OHMS}
 vsel_source sel_source 0 0
 rsel sel_source sel_ref 200
-vck_source ck_source 0 pulse(0 {{vdd}} {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
-rck ck_source ck 50
-vckb_source ckb_source 0 pulse({{vdd}} 0 {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
-rckb ckb_source ckb 50
+vclk_source clk_source 0 pulse({{vdd}} 0 {PERIOD:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
+rclk clk_source clk 50
+{search.trim_sources(TRIM_CODE)}
+xclock clk ck ckb vdd 0 clkgen
 xdut vin vref sel_ref ck ckb hold vdd vddio 0 th
+xrail vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo
 xbank hold {outputs} vtiq 0 tiq_bank
-.option method=gear
+xcapture {outputs} b0 b1 b2 b3 ck ckb {captured} d0 d1 d2 d3 t8 vdd 0 ff_row
+xencode {captured} b0 b1 b2 b3 vdd 0 encoder
+chold hold 0 20f
+cvtiq vtiq 0 50f
+cck ck 0 20f
+cckb ckb 0 20f
+{wires}
+{loads}
+.option method=gear itl1=500 itl2=200
 .save {' '.join(sorted(saves))}
 .tran 20p {stop:g}
 .end
@@ -112,7 +128,7 @@ def main():
 
     # devices of both blocks
     table = stress.subcircuits(netlist)
-    for cell in ("th", "tiq_bank"):
+    for cell in ("th", "tiq_bank", "ldo", "ff_row", "encoder", "clkgen"):
         if cell not in table:
             raise SystemExit(f"the netlist holds no subcircuit {cell}")
     devices = list(stress.flatten(table, "th", "xdut.", {
@@ -126,12 +142,16 @@ def main():
     raw, _ = spice.run(deck(header, netlist, wave, stop, saves), folder, "overrange", timeout=900)
     data = spice.read_raw(raw)
 
-    # worst stress, whole run and each case
+    # worst stress and forward bias, whole run and each case
     worst = stress.worst(devices, data)
+    forward = stress.forward(devices, data)
     for name, start, end in windows:
-        part = stress.worst(devices, windowed(data, start, end))
-        print(f"{name}: lv {part['lv'][0]:.3f} V ({part['lv'][1]}), "
-              f"hv {part['hv'][0]:.3f} V ({part['hv'][1]})", file=sys.stderr)
+        part = windowed(data, start, end)
+        stressed = stress.worst(devices, part)
+        biased = stress.forward(devices, part)
+        print(f"{name}: lv {stressed['lv'][0]:.3f} V ({stressed['lv'][1]}), "
+              f"hv {stressed['hv'][0]:.3f} V ({stressed['hv'][1]}), "
+              f"forward {biased[0]:.3f} V ({biased[1]})", file=sys.stderr)
 
     # held voltage with vin at vddio
     vdd = float(numpy.max(numpy.real(data["v(vdd)"])))
@@ -142,6 +162,7 @@ def main():
 
     print(f"lv_stress_v = {worst['lv'][0]:.4f}")
     print(f"hv_stress_v = {worst['hv'][0]:.4f}")
+    print(f"forward_bias_v = {forward[0]:.4f}")
     print(f"held_max_v = {float(numpy.max(held)):.4f}")
     print(f"track_max_v = {float(numpy.max(numpy.real(data['v(xdut.track)']))):.4f}")
     return 0

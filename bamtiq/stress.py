@@ -1,10 +1,14 @@
 # ----------------------------------------------------------------------------
-# stress.py : worst terminal voltages of every kit MOS
+# stress.py : worst terminal and junction voltages of kit devices
 # ----------------------------------------------------------------------------
-"""Flattens the project's subcircuits and finds each MOS's worst voltage.
+"""Flattens the project's subcircuits and finds each device's worst voltage.
 
-A device's stress is the largest of |Vgs|, |Vgd|, |Vgb| and |Vds| over the
+A MOS's stress is the largest of |Vgs|, |Vgd|, |Vgb| and |Vds| over the
 run. lv devices are held to 1.65 V and hv devices to 3.3 V elsewhere.
+
+Forward bias is the largest voltage across a junction in its forward
+direction: bulk above drain or source for an NMOS, drain or source above
+bulk for a PMOS, and anode above cathode for the kit's diodes and wells.
 """
 import re
 
@@ -14,6 +18,13 @@ from bamtiq.measure import MeasurementError
 
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
 GROUND = {"0", "gnd"}
+
+# kit diode subcircuits: (anode, cathode) terminal indices of each junction
+DIODES = {
+    "isolbox": [(0, 1), (2, 1)],    # isolated p-well to NWell ring, substrate to ring
+    "dantenna": [(0, 1)],
+    "dpantenna": [(0, 1)],
+}
 
 
 def _lines(text):
@@ -51,7 +62,11 @@ def subcircuits(text):
 
 
 def flatten(table, top, prefix, ports_to_nodes):
-    """Yield (path, flavour, kind, [d, g, s, b]) for every kit MOS under top."""
+    """Yield (path, flavour, kind, nodes) for every kit MOS and diode under top.
+
+    A MOS has flavour lv or hv, kind nmos or pmos and nodes [d, g, s, b]. A
+    kit diode has flavour diode, its model as kind and its terminals as nodes.
+    """
     ports, instances = table[top]
     for name, nodes, model in instances:
         mapped = []
@@ -68,6 +83,11 @@ def flatten(table, top, prefix, ports_to_nodes):
             if len(mapped) != 4:
                 raise MeasurementError(f"{path} has {len(mapped)} terminals")
             yield path, match.group(1).lower(), match.group(2).lower(), mapped
+        elif model in DIODES:
+            needed = 1 + max(max(pair) for pair in DIODES[model])
+            if len(mapped) != needed:
+                raise MeasurementError(f"{path} has {len(mapped)} terminals, {model} has {needed}")
+            yield path, "diode", model, mapped
         elif model in table:
             inner_ports = table[model][0]
             if len(inner_ports) != len(mapped):
@@ -75,9 +95,8 @@ def flatten(table, top, prefix, ports_to_nodes):
             yield from flatten(table, model, f"{path}.", dict(zip(inner_ports, mapped)))
 
 
-def worst(devices, data):
-    """Worst stress by flavour: {'lv': (volts, device), 'hv': (volts, device)}."""
-    result = {"lv": (0.0, ""), "hv": (0.0, "")}
+def _waves(data):
+    """Node name -> real trace, with a zero trace for ground."""
     zero = None
 
     def wave(node):
@@ -89,11 +108,23 @@ def worst(devices, data):
         key = f"v({node})"
         if key not in data:
             raise MeasurementError(f"node {node} was not saved")
-        return numpy.real(data[key])
+        trace = numpy.real(data[key])
+        if not numpy.all(numpy.isfinite(trace)):
+            raise MeasurementError(f"node {node} holds a value that is not finite")
+        return trace
 
+    return wave
+
+
+def worst(devices, data):
+    """Worst stress by flavour: {'lv': (volts, device), 'hv': (volts, device)}."""
+    result = {"lv": (0.0, ""), "hv": (0.0, "")}
+    wave = _waves(data)
     count = 0
-    for path, flavour, _, (drain, gate, source, bulk) in devices:
-        d, g, s, b = wave(drain), wave(gate), wave(source), wave(bulk)
+    for path, flavour, _, nodes in devices:
+        if flavour not in result:
+            continue
+        d, g, s, b = (wave(node) for node in nodes)
         peak = max(numpy.max(numpy.abs(g - s)), numpy.max(numpy.abs(g - d)),
                    numpy.max(numpy.abs(g - b)), numpy.max(numpy.abs(d - s)))
         count += 1
@@ -101,4 +132,31 @@ def worst(devices, data):
             result[flavour] = (float(peak), path)
     if count == 0:
         raise MeasurementError("no kit MOS found under the top cell")
+    return result
+
+
+def junctions(kind, nodes):
+    """(anode, cathode) node pairs of a device's junctions."""
+    if kind == "nmos":
+        drain, _, source, bulk = nodes
+        return [(bulk, drain), (bulk, source)]
+    if kind == "pmos":
+        drain, _, source, bulk = nodes
+        return [(drain, bulk), (source, bulk)]
+    if kind in DIODES:
+        return [(nodes[anode], nodes[cathode]) for anode, cathode in DIODES[kind]]
+    raise MeasurementError(f"no junctions known for {kind}")
+
+
+def forward(devices, data):
+    """Worst forward bias of any junction: (volts, device)."""
+    wave = _waves(data)
+    result = None
+    for path, _, kind, nodes in devices:
+        for anode, cathode in junctions(kind, nodes):
+            peak = float(numpy.max(wave(anode) - wave(cathode)))
+            if result is None or peak > result[0]:
+                result = (peak, path)
+    if result is None:
+        raise MeasurementError("no junction found under the top cell")
     return result

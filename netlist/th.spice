@@ -5,25 +5,76 @@
 .subckt th vin vref sel_ref ck ckb hold vdd vddio vss
 
 * ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+xrbias vddio nbias vss rhigh w=0.5u l=50u b=7                  $ about 1.2 Mohm, 2 uA at tt
+xmbn   nbias nbias vss vss sg13_hv_nmos w=2u l=2u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ diode, long L for mirror accuracy
+xmtail tail nbias vss vss sg13_hv_nmos w=2u l=2u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ amplifier tail, 1x
+xmpn   pbias nbias vss vss sg13_hv_nmos w=2u l=2u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ 1x into the PMOS diode
+xmpd   pbias pbias vddio vddio sg13_hv_pmos w=2u l=2u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ PMOS diode
+cw_nb  nbias vss 5f                                            $ wire estimate
+cw_pb  pbias vss 5f                                            $ wire estimate
+cw_tl  tail vss 3f                                             $ wire estimate
+
+* ----------------------------------------------------------------------------
+* Select rail regulator
+* ----------------------------------------------------------------------------
+* srail = vref x 4.4 and vlow = vref x 2.1, from one divider whose foot is
+* held at vref. Neither follows vddio or a threshold stack, so no hv gate on
+* srail sees more than about 2.8 V at any corner or vddio.
+xmsr   vrs pbias vddio vddio sg13_hv_pmos w=2u l=2u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ follower current, 1x
+xmsf   fbs pbias vddio vddio sg13_hv_pmos w=2u l=2u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ follower current, 1x
+xmfr   vss vref vrs vrs sg13_hv_pmos w=10u l=1u ng=1
++      ad=3.4p as=3.4p pd=20.68u ps=20.68u                     $ level shift of vref, about 0.75 V
+xmff   vss fb fbs fbs sg13_hv_pmos w=10u l=1u ng=1
++      ad=3.4p as=3.4p pd=20.68u ps=20.68u                     $ matches xmfr
+* error amplifier, output on the vref side
+xma1   sdrv vrs tail vss sg13_hv_nmos w=4u l=1u ng=1
++      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ vref side
+xma2   omir fbs tail vss sg13_hv_nmos w=4u l=1u ng=1
++      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ feedback side
+xmmd   omir omir vddio vddio sg13_hv_pmos w=2u l=1u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ mirror input
+xmmo   sdrv omir vddio vddio sg13_hv_pmos w=2u l=1u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ mirror output
+xmpass srail sdrv vddio vddio sg13_hv_pmos w=8u l=0.5u ng=1
++      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ 12 uA within 0.3 V of vddio at ss_cold
+xccm   sdrv srail cap_cmim w=26u l=26u                         $ 1 pF Miller, about 10x below the rail pole
+* divider, about 10 uA
+xrdt   srail nwt vss rhigh w=1u l=24u b=2                      $ 106 kohm, srail to the PMOS well tap
+xrdw   nwt vlow vss rhigh w=1u l=31u                           $ 44 kohm, well tap 0.4 V over vlow
+xrdm   vlow fb vss rhigh w=1u l=23u b=1                        $ 66 kohm, vlow = 2.1 x vref
+xrdb   fb vss vss rhigh w=1u l=42u                             $ 60 kohm, 10 uA
+xcsr   srail vss cap_cmim w=52u l=52u                          $ 4 pF, absorbs the select drivers' charge
+xcnw   nwt vss cap_cmim w=26u l=26u                            $ 1 pF, holds the mux PMOS wells
+xcvl   vlow vss cap_cmim w=18u l=18u                           $ 0.5 pF, holds the clamp level and cascodes
+cw_vrs vrs vss 3f                                              $ wire estimate
+cw_fbs fbs vss 3f                                              $ wire estimate
+cw_fb  fb vss 3f                                               $ wire estimate
+cw_sd  sdrv vss 3f                                             $ wire estimate
+cw_om  omir vss 3f                                             $ wire estimate
+cw_sr  srail vss 5f                                            $ wire estimate
+cw_nwt nwt vss 5f                                              $ wire estimate
+cw_vlo vlow vss 3f                                             $ wire estimate
+
+* ----------------------------------------------------------------------------
 * Clamp gate bias
 * ----------------------------------------------------------------------------
-* vgc = vlow + Vgs of a clamp replica, so the clamp stops near vlow at every
-* corner. vlow spans about 0.2 V over the corners, highest at ss_cold,
-* which keeps the clamp open at 1.05 V there.
-xrb1   vddio vgc vss   rppd w=0.5u l=60u b=4                   $ 300 um, about 10 uA
-xdrep  vgc vgc vlow vss sg13_hv_nmos w=4u l=0.45u ng=1
-+      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ clamp replica, 1/80 of its W
-xrb2   vlow bias1 vss  rppd w=0.5u l=30u b=0                   $ vddio share of vlow
-xdb1   bias1 bias1 bias2 vss sg13_lv_nmos w=4u l=1u ng=1
-+      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ bias diode
-xdb2   bias2 bias2 bias3 vss sg13_lv_nmos w=4u l=1u ng=1
-+      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ bias diode
-xdb3   bias3 bias3 vss vss sg13_lv_nmos w=4u l=1u ng=1
-+      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ bias diode
+* vgc = vlow + Vgs of a replica run near the clamp's own current density
+* with vin at the rail, so the clamp stops near vlow at every corner.
+xmrep  vgc pbias vddio vddio sg13_hv_pmos w=0.5u l=2u ng=1
++      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ quarter of xmpd, 0.5 uA
+xdrep  vgc vgc vlow vss sg13_hv_nmos w=8u l=0.45u ng=1
++      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ clamp replica, 1/40 of its W
 * The clamp's gate and source capacitance kick vgc at every vin edge.
 xcgc   vgc vss cap_cmim w=70u l=70u                            $ 7.4 pF, holds vgc through vin edges
 cw_vgc vgc vss 5f                                              $ wire estimate
-cw_vlo vlow vss 2f                                             $ wire estimate
 
 * ----------------------------------------------------------------------------
 * Input clamp
@@ -34,23 +85,6 @@ xclamp vin vgc clamped vss sg13_hv_nmos w=320u l=0.45u ng=16
 * creep above vlow on leakage alone.
 xbleed clamped vss vss rppd w=0.5u l=100u b=9                  $ about 500 kohm, 3 uA at 1.5 V
 cw_cl  clamped vss 10f                                         $ wire estimate
-
-* ----------------------------------------------------------------------------
-* Select rail
-* ----------------------------------------------------------------------------
-* Shunt stack of four hv PMOS diodes from vddio. The rail sits near 2.8 V
-* at tt and ff_hot, and follows vddio less the resistor's drop at ss_cold.
-xrsr   vddio srail vss rppd w=0.5u l=50u b=1                   $ 100 um, shunt current below 10 uA
-xds1   srs1 srs1 srail srail sg13_hv_pmos w=8u l=0.45u ng=1
-+      ad=2.72p as=2.72p pd=16.7u ps=16.7u                     $ own well, so no body effect
-xds2   srs2 srs2 srs1 srs1 sg13_hv_pmos w=8u l=0.45u ng=1
-+      ad=2.72p as=2.72p pd=16.7u ps=16.7u                     $ same as xds1
-xds3   srs3 srs3 srs2 srs2 sg13_hv_pmos w=8u l=0.45u ng=1
-+      ad=2.72p as=2.72p pd=16.7u ps=16.7u                     $ same as xds1
-xds4   vss vss srs3 srs3 sg13_hv_pmos w=8u l=0.45u ng=1
-+      ad=2.72p as=2.72p pd=16.7u ps=16.7u                     $ same as xds1
-xcsr   srail vss cap_cmim w=52u l=52u                          $ 4 pF, charges selhb's decoupling
-cw_sr  srail vss 5f                                            $ wire estimate
 
 * ----------------------------------------------------------------------------
 * Level shifter and select drivers
@@ -76,77 +110,109 @@ cw_ls1 lsout1 vss 2f                                           $ wire estimate
 cw_ls2 lsout2 vss 2f                                           $ wire estimate
 * selh is high while sel_ref is 1, selhb while it is 0
 xdrn1  selh lsout1 vss vss sg13_hv_nmos w=3u l=0.45u ng=1
-+      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ drives the ref gate
++      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ drives the ref NMOS and signal PMOS
 xdrp1  selh lsout1 srail srail sg13_hv_pmos w=6u l=0.4u ng=1
-+      ad=2.04p as=2.04p pd=12.7u ps=12.7u                     $ drives the ref gate
++      ad=2.04p as=2.04p pd=12.7u ps=12.7u                     $ drives the ref NMOS and signal PMOS
 xdrn2  selhb lsout2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1
-+      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ drives the signal gate
++      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ drives the signal NMOS and ref PMOS
 xdrp2  selhb lsout2 srail srail sg13_hv_pmos w=6u l=0.4u ng=1
 +      ad=2.04p as=2.04p pd=12.7u ps=12.7u                     $ charges 1.5 pF in a few ns
 cw_sh  selh vss 10f                                            $ wire estimate, to the mux
 cw_shb selhb vss 10f                                           $ wire estimate, to the mux
-* The signal NMOS's channel lifts selhb at every input step. Without this
-* capacitor the gate rose above 4 V with vin stepping to the vddio rail.
+* The signal NMOS's channel lifts selhb at every input step.
 xcshb  selhb vss cap_cmim w=32u l=32u                          $ 1.5 pF
+xcsh   selh vss cap_cmim w=32u l=32u                           $ 1.5 pF, as selhb for the signal PMOS
 
 * ----------------------------------------------------------------------------
 * Reference mux
 * ----------------------------------------------------------------------------
-* NMOS only, since the clamp keeps the input under 1.5 V and a PMOS leg
-* would put the select rail across its gate oxide.
+* Transmission gates. The PMOS wells sit on nwt, above the clamped input and
+* the reference, with less body effect than on srail.
 xmuxn  clamped selhb track vss sg13_hv_nmos w=100u l=0.45u ng=10
 +      ad=19p as=22p pd=104u ps=124u                           $ 25 to 35 ohm at 1.05 V
+xmuxp  clamped selh track nwt sg13_hv_pmos w=100u l=0.45u ng=10
++      ad=19p as=22p pd=104u ps=124u                           $ lowers Ron at the top of the range
 xrefn  vref selh track vss sg13_hv_nmos w=100u l=0.45u ng=10
++      ad=19p as=22p pd=104u ps=124u                           $ same as the signal side
+xrefp  vref selhb track nwt sg13_hv_pmos w=100u l=0.45u ng=10
 +      ad=19p as=22p pd=104u ps=124u                           $ same as the signal side
 cw_trk track vss 20f                                           $ wire estimate, mux to switch
 
 * ----------------------------------------------------------------------------
-* Track switch and bulk selector
+* Track switch and its well
 * ----------------------------------------------------------------------------
-* The switch sits in an isolated p-well (pwell) held at the lower of its two
-* terminals, so the boosted gate never leads its bulk by more than vdd.
+* The switch sits in an isolated p-well (pwell). In track the well follows
+* track through xwt, so the boosted gate leads its bulk by vdd. In hold the
+* well is pulled to vss once the gate is down, so no junction of the well
+* is forward-biased while track moves.
 xsw    track gate hold pwell sg13_lv_nmos w=20u l=0.13u ng=4
-+      ad=3.8p as=5.3p pd=21.5u ps=32.1u                       $ 40 to 60 ohm at Vgs = vdd
-xbs1   pwell hold track pwell sg13_lv_nmos w=1u l=0.13u ng=1
-+      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ bulk selector, small
-xbs2   pwell track hold pwell sg13_lv_nmos w=1u l=0.13u ng=1
-+      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ bulk selector, small
-cw_pw  pwell vss 10f                                           $ well-to-deep-well estimate
++      ad=5.3p as=3.8p pd=32.1u ps=21.5u                       $ 40 to 60 ohm, hold on the inner strips
+xwt    track gate pwell pwell sg13_lv_nmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to track in track
+xwd    pwell gatelow vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vss once the gate is down
+xiso   pwell vddio vss isolbox w=10u l=12u                     $ 86 fF, ring on vddio above the input
+cw_pw  pwell vss 5f                                            $ wire estimate
 cw_hld hold vss 20f                                            $ wire estimate, to the bank
 
 * ----------------------------------------------------------------------------
-* Hold capacitor
+* Hold capacitor and charge cancellation
 * ----------------------------------------------------------------------------
 xchold hold vss cap_cmim w=25.8u l=25.8u                       $ 1 pF
+* lowd rises after the switch is off and returns about half its channel
+* charge to hold.
+xcinj  lowd hold cap_cmim w=3u l=3u                            $ 14 fF, half the channel charge over vdd
+
+* ----------------------------------------------------------------------------
+* Gate-low detector
+* ----------------------------------------------------------------------------
+* gatelow is high in hold once the switch gate is below about 0.6 V, and
+* stays high at the start of track until the gate has first charged. It
+* holds bootb at vss while the gate charges and pulls the well down only
+* after the switch is off.
+xglp   gatelow ck vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ weak, trips near the hv threshold
+xgln   gatelow gate vss vss sg13_hv_nmos w=2u l=0.45u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ senses the boosted gate
+xlb1n  lowb gatelow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ buffer, minimum
+xlb1p  lowb gatelow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ buffer, minimum
+xlb2n  lowd lowb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ drives xcinj
+xlb2p  lowd lowb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ drives xcinj
+cw_gl  gatelow vss 3f                                          $ wire estimate
+cw_lb  lowb vss 1f                                             $ wire estimate
+cw_ld  lowd vss 2f                                             $ wire estimate
 
 * ----------------------------------------------------------------------------
 * Bootstrap
 * ----------------------------------------------------------------------------
-xcboot boott bootb cap_cmim w=20u l=20u                        $ 600 fF, about 8x the gate load
+xcboot boott bootb cap_cmim w=25.8u l=25.8u                    $ 1 pF, 12x the gate load, 0.1 V lost to it
 cw_bt  boott vss 3f                                            $ wire estimate
 cw_bb  bootb vss 3f                                            $ wire estimate
 cw_g   gate vss 5f                                             $ wire estimate
 cw_gp  passg vss 2f                                            $ wire estimate
 
 * recharge in hold
-xbdn   bootb ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-+      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ resets bootb in hold
+xbdn   bootb gatelow vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ resets bootb, holds it while the boost starts
 xbup   boott gate vdd boott sg13_lv_pmos w=2u l=0.13u ng=1
 +      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ recharges boott in hold
 
 * boost path in track
 xpass  gate passg boott boott sg13_lv_pmos w=4u l=0.13u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ boott to gate, 8x gate load
-* bootb dips about 0.45 V below vss while the gate charges, so the two
-* devices between ck and passg are hv.
 xpgck  passg ck bootb vss sg13_hv_nmos w=3u l=0.45u ng=1
 +      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ starts the boost
 xpgg   passg gate bootb vss sg13_hv_nmos w=1u l=0.45u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ holds passg at bootb in track
 * Lifts passg at the sampling edge so that the gate pull-down does not
-* drain the bootstrap capacitor through xpass.
-xpgoff passg ck vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1
-+      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ turns xpass off first
+* drain the bootstrap capacitor through xpass. Its well sits on nwt, since
+* passg follows bootb up to the clamp level in track.
+xpgoff passg ck vdd nwt sg13_hv_pmos w=8u l=0.4u ng=1
++      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ turns xpass off first, outpulls xpgg
 * The bottom plate follows track through an hv device of modest width, so
 * the gate climbs no faster than hold can follow. At 1 um the boost took
 * 5 ns at ss_cold and 1.05 V was never reached.
