@@ -10,6 +10,7 @@ drives the flip-flop row and encoder, clocked by the clock buffer as in the
 macro. Every kit device of the track-and-hold and bank is checked over the
 whole run, and the highest held and switch-input voltages are printed.
 """
+import re
 import sys
 
 import numpy
@@ -22,6 +23,9 @@ EDGE = 50e-12
 INPUT_EDGE = 0.2e-9
 HOLD_DELAY = 4.5e-9
 TRIM_CODE = 16
+START = "0.6"
+SETTLE = 2
+RAIL_GUESS = 1.2
 LEVELS = 15
 OUTPUTS = ("d0", "d1", "d2", "d3", "t8", "vtiq_ok")
 
@@ -38,11 +42,11 @@ def input_wave():
     """PWL of vin, the time window of each case, and the sample count.
 
     Sample n tracks from (n + 0.5) PERIOD and is taken at (n + 1) PERIOD. The
-    input steps in the middle of the hold phase before it. The clock starts
-    high, in track, since the operating point of the LDO and the hold node
-    fails in hold.
+    input steps in the middle of the hold phase before it. The run starts in
+    track with vin at mid-range for SETTLE samples, since the operating point
+    leaves the bootstrap capacitor at an arbitrary charge.
     """
-    levels = []
+    levels = [START] * SETTLE
     windows = []
     for name, count, pattern in CASES:
         first = len(levels)
@@ -57,11 +61,32 @@ def input_wave():
     return " ".join(points), windows, len(values)
 
 
-def deck(header, netlist, wave, stop, saves):
+def nodesets(text):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", line.strip(), re.IGNORECASE)
+        if match:
+            value = float(match.group(2))
+            if not numpy.isfinite(value):
+                raise MeasurementError(f"operating point of {match.group(1)} is not finite")
+            lines.append(f".nodeset {match.group(1)}={value:.6g}")
+        elif line.strip() and not line.startswith("*"):
+            raise MeasurementError(f"unread line in the operating point file: {line}")
+    if not lines:
+        raise MeasurementError("the operating point file holds no node")
+    return "\n".join(lines)
+
+
+def deck(header, netlist, wave, analysis, parts=("th", "ldo", "row"), extra=""):
     outputs = " ".join(f"t{k}" for k in range(1, LEVELS + 1))
     captured = " ".join(f"q{k}" for k in range(1, LEVELS + 1))
     loads = "\n".join(f"cload_{pin} {pin} 0 5f" for pin in OUTPUTS)
     wires = "\n".join(f"cwire_t{k} t{k} 0 3f" for k in range(1, LEVELS + 1))
+    dut = "xdut vin vref sel_ref ck ckb hold vdd vddio 0 th"
+    rail = "xrail vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo"
+    row = (f"xcapture {outputs} b0 b1 b2 b3 ck ckb {captured} d0 d1 d2 d3 t8 vdd 0 ff_row\n"
+           f"xencode {captured} b0 b1 b2 b3 vdd 0 encoder\n{loads}")
     return f"""* track-and-hold and bank with the input at the rails
 {header}
 {netlist}
@@ -77,20 +102,18 @@ vclk_source clk_source 0 pulse({{vdd}} 0 {PERIOD:g} {EDGE:g} {EDGE:g} {PERIOD / 
 rclk clk_source clk 50
 {search.trim_sources(TRIM_CODE)}
 xclock clk ck ckb vdd 0 clkgen
-xdut vin vref sel_ref ck ckb hold vdd vddio 0 th
-xrail vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo
+{dut if "th" in parts else f"rhold vin hold {search.SOURCE_OHMS}"}
+{rail if "ldo" in parts else f"vtiq_source vtiq 0 {RAIL_GUESS}"}
 xbank hold {outputs} vtiq 0 tiq_bank
-xcapture {outputs} b0 b1 b2 b3 ck ckb {captured} d0 d1 d2 d3 t8 vdd 0 ff_row
-xencode {captured} b0 b1 b2 b3 vdd 0 encoder
+{row if "row" in parts else ""}
 chold hold 0 20f
 cvtiq vtiq 0 50f
 cck ck 0 20f
 cckb ckb 0 20f
 {wires}
-{loads}
 .option method=gear itl1=500 itl2=200
-.save {' '.join(sorted(saves))}
-.tran 20p {stop:g}
+{extra}
+{analysis}
 .end
 """
 
@@ -139,10 +162,25 @@ def main():
     saves = {f"v({node})" for *_, nodes in devices for node in nodes if node != "0"}
     saves |= {"v(ck)", "v(hold)", "v(xdut.track)", "v(vin_source)"}
 
-    raw, _ = spice.run(deck(header, netlist, wave, stop, saves), folder, "overrange", timeout=900)
-    data = spice.read_raw(raw)
+    # The operating point of the loaded blocks failed at some corners from all
+    # nodes at 0 V. The track-and-hold on an ideal bank rail and the LDO on
+    # its own each converge, and their nodes seed the run. At ss_cold the
+    # seeded operating point still failed at reltol 1e-4 and converged at
+    # 1e-3, which the whole bench uses too.
+    seeds = []
+    for name, parts in (("op_th", ("th",)), ("op_ldo", ("ldo",))):
+        spice.run(deck(header, netlist, wave, f".control\nop\nwrnodev {name}.ic\n.endc", parts),
+                  folder, name, timeout=900)
+        try:
+            seeds.append(nodesets((folder / f"{name}.ic").read_text()))
+        except OSError as failure:
+            raise MeasurementError(f"the operating point file cannot be read: {failure}") from None
+    seeds = "\n".join(seeds + [".option reltol=1e-3"])
+    analysis = f".save {' '.join(sorted(saves))}\n.tran 20p {stop:g}"
+    raw, _ = spice.run(deck(header, netlist, wave, analysis, extra=seeds), folder, "overrange", timeout=900)
+    data = windowed(spice.read_raw(raw), windows[0][1], stop)
 
-    # worst stress and forward bias, whole run and each case
+    # worst stress and forward bias, all cases and each case
     worst = stress.worst(devices, data)
     forward = stress.forward(devices, data)
     for name, start, end in windows:

@@ -34,18 +34,18 @@ xmfr   vss vref vrs vrs sg13_hv_pmos w=10u l=1u ng=1
 +      ad=3.4p as=3.4p pd=20.68u ps=20.68u                     $ level shift of vref, about 0.75 V
 xmff   vss fb fbs fbs sg13_hv_pmos w=10u l=1u ng=1
 +      ad=3.4p as=3.4p pd=20.68u ps=20.68u                     $ matches xmfr
-* error amplifier, output on the vref side
-xma1   sdrv vrs tail vss sg13_hv_nmos w=4u l=1u ng=1
-+      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ vref side
-xma2   omir fbs tail vss sg13_hv_nmos w=4u l=1u ng=1
+* Pair steering into a mirror of the pass device. The pass gate is a diode
+* node and no node of the loop is left at high impedance, so the operating
+* point converges beside the LDO at ss_cold, where a two-stage amplifier's
+* did not. The rail capacitor sets the one dominant pole.
+xma1   sgate vrs tail vss sg13_hv_nmos w=4u l=1u ng=1
++      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ vref side, its current is mirrored
+xma2   vddio fbs tail vss sg13_hv_nmos w=4u l=1u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ feedback side
-xmmd   omir omir vddio vddio sg13_hv_pmos w=2u l=1u ng=1
+xmsg   sgate sgate vddio vddio sg13_hv_pmos w=2u l=1u ng=1
 +      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ mirror input
-xmmo   sdrv omir vddio vddio sg13_hv_pmos w=2u l=1u ng=1
-+      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ mirror output
-xmpass srail sdrv vddio vddio sg13_hv_pmos w=8u l=0.5u ng=1
-+      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ 12 uA within 0.3 V of vddio at ss_cold
-xccm   sdrv srail cap_cmim w=26u l=26u                         $ 1 pF Miller, about 10x below the rail pole
+xmpass srail sgate vddio vddio sg13_hv_pmos w=20u l=1u ng=2
++      ad=3.6p as=7.2p pd=21.4u ps=42.7u                       $ 10x, pair balanced at 10 uA into the divider
 * divider, about 10 uA
 xrdt   srail nwt vss rhigh w=1u l=24u b=2                      $ 106 kohm, srail to the PMOS well tap
 xrdw   nwt vlow vss rhigh w=1u l=31u                           $ 44 kohm, well tap 0.4 V over vlow
@@ -57,11 +57,13 @@ xcvl   vlow vss cap_cmim w=18u l=18u                           $ 0.5 pF, holds t
 cw_vrs vrs vss 3f                                              $ wire estimate
 cw_fbs fbs vss 3f                                              $ wire estimate
 cw_fb  fb vss 3f                                               $ wire estimate
-cw_sd  sdrv vss 3f                                             $ wire estimate
-cw_om  omir vss 3f                                             $ wire estimate
+cw_sg  sgate vss 3f                                            $ wire estimate
 cw_sr  srail vss 5f                                            $ wire estimate
 cw_nwt nwt vss 5f                                              $ wire estimate
 cw_vlo vlow vss 3f                                             $ wire estimate
+* Initial guess only. From all nodes at zero, the operating point of the
+* rail loop needed gmin stepping, which failed in the decks with the LDO.
+.nodeset v(srail)=2.65 v(sgate)=2.5 v(fb)=0.6 v(vlow)=1.3
 
 * ----------------------------------------------------------------------------
 * Clamp gate bias
@@ -174,6 +176,8 @@ xglp   gatelow ck vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ weak, trips near the hv threshold
 xgln   gatelow gate vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 +      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ senses the boosted gate
+xglk   gatelow ck vss vss sg13_lv_nmos w=0.15u l=4u ng=1
++      ad=0.051p as=0.051p pd=0.98u ps=0.98u                   $ leak in track, sets gatelow with the gate low
 xlb1n  lowb gatelow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 +      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ buffer, minimum
 xlb1p  lowb gatelow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -219,11 +223,16 @@ xpgoff passg ck vdd nwt sg13_hv_pmos w=8u l=0.4u ng=1
 xbin   track gate bootb vss sg13_hv_nmos w=6u l=0.45u ng=1
 +      ad=2.04p as=2.04p pd=12.7u ps=12.7u                     $ boost ramp, about 1 ns at ss_cold
 
-* gate pull-down, cascoded since the gate reaches 2.8 V
-xgcas  gate vdd gatex vss sg13_hv_nmos w=6u l=0.45u ng=1
+* Gate pull-down, cascoded since the gate reaches 2.8 V. The cascode gate is
+* passg, so with track low the pull-down waits until xpass is off. Pulled
+* down at once, the gate drained boott through xpass and dragged bootb
+* 0.18 V below vss.
+xgcas  gate passg gatex vss sg13_hv_nmos w=6u l=0.45u ng=1
 +      ad=2.04p as=2.04p pd=12.7u ps=12.7u                     $ cascode, gate reaches 2.8 V
 xgdn   gatex ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ gate pull-down, sets the sampling edge
+xgkp   gatex ckb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
++      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ holds gatex at vdd in track
 cw_gx  gatex vss 2f                                            $ wire estimate
 
 .ends th

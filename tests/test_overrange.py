@@ -70,7 +70,7 @@ def test_windowed_missing_time_or_empty_window_fails():
 
 def test_input_wave_cases_follow_each_other():
     wave, windows, samples = bench_overrange.input_wave()
-    assert samples == sum(count for _, count, _ in bench_overrange.CASES)
+    assert samples == bench_overrange.SETTLE + sum(count for _, count, _ in bench_overrange.CASES)
     assert [name for name, _, _ in windows] == ["low", "rail", "alternate_rail", "alternate_range"]
-    assert wave.startswith("0 0 ")
+    assert wave.startswith("0 0.6 1.25e-08 0.6 1.27e-08 0.6 2.25e-08 0.6 2.27e-08 0 ")
     assert "{vddio}" in wave
