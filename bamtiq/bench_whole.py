@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy
 
 from bamtiq import corners, measure, search, spice, stress
+from bamtiq.bench_overrange import windowed
 
 PERIOD = 10e-9
 EDGE = 50e-12
@@ -123,12 +124,18 @@ def main(argv=None):
     power_mean = numpy.trapezoid(power[window], span) / (span[-1] - span[0])
     rail = numpy.real(data["v(xdut.vtiq)"])[window]
     disturbance = numpy.max(numpy.abs(rail - numpy.trapezoid(rail, span) / (span[-1] - span[0])))
-    worst = stress.worst(devices, data)
+    # Stress is taken from the hand-over on. Before the first clock edges the
+    # inner nodes of the flip-flops' clocked stacks, which no device drives
+    # at the operating point, hold what it left (2.1 V on one at ff_hot).
+    converting = windowed(data, HANDOVER, t[-1])
+    worst = stress.worst(devices, converting)
+    forward = stress.forward(devices, converting)
 
     log(f"codes off by one: {int(numpy.count_nonzero(error == 1))} of {error.size}")
     for n in numpy.nonzero(error >= 1)[0][:20]:
         log(f"sample {n}: held {held[n]:.4f} V expected {expected[n]} read {codes[n]}")
-    log(f"worst lv device {worst['lv'][1]}, worst hv device {worst['hv'][1]}")
+    log(f"worst lv device {worst['lv'][1]}, worst hv device {worst['hv'][1]}, "
+        f"worst junction {forward[1]}")
     print(f"trim_code = {code}")
     print(f"max_code_error_lsb = {int(error.max())}")
     print(f"codes_off_by_one = {int(numpy.count_nonzero(error == 1))}")
@@ -138,6 +145,7 @@ def main(argv=None):
     print(f"vtiq_disturbance_mv = {1e3 * disturbance:.3f}")
     print(f"lv_stress_v = {worst['lv'][0]:.4f}")
     print(f"hv_stress_v = {worst['hv'][0]:.4f}")
+    print(f"forward_bias_v = {forward[0]:.4f}")
     return 0
 
 

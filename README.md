@@ -100,9 +100,9 @@ names the commit of the tree that was simulated.
 | conversion_tt | at most 1 | 1 | | | LSB | whole | extracted bank | 866171d |
 | conversion | at most 1 | 1 | 1 | 1 | LSB | whole | extracted bank | 866171d |
 | power | at most 4 | 1.97 | | | mW | whole | extracted bank | 866171d |
-| ripple | at most 0.25 | | | | LSB | ripple | extracted bank | |
-| ldo_phase_margin, 0 to 1 mA | at least 45 | | | | deg | ldo_loop | extracted bank | |
-| ldo_startup | at most 5 | | | | us | ldo_startup | extracted bank | |
+| ripple | at most 0.25 | 0.053 | 0.083 | 0.037 | LSB | ripple | extracted bank | 769afd5 |
+| ldo_phase_margin, 0 to 1 mA | at least 45 | 82.1 | 73.7 | 77.4 | deg | ldo_loop | extracted bank | 769afd5 |
+| ldo_startup | at most 5 | 0.78 | 0.86 | 0.71 | us | ldo_startup | extracted bank | 769afd5 |
 
 The stretch row dnl_mismatch misses in 2 of 30 samples at tt, 1 of 30 at
 ss_cold and 2 of 30 at ff_hot, and gates nothing.
@@ -116,8 +116,8 @@ The project adds the rows in the next table to the specification's.
 | bank_resolution | at most 4.0 | 5.88 | 9.17 | 4.46 | ns | bank_resolution | extracted bank | 866171d |
 | held_input | at most 1 | 0.433 | 0.532 | 0.417 | LSB | whole | extracted bank | 866171d |
 | codes_seen | 16 | 16 | 16 | 16 | codes | whole | extracted bank | 866171d |
-| meta_capture | 0 | | | | LSB | ff_meta | schematic | |
-| meta_resolved | 0 | | | | levels | ff_meta | schematic | |
+| meta_capture | 0 | 0 | 0 | 0 | LSB | ff_meta | schematic | 769afd5 |
+| meta_resolved | 0 | 0 | 0 | 0 | levels | ff_meta | schematic | 769afd5 |
 
 bank_resolution misses at every corner on comparator 15 alone, whose PMOS
 works below threshold at the top of the range (doc/failures.rst, section
@@ -135,6 +135,9 @@ Other figures printed by the same runs are in the next table.
 | Codes off by one LSB, of 256 | 20 | 17 | 29 | | whole | 866171d |
 | Peak vtiq disturbance | 17.0 | 11.8 | 19.7 | mV | whole | 866171d |
 | Power | 1.97 | 1.20 | 3.25 | mW | whole | 866171d |
+| LDO crossover at 0 mA | 1.46 | 1.32 | 1.74 | MHz | ldo_loop | 769afd5 |
+| LDO gain margin, worst load | 15.3 | 11.1 | 15.8 | dB | ldo_loop | 769afd5 |
+| Rail peak at start-up | 1.44 | 1.40 | 1.46 | V | ldo_startup | 769afd5 |
 
 ### 4.5 Crossings
 
