@@ -13,7 +13,6 @@ import argparse
 import os
 import sys
 import time
-from pathlib import Path
 
 import numpy
 
@@ -25,7 +24,6 @@ EDGE = 50e-12
 HANDOVER = 20e-9
 SINE_HZ = 2e6
 READ_BEFORE_CAPTURE = 0.2e-9
-STDCELL = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def at(t, wave, instants):
@@ -38,12 +36,10 @@ def at(t, wave, instants):
 # 0.25 mV over a 70 ns run. At ss_cold the operating point needs the same
 # raised iteration limits as the rail decks of the search.
 def transient_deck(header, netlist, top, code, mid, amplitude, stop, saves):
-    stdcell = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / STDCELL
     loads = "\n".join(f"xload_{pin} load_{pin} {pin} vdd 0 sg13g2_inv_1"
                       for pin in ("d0", "d1", "d2", "d3", "t8", "vtiq_ok"))
     return f"""* whole macro at trim {code}
 {header}
-.include {stdcell}
 {netlist}
 {top}
 vdd vdd 0 {{vdd}}

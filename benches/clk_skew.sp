@@ -3,8 +3,6 @@ Clock buffer skew
 * clk_skew.sp : clock buffer skew and slew under full load
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * supplies
 Vdd vdd 0 {vdd}
 Vss vss 0 0

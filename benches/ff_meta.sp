@@ -9,8 +9,6 @@ Flip-flop row metastability at mid-scale
 * the captured bit changed with 21 levels, 20 times finer. Each level is
 * captured at one rising edge and its code read after the next.
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * With ck low the thermometer outputs are dynamic and have no DC path, so
 * the DC search of the trip failed through gmin stepping. 10 Gohm on every
 * node defines them and moves a held 8 fF node by under 1 mV in 5 ns.

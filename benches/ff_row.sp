@@ -10,8 +10,6 @@ Flip-flop row code, setup and hold
 * shifted by 20 ps on 22 and 23), edges 24 and 25 its own hold offset.
 * Offsets are measured at the pins, from the data and ck crossings.
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 .param vt = 1.08
 .param te = 25p
 
