@@ -26,6 +26,7 @@ TRIM_CODE = 16
 START = "0.6"
 SETTLE = 2
 RAIL_GUESS = 1.2
+OPTIONS = ".option reltol=1e-3 rshunt=1e12"
 LEVELS = 15
 OUTPUTS = ("d0", "d1", "d2", "d3", "t8", "vtiq_ok")
 
@@ -163,19 +164,24 @@ def main():
     saves |= {"v(ck)", "v(hold)", "v(xdut.track)", "v(vin_source)"}
 
     # The operating point of the loaded blocks failed at some corners from all
-    # nodes at 0 V. The track-and-hold on an ideal bank rail and the LDO on
-    # its own each converge, and their nodes seed the run. At ss_cold the
-    # seeded operating point still failed at reltol 1e-4 and converged at
-    # 1e-3, which the whole bench uses too.
-    seeds = []
-    for name, parts in (("op_th", ("th",)), ("op_ldo", ("ldo",))):
-        spice.run(deck(header, netlist, wave, f".control\nop\nwrnodev {name}.ic\n.endc", parts),
+    # nodes at 0 V, and at ss_cold at reltol 1e-4 even from a converged one.
+    # The track-and-hold on an ideal bank rail and the LDO on its own each
+    # converge. Their nodes seed the loaded blocks at reltol 1e-3, which the
+    # whole bench uses too, and those nodes seed the run. Every step puts
+    # 1 Tohm from each node to ground (1.5 pA at 1.5 V), without which the
+    # seeded operating point still failed at ss_cold.
+    seeds = ""
+    steps = (("op_th", ("th",)), ("op_ldo", ("ldo",)), ("op_all", ("th", "ldo", "row")))
+    for name, parts in steps:
+        analysis = f".control\nop\nwrnodev {name}.ic\n.endc"
+        spice.run(deck(header, netlist, wave, analysis, parts, extra=f"{seeds}\n{OPTIONS}"),
                   folder, name, timeout=900)
         try:
-            seeds.append(nodesets((folder / f"{name}.ic").read_text()))
+            found = nodesets((folder / f"{name}.ic").read_text())
         except OSError as failure:
             raise MeasurementError(f"the operating point file cannot be read: {failure}") from None
-    seeds = "\n".join(seeds + [".option reltol=1e-3"])
+        seeds = found if name == "op_all" else f"{seeds}\n{found}"
+    seeds += f"\n{OPTIONS}"
     analysis = f".save {' '.join(sorted(saves))}\n.tran 20p {stop:g}"
     raw, _ = spice.run(deck(header, netlist, wave, analysis, extra=seeds), folder, "overrange", timeout=900)
     data = windowed(spice.read_raw(raw), windows[0][1], stop)

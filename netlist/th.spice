@@ -174,8 +174,10 @@ xcinj  lowd hold cap_cmim w=3u l=3u                            $ 14 fF, half the
 * after the switch is off.
 xglp   gatelow ck vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ weak, trips near the hv threshold
-xgln   gatelow gate vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-+      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ senses the boosted gate
+xgln   gatelow gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ senses the boosted gate
+* The rising gate kicks gatelow through xgln before it pulls it down.
+xcgl   gatelow vss cap_cmim w=2.2u l=2.2u                      $ 7 fF, keeps gatelow within 0.2 V of vdd
 xglk   gatelow ck vss vss sg13_lv_nmos w=0.15u l=4u ng=1
 +      ad=0.051p as=0.051p pd=0.98u ps=0.98u                   $ leak in track, sets gatelow with the gate low
 xlb1n  lowb gatelow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
