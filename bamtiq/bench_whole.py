@@ -56,7 +56,7 @@ rsel sel_source sel_ref 200
 xdut vin vref clk sel_ref trim0 trim1 trim2 trim3 trim4 d0 d1 d2 d3 t8 vtiq_ok vdd vddio 0 bamtiq
 {loads}
 .save {' '.join(sorted(saves))}
-.option method=trap reltol=1e-3 itl1=500 itl2=200
+.option method=trap reltol=1e-3 itl1=500 itl2=200 rshunt=1e12
 .tran 0.2n {stop:g}
 .end
 """
