@@ -17,7 +17,7 @@ import time
 import numpy
 
 from bamtiq import corners, measure, search, spice, stress
-from bamtiq.bench_overrange import windowed
+from bamtiq.bench_overrange import nodesets, windowed
 
 PERIOD = 10e-9
 EDGE = 50e-12
@@ -35,7 +35,16 @@ def at(t, wave, instants):
 # run inside its time budget; held voltages agreed with 1e-4 and gear within
 # 0.25 mV over a 70 ns run. At ss_cold the operating point needs the same
 # raised iteration limits as the rail decks of the search.
-def transient_deck(header, netlist, top, code, mid, amplitude, stop, saves):
+#
+# With the switch's isolated well in place the operating point failed at
+# ss_cold through gmin and source stepping. A separate operating point in
+# gear with 1 Gohm from every node converges, and its nodes seed the run,
+# which keeps 1 Tohm so that no dynamic node of the flip-flops leaks away.
+SEED_OPTIONS = ".option method=gear reltol=1e-3 itl1=500 itl2=200 rshunt=1e9"
+RUN_OPTIONS = ".option method=trap reltol=1e-3 itl1=500 itl2=200 rshunt=1e12"
+
+
+def transient_deck(header, netlist, top, code, mid, amplitude, analysis, extra=""):
     loads = "\n".join(f"xload_{pin} load_{pin} {pin} vdd 0 sg13g2_inv_1"
                       for pin in ("d0", "d1", "d2", "d3", "t8", "vtiq_ok"))
     return f"""* whole macro at trim {code}
@@ -55,9 +64,8 @@ rsel sel_source sel_ref 200
 {search.trim_sources(code)}
 xdut vin vref clk sel_ref trim0 trim1 trim2 trim3 trim4 d0 d1 d2 d3 t8 vtiq_ok vdd vddio 0 bamtiq
 {loads}
-.save {' '.join(sorted(saves))}
-.option method=trap reltol=1e-3 itl1=500 itl2=200 rshunt=1e12
-.tran 0.2n {stop:g}
+{extra}
+{analysis}
 .end
 """
 
@@ -88,7 +96,16 @@ def main(argv=None):
     stop = HANDOVER + (arguments.conversions + 4) * PERIOD
 
     started = time.monotonic()
-    raw, _ = spice.run(transient_deck(header, netlist, top, code, mid, amplitude, stop, saves),
+    seed_analysis = ".control\nop\nwrnodev whole_op.ic\n.endc"
+    spice.run(transient_deck(header, netlist, top, code, mid, amplitude, seed_analysis, SEED_OPTIONS),
+              folder, "whole_op", timeout=900)
+    try:
+        seeds = nodesets((folder / "whole_op.ic").read_text())
+    except OSError as failure:
+        raise SystemExit(f"the operating point file cannot be read: {failure}")
+    analysis = f".save {' '.join(sorted(saves))}\n.tran 0.2n {stop:g}"
+    raw, _ = spice.run(transient_deck(header, netlist, top, code, mid, amplitude, analysis,
+                                      f"{seeds}\n{RUN_OPTIONS}"),
                        folder, "whole", timeout=3600)
     data = spice.read_raw(raw)
     log(f"transient: {len(data['time'])} points in {time.monotonic() - started:.0f} s of wall time")
