@@ -17,7 +17,8 @@ reach. crossings/crossings.toml lists them as corners, and ``make
 crossings`` runs the block benches there through ``signoff sim``, with its
 output under build/crossings/. CI does not run this configuration, because
 it is kept outside signoff/. Every figure in this document comes from the
-schematic, with junction areas and estimated wire loads.
+schematic, with junction areas and estimated wire loads, except the
+bank's, which come from its C-only extraction.
 
 The crossings are listed in the table below. Res and cap give the kit's
 corner for the rppd and cap_cmim devices, and typ stands for the kit's
@@ -74,6 +75,8 @@ row_window   c36d823 ff_row                           ss_cold_vdd_high, ff_hot_s
 row_skew     c36d823 ff_row                           sf_cold, sf_hot
 row_fs_hot   c36d823 ff_row                           fs_hot
 redesign     c36d823 th_track, bank_dc                ss_cold_vdd_high
+bank         017f32f bank_dc, bank_resolution         all eleven
+th           03915ae th_track                         all eleven
 ============ ======= ================================ ========================================
 
 The three commits differ only in the planted fault's files (56436de) and in
@@ -285,27 +288,63 @@ trim31_vdd_low       10.9      110       126        175
 7 Track-and-hold and bank
 =========================
 
-The track-and-hold and the comparator bank are being redesigned, so their
-crossings are run after the redesign. Their rows stand in
-crossings/crossings.toml, th_track for the track-and-hold and bank_dc for
-the bank, and bank_resolution joins them once that bench exists. The
-table below shows what is open.
+The bank ran from its C-only extraction, as in the sign-off configuration.
+bank_dc and bank_resolution ran at every crossing on the tree of commit
+017f32f (set bank, output in build/crossings_bank/), and th_track on that
+of commit 03915ae (set th, output in build/crossings_th/). bank_dc and bank_resolution run the trim search themselves,
+so the trim of trim0_vdd_high and trim31_vdd_low does not act on them, and
+those two crossings repeat ff_hot and ss_cold for the bank.
 
-=========== ========================== ===================================
-Block       Bench                      Figures at the crossings
-=========== ========================== ===================================
-th          th_track                   run after the redesign
-tiq_bank    bank_dc                    run after the redesign
-tiq_bank    bank_resolution            run after the redesign
-=========== ========================== ===================================
+The bank's figures are given in the table below. Resolution is the worst
+time of any comparator, which is comparator 15 at every crossing.
 
-Both present benches ran once at ss_cold_vdd_high on the first-cut
-circuits, only to show that they run from this configuration (set
-redesign). th_track gave a switch on-resistance of 32 ohm, a track time
-constant of 0.51 ns and a held error of 21.6 mV against the 2.5 mV budget,
-the miss already listed for the first cut. bank_dc found trim code 16 and
-gave a DNL of 0.037 LSB, an INL of 0.020 LSB and a full scale of 0.399 Vpp
-with no missing code.
+==================== ==== ======== ======== ========== ==========
+Crossing             Trim DNL, LSB INL, LSB Full scale Resolution
+                                            Vpp        ns
+==================== ==== ======== ======== ========== ==========
+ss_cold_vdd_high     18   0.040    0.040    0.400      9.05
+ff_hot_supplies_low  15   0.246    0.266    0.679      4.54
+ss_cold_vddio_high   18   0.040    0.040    0.400      8.99
+sf_cold              12   0.077    0.072    0.431      6.94
+sf_hot               9    0.141    0.162    0.577      6.49
+fs_cold              24   0.173    0.232    0.503      5.25
+fs_hot               22   0.191    0.254    0.653      5.24
+ff_hot_passives_wcs  15   0.256    0.285    0.678      4.24
+ss_cold_passives_bcs 18   0.043    0.037    0.401      9.70
+trim0_vdd_high       14   0.239    0.267    0.673      4.46
+trim31_vdd_low       18   0.040    0.040    0.400      9.17
+==================== ==== ======== ======== ========== ==========
+
+No code is missing at any crossing. The bank meets the specification's
+DNL, INL and full-scale rows everywhere, and misses the project's 4.0 ns
+resolution row everywhere, on comparator 15 alone (doc/failures.rst,
+section 2.5).
+
+The track-and-hold's figures are given in the next table. th_track failed
+its operating point at the four crossings at ss and -40 C
+(ss_cold_vdd_high, ss_cold_vddio_high, ss_cold_passives_bcs and
+trim31_vdd_low), through gmin and source stepping, and gave no figure
+there. The sign-off benches overrange and whole seed their operating points
+and run at ss_cold, but th_track does not yet.
+
+==================== ======= ========= ===========
+Crossing             Ron,    Track     Held error,
+                     ohm     tau, ns   mV
+==================== ======= ========= ===========
+ff_hot_supplies_low  44.5    0.97      13.2
+sf_cold              33.2    0.86      14.8
+sf_hot               39.9    0.98      13.2
+fs_cold              31.9    0.71      17.4
+fs_hot               38.8    0.88      15.6
+ff_hot_passives_wcs  34.2    0.85      22.4
+trim0_vdd_high       34.9    0.79      23.6
+==================== ======= ========= ===========
+
+The switch stays within its 100 ohm budget. The track time constant misses
+its 0.8 ns budget at five of the seven crossings and the held error its
+2.5 mV budget at all seven. Both are block goals. The whole bench's
+held_input row, which judges the held voltage against the source, is met
+at the three sign-off corners.
 
 8 Misses
 ========

@@ -139,3 +139,80 @@ shortest run that shows it. The table below gives the outcome.
        levels gave code 7 or 8, and every q8 reached a rail (ff_meta,
        schematic, commit 08cad7c).
      - ff_meta, project rows meta_capture and meta_resolved.
+
+3 Findings of the review of the first cut
+=========================================
+
+The first cut (commit ff7656a, schematic) was read block by block and its
+benches were run at crossings that the three sign-off corners do not
+reach. The table below gives each finding as the project met it, its
+severity, the fix and the bench and row that cover it. Figures in the
+right-hand column come from the schematic of the input path with the
+extracted bank, from the signoff sim runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss, -40 C and vddio 3.6 V the select rail, held down by four hv
+       PMOS diode drops, sat at 3.32 V and the clamp bias at 2.47 V. The
+       mux saw 3.40 V gate to bulk and, with vin at vddio, the switch saw
+       1.75 V gate to source.
+     - High
+     - A small regulator sets the select rail to 4.4 times vref and the
+       clamp level to 2.1 times vref from one divider, so neither follows
+       vddio or a threshold stack.
+     - overrange rows overrange_lv_stress_io_high and
+       overrange_hv_stress_io_high at ss, -40 C, vddio 3.6 V, vdd 1.08 and
+       1.32 V: 1.533 V and 3.034 V (commit 98640bd).
+   * - D2
+     - The switch's isolated p-well floated through most of track, and the
+       kit's isolbox was missing. The switch saw 1.66 V gate to bulk.
+     - High
+     - The well is driven by phase, and the kit's isolbox (10 by 12 um,
+       86 fF) has its ring on vddio, above the clamped input.
+     - overrange and whole stress rows, which include the switch's gate to
+       bulk, and the forward-bias rows, which include the isolbox.
+   * - D3
+     - The stress figures could not see forward-biased junctions. bootb fell
+       to -0.46 V and forward-biased four n+ junctions beside the bank.
+     - Low
+     - bamtiq/stress.py also reports the worst forward voltage of every MOS
+       junction and of the isolbox, with tests in tests/test_stress.py.
+     - Rows overrange_forward_bias, overrange_forward_bias_io_high and
+       whole_forward_bias, at most 0.3 V. overrange gives at most 0.270 V
+       (commit 98640bd).
+   * - D4
+     - In whole at ss_cold comparators 13 to 15 lagged the held voltage by
+       up to two samples. conversion was 2 LSB, with 68 of 256 codes off by
+       one.
+     - High
+     - The second stage of each comparator is a smaller restoring inverter,
+       T8 is centred on a 1.23 V rail, and L comes from a sweep that times
+       every comparator at ss_cold (doc/failures.rst, section 2.1).
+     - Project row bank_resolution (4.0 ns), which comparator 15 misses at
+       every corner and which stands in signoff/pending, and the rows
+       conversion_tt and conversion, met at every corner.
+   * - D5
+     - The mux was NMOS only, where the specification names a transmission
+       gate.
+     - Medium
+     - hv PMOS legs join both mux NMOS. Their wells sit on a divider tap
+       0.4 V above the clamp level, held by 1 pF.
+     - overrange and whole hv stress rows.
+   * - D6
+     - Three block benches included the standard cells by an absolute kit
+       path. overrange ran the bank on an ideal rail with no load. The T/H
+       pedestal took about 0.6 LSB of held_input.
+     - Low
+     - The standard cells come through the configuration's include from
+       $PDK_ROOT. overrange takes the rail from the LDO and loads the bank
+       with the flip-flop row and clock buffer. A small capacitor driven in
+       antiphase cancels about half of the switch's channel charge.
+     - overrange, and the whole row held_input.

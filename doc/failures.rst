@@ -71,6 +71,20 @@ need more Newton iterations than the default limits allow, as in the rail
 decks of the search. With itl1 at 500 and itl2 at 200 the operating point
 converges through dynamic gmin stepping.
 
+1.7 Operating point failed with the isolated well in place
+----------------------------------------------------------
+
+Once the switch's isolated p-well gained the kit's isolbox, the whole
+circuit's operating point failed at ss_cold through gmin and source
+stepping, with ngspice naming the isolbox's ring-to-substrate diode, and
+the overrange bench failed at ss_cold the same way. A single raised shunt
+of 1 Tohm let tt through but not ss_cold. whole now solves a separate
+operating point in gear with 1 Gohm from every node and seeds its transient
+with those nodes, which keeps 1 Tohm. overrange seeds its run from the
+track-and-hold and the LDO solved apart. The fixes came with commits
+57d42da and 03915ae. th_track does not seed its operating point yet and
+still fails at ss and -40 C (doc/crossings.rst, section 7).
+
 2 TIQ bank
 ==========
 

@@ -97,9 +97,9 @@ names the commit of the tree that was simulated.
 | missing_codes, 30 samples | 0 | 0 | 0 | 0 | codes | bank_dc | extracted bank | 017f32f |
 | monotonic, 30 samples | 0 | 0 | 0 | 0 | steps | bank_dc | extracted bank | 017f32f |
 | dnl_mismatch, 30 samples, stretch | at most 0.5 | 0.649 | 0.718 | 0.551 | LSB | bank_dc | extracted bank | 017f32f |
-| conversion_tt | at most 1 | 1 | | | LSB | whole | extracted bank | 866171d |
-| conversion | at most 1 | 1 | 1 | 1 | LSB | whole | extracted bank | 866171d |
-| power | at most 4 | 1.97 | | | mW | whole | extracted bank | 866171d |
+| conversion_tt | at most 1 | 1 | | | LSB | whole | extracted bank | 03915ae |
+| conversion | at most 1 | 1 | 1 | 1 | LSB | whole | extracted bank | 03915ae |
+| power | at most 4 | 2.01 | | | mW | whole | extracted bank | 03915ae |
 | ripple | at most 0.25 | 0.053 | 0.083 | 0.037 | LSB | ripple | extracted bank | 769afd5 |
 | ldo_phase_margin, 0 to 1 mA | at least 45 | 82.1 | 73.7 | 77.4 | deg | ldo_loop | extracted bank | 769afd5 |
 | ldo_startup | at most 5 | 0.78 | 0.86 | 0.71 | us | ldo_startup | extracted bank | 769afd5 |
@@ -114,10 +114,24 @@ The project adds the rows in the next table to the specification's.
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
 | bank_resolution | at most 4.0 | 5.88 | 9.17 | 4.46 | ns | bank_resolution | extracted bank | 866171d |
-| held_input | at most 1 | 0.433 | 0.532 | 0.417 | LSB | whole | extracted bank | 866171d |
-| codes_seen | 16 | 16 | 16 | 16 | codes | whole | extracted bank | 866171d |
+| held_input | at most 1 | 0.310 | 0.293 | 0.292 | LSB | whole | extracted bank | 03915ae |
+| whole_lv_stress | at most 1.65 | 1.498 | 1.472 | 1.574 | V | whole | extracted bank | 03915ae |
+| whole_hv_stress | at most 3.3 | 2.771 | 2.686 | 3.073 | V | whole | extracted bank | 03915ae |
+| whole_forward_bias | at most 0.3 | 0.301 | 0.402 | 0.252 | V | whole | extracted bank | 03915ae |
+| overrange_lv_stress | at most 1.65 | 1.453 | 1.384 | 1.589 | V | overrange | extracted bank | 98640bd |
+| overrange_hv_stress | at most 3.3 | 2.789 | 2.709 | 3.057 | V | overrange | extracted bank | 98640bd |
+| overrange_forward_bias | at most 0.3 | 0.238 | 0.241 | 0.254 | V | overrange | extracted bank | 98640bd |
+| codes_seen | 16 | 16 | 16 | 16 | codes | whole | extracted bank | 03915ae |
 | meta_capture | 0 | 0 | 0 | 0 | LSB | ff_meta | schematic | 769afd5 |
 | meta_resolved | 0 | 0 | 0 | 0 | levels | ff_meta | schematic | 769afd5 |
+
+At ss, -40 C and vddio 3.6 V, overrange gives 1.424 and 1.533 V on lv
+devices, 3.034 V on hv devices and 0.270 V of forward bias with vdd at
+1.08 and 1.32 V (rows overrange_lv_stress_io_high,
+overrange_hv_stress_io_high and overrange_forward_bias_io_high, commit
+98640bd). whole_forward_bias misses at tt and ss_cold on the inner nodes of
+the thermometer flip-flops' clocked stacks, and stands in signoff/pending.
+The stress rows of whole are taken from the hand-over to the sine on.
 
 bank_resolution misses at every corner on comparator 15 alone, whose PMOS
 works below threshold at the top of the range (doc/failures.rst, section
@@ -131,10 +145,10 @@ Other figures printed by the same runs are in the next table.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Bench | Run |
 |---|---|---|---|---|---|---|
-| Trim code chosen by the search | 18 | 18 | 14 | | whole | 866171d |
-| Codes off by one LSB, of 256 | 20 | 17 | 29 | | whole | 866171d |
-| Peak vtiq disturbance | 17.0 | 11.8 | 19.7 | mV | whole | 866171d |
-| Power | 1.97 | 1.20 | 3.25 | mW | whole | 866171d |
+| Trim code chosen by the search | 18 | 18 | 14 | | whole | 03915ae |
+| Codes off by one LSB, of 256 | 13 | 18 | 14 | | whole | 03915ae |
+| Peak vtiq disturbance | 17.2 | 12.0 | 19.8 | mV | whole | 03915ae |
+| Power | 2.01 | 1.24 | 3.30 | mW | whole | 03915ae |
 | LDO crossover at 0 mA | 1.46 | 1.32 | 1.74 | MHz | ldo_loop | 769afd5 |
 | LDO gain margin, worst load | 15.3 | 11.1 | 15.8 | dB | ldo_loop | 769afd5 |
 | Rail peak at start-up | 1.44 | 1.40 | 1.46 | V | ldo_startup | 769afd5 |
@@ -147,7 +161,9 @@ of the specification's ranges that the three corners do not reach
 figure with its run. The LDO, flip-flop row, encoder and clock buffer meet
 their rows at every crossing. The extracted bank meets dnl, inl, full_scale
 and missing_codes at every crossing, and bank_resolution misses at all
-eleven, from 4.24 to 9.70 ns, on comparator 15.
+eleven, from 4.24 to 9.70 ns, on comparator 15. th_track failed its
+operating point at the four crossings at ss and -40 C and misses its
+held-error goal at the other seven.
 
 ## 5 Use
 
