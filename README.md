@@ -65,7 +65,7 @@ comparators in threshold order and a tied-off dummy at each end. It measures
 of signoff/tiq_bank.toml, commit 866171d). It has zero DRC errors in the
 kit's KLayout deck and matches its schematic in LVS. layout/rules.py
 measures LU.b and the spacing beside wide lines on it, and finds the worst
-N+ area 2.12 um from a substrate tie.
+N+ area 3.37 um from a substrate tie (make layout-rules, commit fe75625).
 
 ## 4 Results
 
