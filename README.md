@@ -153,7 +153,16 @@ Other figures printed by the same runs are in the next table.
 | LDO gain margin, worst load | 15.3 | 11.1 | 15.8 | dB | ldo_loop | 769afd5 |
 | Rail peak at start-up | 1.44 | 1.40 | 1.46 | V | ldo_startup | 769afd5 |
 
-### 4.5 Crossings
+### 4.5 Sign-off run
+
+`bash .ci/run` on a clean clone of commit fe75625 ended SIGNOFF OPEN for
+signoff/bamtiq.toml, with every failing item in signoff/pending, and SIGNOFF
+PASS for signoff/tiq_bank.toml. Its spec group, with 30 mismatch samples at
+each of the three corners, took 25 minutes on eight cores, and the whole
+script about 33 minutes, most of it set by whole at ss_cold and the
+mismatch samples of bank_dc.
+
+### 4.6 Crossings
 
 Each block's shortest bench also ran once, outside CI, at eleven crossings
 of the specification's ranges that the three corners do not reach
