@@ -1,0 +1,491 @@
+// ----------------------------------------------------------------------------
+// bamtiq_logic_bench.sv : search logic against the real-number model
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module bamtiq_logic_bench #(
+    parameter int  SEED  = 11,
+    parameter real VDDIO = 3.3,
+    parameter real VREF  = 0.6
+);
+
+    localparam real PERIOD_NS = 10.0;
+
+    // Shortest whole search in cycles: start wait, five counts of 8, four
+    // step waits and recovery. The MSB is counted straight after the start
+    // wait, which settles the rail at its trial code.
+    localparam int SEARCH_CYCLES = 512 + 5 * 8 + 4 * 160 + 128;
+
+    // ------------------------------------------------------------------------
+    // Model and search logic
+    // ------------------------------------------------------------------------
+
+    real        vin;
+    real        vref;
+    real        vddio;
+    logic       clk;
+    logic       rst_n;
+    logic       cal;
+    logic [4:0] trim;
+    logic       sel_ref;
+    logic       ready;
+    logic [3:0] d;
+    logic       t8;
+    logic       vtiq_ok;
+
+    bamtiq_model #(.SEED(SEED)) model (
+        .vin     (vin),
+        .vref    (vref),
+        .vddio   (vddio),
+        .clk     (clk),
+        .sel_ref (sel_ref),
+        .trim    (trim),
+        .d       (d),
+        .t8      (t8),
+        .vtiq_ok (vtiq_ok),
+        .vtiq    (),
+        .held    ()
+    );
+
+    bamtiq_cal cal_logic (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .cal     (cal),
+        .vtiq_ok (vtiq_ok),
+        .t8      (t8),
+        .trim    (trim),
+        .sel_ref (sel_ref),
+        .ready   (ready)
+    );
+
+    initial clk = 1'b0;
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Expected code from the model's parameters
+    // ------------------------------------------------------------------------
+
+    // Settled rail at a code, the pass device limited by the supply.
+    function automatic real rail_at(input int code, input real supply);
+        real rail;
+        rail = model.rail_at_code[code];
+        if (supply - model.dropout_v < rail) rail = supply - model.dropout_v;
+        return rail;
+    endfunction
+
+    // T8 referred to the input with vref selected: t8 reads 1 when
+    // vref + pedestal_v lies above T8.
+    function automatic real t8_at_input(input int code, input real supply);
+        return model.transition_at(8, rail_at(code, supply)) - model.pedestal_v;
+    endfunction
+
+    // The search keeps a bit when vref lies above T8, so the right code is
+    // the highest whose T8 lies below vref, or 0.
+    function automatic int expected_code(input real reference, input real supply);
+        int code;
+        code = 0;
+        for (int k = 0; k < 32; k++)
+            if (t8_at_input(k, supply) < reference) code = k;
+        return code;
+    endfunction
+
+    // Overdrive below which t8 is a random bit, with four sigma of noise.
+    function automatic real unresolved_v(input int code, input real supply);
+        real rail;
+        real lsb;
+        rail = rail_at(code, supply);
+        lsb  = model.lsb_at(rail);
+        return lsb * $exp(-(model.capture_window_ns - model.resolution_lsb_ns[8])
+                          / model.resolution_tau_ns[8]) + 4.0 * model.noise_v;
+    endfunction
+
+    // Distance from vref to the nearest trip of the codes about the answer.
+    function automatic real trip_margin(input real reference, input real supply);
+        int  code;
+        real margin;
+        code   = expected_code(reference, supply);
+        margin = 1.0;
+        // code 0 is never a trial, so its trip does not count
+        for (int k = (code < 1) ? 1 : code; k <= code + 1 && k < 32; k++)
+            if ((reference - t8_at_input(k, supply) < margin)
+                && (t8_at_input(k, supply) - reference < margin))
+                margin = (reference > t8_at_input(k, supply))
+                         ? reference - t8_at_input(k, supply)
+                         : t8_at_input(k, supply) - reference;
+        return margin;
+    endfunction
+
+    function automatic real trim_step_v(input real supply);
+        return (t8_at_input(31, supply) - t8_at_input(0, supply)) / 31.0;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    int    checks;
+    int    failures;
+    string case_name;
+
+    task automatic check(input bit pass, input string expected, input string seen);
+        checks++;
+        if (pass) begin
+            $display("PASS %s: expected %s, seen %s", case_name, expected, seen);
+        end else begin
+            failures++;
+            $display("FAIL %s: expected %s, seen %s", case_name, expected, seen);
+        end
+    endtask
+
+    // Exact where vref lies clear of every trip about the answer, else
+    // within one code, since t8 is then a random bit.
+    task automatic check_code(input real reference, input real supply);
+        int  want;
+        real margin;
+        real guard;
+        want   = expected_code(reference, supply);
+        margin = trip_margin(reference, supply);
+        guard  = unresolved_v(want, supply);
+        if (margin > guard)
+            check(trim === 5'(want),
+                  $sformatf("trim %0d (vref %.4f V, nearest trip %.2f mV away)",
+                            want, reference, 1.0e3 * margin),
+                  $sformatf("trim %0d", trim));
+        else
+            check(!$isunknown(trim) && (int'(trim) - want <= 1) && (want - int'(trim) <= 1),
+                  $sformatf("trim %0d +/- 1 (vref %.4f V within %.2f mV of a trip, inside the %.2f mV noise band)",
+                            want, reference, 1.0e3 * margin, 1.0e3 * guard),
+                  $sformatf("trim %0d", trim));
+    endtask
+
+    function automatic string ready_after(input realtime rose, input realtime since);
+        if (rose < 0.0) return "no ready";
+        return $sformatf("ready %.0f cycles (%.2f us) after it", (rose - since) / PERIOD_NS,
+                         (rose - since) / 1000.0);
+    endfunction
+
+    // Ready settled: sel_ref low, code right, and both still there 2 us later.
+    task automatic check_settled(input real reference, input real supply);
+        logic [4:0] kept;
+        check(sel_ref === 1'b0, "sel_ref 0 at ready", $sformatf("sel_ref %b", sel_ref));
+        check_code(reference, supply);
+        kept = trim;
+        wait_ns(2000.0);
+        check(ready === 1'b1 && trim === kept,
+              $sformatf("ready 1 and trim %0d held 2 us later", kept),
+              $sformatf("ready %b, trim %0d", ready, trim));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Stimulus helpers
+    // ------------------------------------------------------------------------
+
+    task automatic wait_ns(input real span);
+        #(span);
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    // Supplies down, reset low, rail discharged.
+    task automatic power_down();
+        rst_n = 1'b0;
+        cal   = 1'b0;
+        vddio = 0.0;
+        vref  = VREF;
+        vin   = VREF;
+        while (model.vtiq > 0.01) cycles(10);
+        cycles(10);
+    endtask
+
+    task automatic ramp_vddio(input real target, input real span_ns);
+        real start;
+        int  steps;
+        start = vddio;
+        steps = (span_ns < 10.0) ? 1 : int'(span_ns / 10.0);
+        for (int k = 1; k <= steps; k++) begin
+            #(span_ns / steps);
+            vddio = start + (target - start) * k / steps;
+        end
+    endtask
+
+    // Time of ready's rise, or -1 after the time-out; reports any rise of
+    // ready before hold_low_ns have passed.
+    task automatic wait_ready(input real timeout_ns, output realtime rose);
+        realtime start;
+        start = $realtime;
+        rose  = -1.0;
+        while ($realtime - start < timeout_ns) begin
+            @(posedge clk);
+            if (ready === 1'b1) begin
+                rose = $realtime;
+                break;
+            end
+        end
+    endtask
+
+    // Ready stays low, and trim and sel_ref stay known, for span_ns.
+    task automatic watch_low(input real span_ns, output int high, output int unknown);
+        realtime start;
+        start   = $realtime;
+        high    = 0;
+        unknown = 0;
+        while ($realtime - start < span_ns) begin
+            @(posedge clk);
+            if (ready !== 1'b0) high++;
+            if ($isunknown({trim, sel_ref})) unknown++;
+        end
+    endtask
+
+    // Standard power-up: vddio up in 1 us, reset released 1 us later.
+    task automatic power_up(output realtime released);
+        power_down();
+        ramp_vddio(VDDIO, 1000.0);
+        wait_ns(1000.0);
+        @(negedge clk) rst_n = 1'b1;
+        released = $realtime;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+
+    task automatic case_power_up();
+        realtime released;
+        realtime rose;
+        int      high;
+        int      unknown;
+        case_name = {"power_up_", model.corner_name};
+        power_up(released);
+        watch_low(PERIOD_NS * (SEARCH_CYCLES - 20), high, unknown);
+        check(high == 0 && unknown == 0, "ready 0, trim and sel_ref known through the search",
+              $sformatf("ready high at %0d edges, unknown at %0d", high, unknown));
+        wait_ready(20000.0 - ($realtime - released), rose);
+        check(rose > 0.0, "ready within 20 us of reset release",
+              ready_after(rose, released));
+        if (rose > 0.0) check_settled(vref, vddio);
+    endtask
+
+    // Design review R4: vdd and rst_n up 10 us before vddio.
+    task automatic case_rail_late();
+        realtime released;
+        realtime arrived;
+        realtime rose;
+        int      high;
+        int      unknown;
+        case_name = {"rail_late_", model.corner_name};
+        power_down();
+        @(negedge clk) rst_n = 1'b1;
+        released = $realtime;
+        watch_low(10000.0, high, unknown);
+        check(high == 0, "no ready in 10 us on a dead rail",
+              $sformatf("ready high at %0d edges", high));
+        check(trim === 5'd16 && sel_ref === 1'b1, "trim 16 and sel_ref 1 while the rail is dead",
+              $sformatf("trim %0d, sel_ref %b", trim, sel_ref));
+        arrived = $realtime;
+        ramp_vddio(VDDIO, 1000.0);
+        wait_ready(20000.0, rose);
+        check(rose > 0.0, "ready within 20 us of vddio",
+              ready_after(rose, arrived));
+        if (rose > 0.0) check_settled(vref, vddio);
+    endtask
+
+    // vddio rises slowly and reaches 90% during the MSB's start wait.
+    task automatic case_slow_vddio();
+        realtime released;
+        realtime rail_ok;
+        realtime at_ninety;
+        realtime rose;
+        real     span;
+        int      high;
+        int      unknown;
+        case_name = {"slow_vddio_", model.corner_name};
+        power_down();
+        @(negedge clk) rst_n = 1'b1;
+        released = $realtime;
+        // A linear ramp whose 90% point falls 70% into the 5.12 us wait,
+        // the rail passing ok_level near vddio = ok_level + dropout_v
+        // about one start-up time constant late.
+        span = (0.7 * 512.0 * PERIOD_NS + model.startup_tau_ns)
+               / (0.9 - (model.ok_level + model.dropout_v) / VDDIO);
+        fork
+            ramp_vddio(VDDIO, span);
+            begin
+                wait (vtiq_ok === 1'b1);
+                rail_ok = $realtime;
+            end
+            begin
+                wait (vddio >= 0.9 * VDDIO);
+                at_ninety = $realtime;
+            end
+        join
+        check(at_ninety > rail_ok && at_ninety < rail_ok + 512.0 * PERIOD_NS,
+              "vddio at 90% inside the start wait after vtiq_ok",
+              $sformatf("vtiq_ok at %.2f us, 90%% at %.2f us",
+                        (rail_ok - released) / 1000.0, (at_ninety - released) / 1000.0));
+        wait_ready(20000.0, rose);
+        check(rose > 0.0, "ready within 20 us of the ramp",
+              ready_after(rose, released));
+        if (rose > 0.0) check_settled(vref, vddio);
+    endtask
+
+    // cal rises in the middle of a search: the search starts over.
+    task automatic case_cal_during_search();
+        realtime released;
+        realtime pulse;
+        realtime rose;
+        case_name = {"cal_during_search_", model.corner_name};
+        power_up(released);
+        // third bit's count
+        wait_ns(PERIOD_NS * (512 + 2 * 170 + 100));
+        @(negedge clk) cal = 1'b1;
+        pulse = $realtime;
+        wait_ns(200.0);
+        cal = 1'b0;
+        check(ready === 1'b0, "ready 0 after cal", $sformatf("ready %b", ready));
+        wait_ready(20000.0, rose);
+        check(rose > 0.0 && rose - pulse >= PERIOD_NS * SEARCH_CYCLES,
+              $sformatf("ready at least %0d cycles after cal, a whole new search", SEARCH_CYCLES),
+              ready_after(rose, pulse));
+        if (rose > 0.0) check_settled(vref, vddio);
+    endtask
+
+    // cal rises after ready, with vref moved: ready clears, and the rerun
+    // finds the new code. cal stays high, so the search runs once.
+    task automatic case_cal_after_ready();
+        realtime released;
+        realtime pulse;
+        realtime rose;
+        int      high;
+        int      unknown;
+        int      old_code;
+        case_name = {"cal_after_ready_", model.corner_name};
+        power_up(released);
+        wait_ready(20000.0, rose);
+        check(rose > 0.0, "ready before cal", ready_after(rose, released));
+        old_code = trim;
+        vref = 0.5 * (t8_at_input(old_code + 3, vddio) + t8_at_input(old_code + 4, vddio));
+        check(expected_code(vref, vddio) != old_code, "the moved vref needs another code",
+              $sformatf("code %0d against %0d", expected_code(vref, vddio), old_code));
+        cycles(100);
+        @(negedge clk) cal = 1'b1;
+        pulse = $realtime;
+        cycles(4);
+        check(ready === 1'b0 && sel_ref === 1'b1, "ready 0 and sel_ref 1 within 4 cycles of cal",
+              $sformatf("ready %b, sel_ref %b", ready, sel_ref));
+        watch_low(PERIOD_NS * (SEARCH_CYCLES - 30), high, unknown);
+        check(high == 0, "ready 0 through the rerun", $sformatf("ready high at %0d edges", high));
+        wait_ready(20000.0, rose);
+        check(rose > 0.0, "ready after the rerun",
+              ready_after(rose, pulse));
+        if (rose > 0.0) check_settled(vref, vddio);
+        cal = 1'b0;
+    endtask
+
+    // vtiq_ok falls after ready: ready clears at once and the search reruns.
+    task automatic case_rail_drop();
+        realtime released;
+        realtime fell;
+        realtime rose;
+        case_name = {"rail_drop_", model.corner_name};
+        power_up(released);
+        wait_ready(20000.0, rose);
+        check(rose > 0.0, "ready before the drop", ready_after(rose, released));
+        vddio = 1.0;
+        wait (vtiq_ok === 1'b0);
+        fell = $realtime;
+        cycles(4);
+        check(ready === 1'b0 && trim === 5'd16 && sel_ref === 1'b1,
+              "ready 0, trim 16 and sel_ref 1 within 4 cycles of vtiq_ok's fall",
+              $sformatf("ready %b, trim %0d, sel_ref %b", ready, trim, sel_ref));
+        wait_ns(2000.0);
+        check(ready === 1'b0, "ready 0 while the rail is down", $sformatf("ready %b", ready));
+        ramp_vddio(VDDIO, 1000.0);
+        wait_ready(20000.0, rose);
+        check(rose > 0.0 && rose - fell >= PERIOD_NS * SEARCH_CYCLES,
+              "ready after a whole new search",
+              ready_after(rose, fell));
+        if (rose > 0.0) check_settled(vref, vddio);
+    endtask
+
+    // vref on T8's trip at a mid code, so t8 reads noise.
+    task automatic case_trip_noise();
+        realtime released;
+        realtime rose;
+        int      middle;
+        int      want;
+        case_name = {"trip_noise_", model.corner_name};
+        power_down();
+        middle = expected_code(VREF, VDDIO);
+        if (middle < 2) middle = 2;
+        if (middle > 30) middle = 30;
+        vref = t8_at_input(middle, VDDIO);
+        want = expected_code(vref, VDDIO);
+        vin  = vref;
+        ramp_vddio(VDDIO, 1000.0);
+        wait_ns(1000.0);
+        @(negedge clk) rst_n = 1'b1;
+        released = $realtime;
+        wait_ready(20000.0, rose);
+        check(rose > 0.0, "ready", ready_after(rose, released));
+        check(!$isunknown(trim) && (int'(trim) - want <= 1) && (want - int'(trim) <= 1),
+              $sformatf("trim %0d +/- 1 (vref %.4f V on the trip of code %0d)", want, vref, middle),
+              $sformatf("trim %0d", trim));
+    endtask
+
+    // vref beyond either end of the trim range.
+    task automatic case_range_end(input bit top);
+        realtime released;
+        realtime rose;
+        real     guard;
+        if (top) case_name = {"range_top_", model.corner_name};
+        else     case_name = {"range_bottom_", model.corner_name};
+        power_down();
+        guard = unresolved_v(top ? 31 : 0, VDDIO) + trim_step_v(VDDIO);
+        vref  = top ? t8_at_input(31, VDDIO) + guard : t8_at_input(1, VDDIO) - guard;
+        vin   = vref;
+        check(expected_code(vref, VDDIO) == (top ? 31 : 0),
+              $sformatf("vref %.4f V needs code %0d", vref, top ? 31 : 0),
+              $sformatf("code %0d", expected_code(vref, VDDIO)));
+        ramp_vddio(VDDIO, 1000.0);
+        wait_ns(1000.0);
+        @(negedge clk) rst_n = 1'b1;
+        released = $realtime;
+        wait_ready(20000.0, rose);
+        check(rose > 0.0, "ready", ready_after(rose, released));
+        if (rose > 0.0) check_settled(vref, VDDIO);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------
+
+    initial begin
+        checks   = 0;
+        failures = 0;
+        rst_n    = 1'b0;
+        cal      = 1'b0;
+        vddio    = 0.0;
+        vref     = VREF;
+        vin      = VREF;
+        #1;
+        $display("corner = %s", model.corner_name);
+        $display("expected_code = %0d", expected_code(VREF, VDDIO));
+        $display("trim_step_mv = %.3f", 1.0e3 * trim_step_v(VDDIO));
+        case_power_up();
+        case_rail_late();
+        case_slow_vddio();
+        case_cal_during_search();
+        case_cal_after_ready();
+        case_rail_drop();
+        case_trip_noise();
+        case_range_end(1'b0);
+        case_range_end(1'b1);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
