@@ -11,6 +11,7 @@ Liberty corners, with parasitics extracted from the routed wires and the 5%
 derates of flow/constraint.sdc. The bench prints the router's DRC markers
 after detailed routing and the worst setup and hold slack of both corners.
 """
+import math
 import os
 import re
 import subprocess
@@ -59,6 +60,8 @@ def corner_slack(text):
             figures[name] = float(value)
         except ValueError as error:
             raise MeasurementError(f"{name} unreadable: {value}") from error
+        if not math.isfinite(figures[name]):
+            raise MeasurementError(f"{name} is not finite: {value}")
     for name in ("timed_endpoints", "setup_slack", "hold_slack"):
         if name not in figures:
             raise MeasurementError(f"{name} missing from the timing log")

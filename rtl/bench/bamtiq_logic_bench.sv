@@ -48,12 +48,29 @@ module bamtiq_logic_bench #(
         .held    ()
     );
 
+    // t8 from the model, or a fixed pattern in the kept-bit rule's case
+    logic       scripted;
+    logic [7:0] pattern;
+    logic       t8_script;
+    int         phase;
+
+    initial begin
+        scripted = 1'b0;
+        pattern  = 8'h00;
+        phase    = 0;
+    end
+
+    always @(posedge clk) begin
+        t8_script <= pattern[phase % 8];
+        phase     <= phase + 1;
+    end
+
     bamtiq_cal cal_logic (
         .clk     (clk),
         .rst_n   (rst_n),
         .cal     (cal),
         .vtiq_ok (vtiq_ok),
-        .t8      (t8),
+        .t8      (scripted ? t8_script : t8),
         .trim    (trim),
         .sel_ref (sel_ref),
         .ready   (ready)
@@ -361,12 +378,15 @@ module bamtiq_logic_bench #(
         int      high;
         int      unknown;
         int      old_code;
+        int      shift;
         case_name = {"cal_after_ready_", model.corner_name};
         power_up(released);
         wait_ready(20000.0, rose);
         check(rose > 0.0, "ready before cal", ready_after(rose, released));
         old_code = trim;
-        vref = 0.5 * (t8_at_input(old_code + 3, vddio) + t8_at_input(old_code + 4, vddio));
+        // midway between the trips of the code three steps away
+        shift = (old_code <= 15) ? 3 : -4;
+        vref  = 0.5 * (t8_at_input(old_code + shift, vddio) + t8_at_input(old_code + shift + 1, vddio));
         check(expected_code(vref, vddio) != old_code, "the moved vref needs another code",
               $sformatf("code %0d against %0d", expected_code(vref, vddio), old_code));
         cycles(100);
@@ -458,6 +478,27 @@ module bamtiq_logic_bench #(
         if (rose > 0.0) check_settled(vref, VDDIO);
     endtask
 
+    // t8 as a pattern with a fixed count of ones in every 8 cycles: 4 keeps
+    // every bit, 3 clears every bit.
+    task automatic case_kept_rule(input logic [7:0] ones_pattern, input int want);
+        realtime released;
+        realtime rose;
+        case_name = $sformatf("kept_rule_%0d_of_8_%s", $countones(ones_pattern), model.corner_name);
+        power_down();
+        pattern  = ones_pattern;
+        scripted = 1'b1;
+        ramp_vddio(VDDIO, 1000.0);
+        wait_ns(1000.0);
+        @(negedge clk) rst_n = 1'b1;
+        released = $realtime;
+        wait_ready(20000.0, rose);
+        check(rose > 0.0, "ready", ready_after(rose, released));
+        check(trim === 5'(want),
+              $sformatf("trim %0d with t8 at %0d of every 8 samples", want, $countones(ones_pattern)),
+              $sformatf("trim %0d", trim));
+        scripted = 1'b0;
+    endtask
+
     // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
@@ -472,6 +513,8 @@ module bamtiq_logic_bench #(
         vin      = VREF;
         #1;
         $display("corner = %s", model.corner_name);
+        $display("vddio_v = %.3f", VDDIO);
+        $display("vref_v = %.4f", VREF);
         $display("expected_code = %0d", expected_code(VREF, VDDIO));
         $display("trim_step_mv = %.3f", 1.0e3 * trim_step_v(VDDIO));
         case_power_up();
@@ -483,6 +526,8 @@ module bamtiq_logic_bench #(
         case_trip_noise();
         case_range_end(1'b0);
         case_range_end(1'b1);
+        case_kept_rule(8'b0101_0101, 31);
+        case_kept_rule(8'b0010_0101, 0);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
