@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all bank bank-sweep bank-install layout layout-png layout-rules test signoff crossings clean
+.PHONY: all bank bank-sweep bank-install layout layout-png layout-rules test signoff crossings plots clean
 
 all: bank layout
 
@@ -40,6 +40,13 @@ test:
 # sign-off
 signoff: all
 	signoff run signoff/bamtiq.toml
+
+# datasheet curves from runs at tt, about 3 minutes
+PLOT_BENCHES = bank_dc ldo_loop ldo_startup model
+
+plots: layout
+	signoff sim signoff/bamtiq.toml $(PLOT_BENCHES) --corner tt --samples 0 -j 2 --out build/plots
+	$(PYTHON) -m bamtiq.plots --run build/plots --out doc/plots
 
 # block benches at the crossings, outside CI
 # Every bench at every crossing takes about three hours of one core. The

@@ -6,6 +6,8 @@ then a DC sweep of LDO, bank and encoder at the code that it found."""
 import os
 import sys
 
+import numpy
+
 from bamtiq import measure, search
 
 
@@ -16,6 +18,10 @@ def main():
     sweep = search.transfer(header, netlist, folder, code, vdd)
     print(f"sweep points between levels dropped: {sweep['dropped']}", file=sys.stderr)
     levels = measure.transitions(sweep["inputs"], sweep["codes"], search.LEVELS)
+
+    # transfer for the datasheet plot
+    numpy.savetxt(folder / "bank_dc.csv", numpy.column_stack([sweep["inputs"], sweep["codes"]]),
+                  fmt="%.6f %d", header="input_v code")
     result = measure.linearity(levels)
     print(f"trim_code = {code}")
     print(f"rail_v = {sweep['rail'].mean():.5f}")

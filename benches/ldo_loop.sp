@@ -90,5 +90,8 @@ let phase_margin_deg = 180 + phase_ugf
 let ugf_mhz = ugf_hz/1e6
 let gain_margin_db = -gain180
 print phase_margin_deg ugf_mhz gain_margin_db
+
+* loop gain and phase for the datasheet plot
+wrdata ldo_loop.csv loopdb loopph
 .endc
 .end

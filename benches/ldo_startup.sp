@@ -62,5 +62,8 @@ let settle_us = (time_s[k+1] - t90)*1e6
 * overshoot, which the bank's lv devices see
 let vtiq_peak_v = maximum(rail)
 print settle_us vtiq_peak_v
+
+* rail and supply for the datasheet plot
+wrdata ldo_startup.csv rail supply
 .endc
 .end
