@@ -58,6 +58,7 @@ bank, which bamtiq/size_bank.py generates and layout/tiq_bank.py draws.
 | Encoder | netlist/encoder.spice |
 | Clock buffer | netlist/clkgen.spice |
 | Top, instances only | netlist/bamtiq.spice |
+| Search logic | rtl/bamtiq_cal.sv |
 
 The drawn bank is a unit array of 17 slices at a pitch of 12.38 um, the 15
 comparators in threshold order and a tied-off dummy at each end. It measures
@@ -66,6 +67,10 @@ of signoff/tiq_bank.toml, commit 866171d). It has zero DRC errors in the
 kit's KLayout deck and matches its schematic in LVS. layout/rules.py
 measures LU.b and the spacing beside wide lines on it, and finds the worst
 N+ area 3.37 um from a substrate tie (make layout-rules, commit fe75625).
+
+The search logic is synthesisable SystemVerilog. flow/ holds its settings
+for the kit's OpenROAD-flow-scripts, and rtl/bench/ its reset test and its
+self-checking bench around the real-number model.
 
 ## 4 Results
 
@@ -103,9 +108,22 @@ names the commit of the tree that was simulated.
 | ripple | at most 0.25 | 0.053 | 0.083 | 0.037 | LSB | ripple | extracted bank | 769afd5 |
 | ldo_phase_margin, 0 to 1 mA | at least 45 | 82.1 | 73.7 | 77.4 | deg | ldo_loop | extracted bank | 769afd5 |
 | ldo_startup | at most 5 | 0.78 | 0.86 | 0.71 | us | ldo_startup | extracted bank | 769afd5 |
+| flow_violations | 0 | 0 | | | markers | flow | routed search logic | 9903c9b |
+| setup_slack, slow and fast Liberty | at least 0 | 3.477 | | | ns | flow | routed search logic | 9903c9b |
+| hold_slack, slow and fast Liberty | at least 0 | 0.107 | | | ns | flow | routed search logic | 9903c9b |
 
 The stretch row dnl_mismatch misses in 2 of 30 samples at tt, 1 of 30 at
 ss_cold and 2 of 30 at ff_hot, and gates nothing.
+
+The flow rows hold at tt alone, since the flow bench times the kit's slow
+and fast Liberty corners itself. The worst setup slack, 3.477 ns at the slow
+corner, is on the 5 ns bound of the asynchronous inputs, and paths timed on
+clk keep at least 6.33 ns. The worst hold slack, 0.107 ns, is at the fast
+corner. The rows search_bench and search_reset stand in
+signoff/pending until the model's parameter files are committed. With
+provisional parameters typed from the model's contract, the logic bench
+found 0 failed checks of 52 at each corner and 0 unknown outputs (signoff
+sim of commit 9903c9b, outside CI).
 
 ### 4.3 Project rows
 
@@ -179,7 +197,8 @@ held-error goal at the other seven.
 The project needs the `signoff` command, ngspice with the kit's compiled
 models, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3.11 and the packages in requirements.txt. The raw files of ngspice
-are read with spicelib from PyPI.
+are read with spicelib from PyPI. The search logic needs Icarus Verilog and
+the kit's OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 Set up and run the whole sign-off, as CI does:
 
