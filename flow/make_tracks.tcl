@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # make_tracks.tcl : routing tracks on the standard cells' grid
 # ----------------------------------------------------------------------------
-# The platform's tracks miss the cells' grid; these pitches halve routing time.
+# The platform's own tracks miss the standard cells' grid.
 make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal3 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42

@@ -228,8 +228,7 @@ module bamtiq_logic_bench #(
         end
     endtask
 
-    // Time of ready's rise, or -1 after the time-out; reports any rise of
-    // ready before hold_low_ns have passed.
+    // Time of ready's rise, or -1 after the time-out.
     task automatic wait_ready(input real timeout_ns, output realtime rose);
         realtime start;
         start = $realtime;
