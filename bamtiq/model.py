@@ -65,6 +65,8 @@ EDGE = 0.1e-9
 SWITCH_OHMS = 100
 RESOLVED_HIGH = 0.8
 RESOLVED_LOW = 0.2
+# A 1 ns step limit timed every comparator within 1% of a 50 ps limit.
+RESOLUTION_STEP = 1e-9
 
 # The thermometer flip-flop needs 0.341 ns of setup at ss_cold (ff_row
 # bench), the worst corner, so 0.35 ns is taken off the half period.
@@ -343,24 +345,24 @@ def resolution_wave(levels, lsb):
 
 def resolution_deck(header, netlist, rail, points, stop):
     wave = " ".join(f"{t:.6g} {v:.6f}" for t, v in points)
-    captured = " ".join(f"q{k}" for k in range(1, LEVELS + 1))
     saves = " ".join(f"v(t{k})" for k in range(1, LEVELS + 1))
-    # As in bank_resolution, the row stays transparent (ck low) so that every
-    # output sees the master's input gates, and nothing is captured.
+    # Each output carries 3 fF of wire and the 3 fF of a thermometer
+    # flip-flop's master input, the row's own sizing note, in place of the
+    # row. With the row the run took five times as long, and comparator 15
+    # resolved 0.2 ns later at tt without the 3 fF.
+    loads = "\n".join(f"cw{k} t{k} 0 6f" for k in range(1, LEVELS + 1))
     return f"""* bank resolution at four overdrives
 {header}
 {netlist}
-vdd vdd 0 {{vdd}}
 vrail vtiq 0 {rail:.6f}
 vin_source vin_source 0 pwl({wave})
 rswitch vin_source in {SWITCH_OHMS}
 xhold in 0 cap_cmim w=25.8u l=25.8u
 xbank in {outputs()} vtiq 0 tiq_bank
-xrow {outputs()} 0 0 0 0 0 vdd {captured} d0 d1 d2 d3 q8out vdd 0 ff_row
-{chr(10).join(f"cw{k} t{k} 0 3f" for k in range(1, LEVELS + 1))}
+{loads}
 .option method=gear
 .save v(in) {saves}
-.tran 50p {stop:g}
+.tran {RESOLUTION_STEP:g} {stop:g}
 .end
 """
 
