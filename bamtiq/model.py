@@ -290,7 +290,7 @@ xbank hold {outputs()} vtiq 0 tiq_bank
 def th_runs(header, netlist, folder, vref, rail, vdd, log):
     levels = th_levels(vref)
     period = PERIOD_NS * 1e-9
-    stop = (len(levels) + 1) * period
+    stop = (len(levels) + 0.5) * period
     raw, _ = spice.run(th_deck(header, netlist, vref, rail, stop), folder, "model_th")
     data = spice.read_raw(raw)
     time = numpy.real(data["time"])
@@ -298,7 +298,7 @@ def th_runs(header, netlist, folder, vref, rail, vdd, log):
     clock = numpy.real(data["v(ck)"])
     rises = measure.edge_times(time, clock, 0.5 * vdd, falling=False)
     falls = measure.edge_times(time, clock, 0.5 * vdd, falling=True)
-    if rises.size < len(levels) or falls.size < len(levels):
+    if rises.size < len(levels) or falls.size < len(levels) - 1:
         raise MeasurementError("the clock has too few edges")
     # cycle n tracks from rises[n] to falls[n]; its level was set in the hold before
     sources, helds, taus = [], [], []
@@ -306,10 +306,13 @@ def th_runs(header, netlist, folder, vref, rail, vdd, log):
         if levels[n] != levels[n - 1]:
             taus.append(fit.track_tau(time, hold, rises[n], falls[n],
                                       float(numpy.interp(rises[n], time, hold)), levels[n]))
-        last_of_level = n == len(levels) - 1 or levels[n + 1] != levels[n]
-        if last_of_level:
-            capture = rises[n + 1] if n + 1 < rises.size else None
-            if capture is None or capture > time[-1]:
+        # A held level is read where the source stays still through the
+        # hold phase, since a rising step in the hold kicks the held node
+        # (110 mV for 0.3 V at ss_cold).
+        settled = 0 < n < len(levels) - 1 and levels[n - 1] == levels[n] == levels[n + 1]
+        if settled and (n + 2 >= len(levels) or levels[n + 2] != levels[n]):
+            capture = rises[n + 1]
+            if capture > time[-1]:
                 raise MeasurementError("the run ends before the last capture")
             sources.append(levels[n])
             helds.append(float(numpy.interp(capture - READ_BEFORE_CAPTURE, time, hold)))
