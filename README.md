@@ -58,6 +58,7 @@ bank, which bamtiq/size_bank.py generates and layout/tiq_bank.py draws.
 | Encoder | netlist/encoder.spice |
 | Clock buffer | netlist/clkgen.spice |
 | Top, instances only | netlist/bamtiq.spice |
+| Real-number model (parameters generated) | model/bamtiq_model.sv, model/params/ |
 
 The drawn bank is a unit array of 17 slices at a pitch of 12.38 um, the 15
 comparators in threshold order and a tied-off dummy at each end. It measures
@@ -153,7 +154,37 @@ Other figures printed by the same runs are in the next table.
 | LDO gain margin, worst load | 15.3 | 11.1 | 15.8 | dB | ldo_loop | 769afd5 |
 | Rail peak at start-up | 1.44 | 1.40 | 1.46 | V | ldo_startup | 769afd5 |
 
-### 4.5 Sign-off run
+### 4.5 Model
+
+The model bench (bamtiq/model.py) fits the real-number model
+model/bamtiq_model.sv to block runs at each corner, runs it with the search
+logic from power-up in Icarus, and converts a 49.78 MHz full-scale sine at
+the code found. The block runs are the extracted bank on a rail source at
+1.08, 1.20 and 1.32 V, one transient of the LDO and bank through the vddio
+ramp, two 8-code steps and all 32 codes, the track-and-hold with the bank,
+the comparators' resolution at 0.25 to 2 LSB of overdrive, and .noise of
+the bank at its mid-scale trip point. The noise is an estimate. Its figures
+are given in the table below.
+
+| Row or figure | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| calibration | at most 0.5 | 0.0077 | 0.1304 | 0.0406 | LSB |
+| startup | at most 20 | 13.945 | 14.095 | 13.815 | us |
+| model_agreement | at most 0.25 | 0.019 | 0.029 | 0.018 | LSB |
+| sndr_nyquist, stretch | at least 24 | 24.89 | 21.93 | 25.45 | dB |
+| Trim code found by the model's search | | 17 | 17 | 13 | |
+| Rail time constant, 8-code step | | 162 | 189 | 136 | ns |
+| Track time constant with the bank | | 0.57 | 0.66 | 0.56 | ns |
+| Input-referred noise, estimate | | 70 | 56 | 86 | uV rms |
+
+Every figure comes from `make model-params` on commit 330ab55, which also
+wrote model/params/CORNER/bamtiq_params.svh. One corner takes about two
+minutes of one core. sndr_nyquist misses at ss_cold because comparator 15
+needs 5.23 ns to resolve one LSB there, beyond the 4.65 ns from the sampling
+edge to the capture less setup. With comparator 15 given comparator 14's
+resolution the same run gives 24.83 dB.
+
+### 4.6 Sign-off run
 
 `bash .ci/run` on a clean clone of commit fe75625 ended SIGNOFF OPEN for
 signoff/bamtiq.toml, with every failing item in signoff/pending, and SIGNOFF
@@ -162,7 +193,7 @@ each of the three corners, took 25 minutes on eight cores, and the whole
 script about 33 minutes, most of it set by whole at ss_cold and the
 mismatch samples of bank_dc.
 
-### 4.6 Crossings
+### 4.7 Crossings
 
 Each block's shortest bench also ran once, outside CI, at eleven crossings
 of the specification's ranges that the three corners do not reach
@@ -177,7 +208,7 @@ held-error goal at the other seven.
 ## 5 Use
 
 The project needs the `signoff` command, ngspice with the kit's compiled
-models, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`,
+models, Icarus Verilog (iverilog and vvp), KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3.11 and the packages in requirements.txt. The raw files of ngspice
 are read with spicelib from PyPI.
 
@@ -188,6 +219,11 @@ Set up and run the whole sign-off, as CI does:
 Run the tests of the measurement and layout code:
 
     make test
+
+Rerun the model bench at the three corners and refresh the committed
+model parameters:
+
+    make model-params
 
 `make` builds the bank netlist into build/bank/, its sizing report into
 build/bank/report.txt and the bank's GDS into build/layout/. `make
