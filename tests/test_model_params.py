@@ -70,3 +70,14 @@ def test_code_schedule_visits_every_code_once():
     for start, end in windows.values():
         assert 0 < end - start <= model.CODE_HOLD and end <= stop
     assert [code for _, code in changes[:3]] == [16, 8, 16]
+
+
+def test_printed_value_once():
+    assert model.printed("gain = 1.016e+03\nonoise_total = 7.1e-02\n", "gain") == pytest.approx(1016)
+
+
+def test_printed_value_missing_or_twice_fails():
+    with pytest.raises(model.MeasurementError):
+        model.printed("onoise_total = 7.1e-02\n", "gain")
+    with pytest.raises(model.MeasurementError):
+        model.printed("gain = 1\ngain = 2\n", "gain")
