@@ -554,8 +554,8 @@ def expected_rail(runs):
 def search_code(header, netlist, folder, log=print):
     """Trim code found by the model's search from power-up, for the whole bench.
 
-    The resolution runs are left out: they only decide overdrives below about
-    an LSB, and the search settles T8 on vref with noise_v of dither. The
+    The resolution runs are left out, since the search reads comparator 8
+    alone, which resolves an LSB within about 1 ns at every corner. The
     parameter file says so in its banner.
     """
     folder = Path(folder)
