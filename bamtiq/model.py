@@ -555,7 +555,7 @@ def search_code(header, netlist, folder, log=print):
     """Trim code found by the model's search from power-up, for the whole bench.
 
     The resolution runs are left out, since the search reads comparator 8
-    alone, which resolves an LSB within about 1 ns at every corner. The
+    alone, which resolves an LSB within 1.3 ns at every corner. The
     parameter file says so in its banner.
     """
     folder = Path(folder)
