@@ -52,7 +52,7 @@ plots: layout
 # Every bench at every crossing takes about three hours of one core. The
 # variables narrow a run, for example CROSSING_BENCHES=ldo_loop
 # CROSSING_CORNERS=sf_cold,fs_hot.
-CROSSING_BENCHES ?= ldo_loop ldo_startup ldo_dc ff_row ff_meta encoder clk_skew th_track bank_dc bank_resolution
+CROSSING_BENCHES ?= ldo_loop ldo_startup ldo_dc ff_row ff_meta encoder clk_skew th_track bank_dc bank_resolution model
 CROSSING_CORNERS ?=
 CROSSING_JOBS    ?= 2
 CROSSING_OUT     ?= build/crossings

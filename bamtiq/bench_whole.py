@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 """Command bench whole.
 
-The trim code comes from the search's rule run on the transistor LDO and
-bank, because the model's search does not exist yet. The bank's own DC
-transitions at that code are the reference for every output code. The
+The trim code is the one that the model's search chooses at the corner, from
+the same block runs as the model bench. The bank's own DC transitions at
+that code are the reference for every output code. The
 transient starts in calibration (sel_ref high, the rail settled by the
 operating point), hands over to the sine, and runs the conversions.
 """
@@ -16,7 +16,7 @@ import time
 
 import numpy
 
-from bamtiq import corners, measure, search, spice, stress
+from bamtiq import corners, measure, model, search, spice, stress
 from bamtiq.bench_overrange import nodesets, windowed
 
 PERIOD = 10e-9
@@ -78,7 +78,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     log = lambda text: print(text, file=sys.stderr)
 
-    code = search.trim_search(header, netlist, folder, log=log)
+    code = model.search_code(header, netlist, folder, log=log)
     sweep = search.transfer(header, netlist, folder, code, vdd)
     levels = measure.transitions(sweep["inputs"], sweep["codes"], search.LEVELS)
     linear = measure.linearity(levels)
