@@ -13,7 +13,7 @@ from bamtiq import measure, search, spice
 
 RESET_CODE = 16
 RAW_SPAN = 0.15
-RAW_STEP = 0.001
+RAW_STEP = 0.002
 
 
 def raw_middle(header, netlist, folder, vref):
