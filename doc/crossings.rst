@@ -77,6 +77,7 @@ row_fs_hot   c36d823 ff_row                           fs_hot
 redesign     c36d823 th_track, bank_dc                ss_cold_vdd_high
 bank         017f32f bank_dc, bank_resolution         all eleven
 th           03915ae th_track                         all eleven
+model        9785463 model                            sf_cold, sf_hot, fs_cold, fs_hot
 ============ ======= ================================ ========================================
 
 The three commits differ only in the planted fault's files (56436de) and in
@@ -346,7 +347,30 @@ its 0.8 ns budget at five of the seven crossings and the held error its
 held_input row, which judges the held voltage against the source, is met
 at the three sign-off corners.
 
-8 Misses
+8 Calibration at the skewed corners
+===================================
+
+The model bench ran at the kit's skewed corners at both ends of the
+temperature range (run set model). Its parameters come from block runs of
+the extracted bank, the LDO and the track-and-hold at each crossing, and
+the search is the synthesisable logic in Icarus. The figures are given in
+the next table.
+
+==================== ===== ========== ========== ========== ======= =====
+Crossing             Trim  cal_error, startup,   agreement, SNDR,   LSB,
+                           LSB        us         LSB        dB      mV
+==================== ===== ========== ========== ========== ======= =====
+sf_cold              11    0.068      14.02      0.012      23.94   26.5
+sf_hot               8     0.044      13.87      0.015      24.16   35.7
+fs_cold              23    0.105      14.00      0.025      25.50   31.0
+fs_hot               21    0.019      13.89      0.021      25.23   40.3
+==================== ===== ========== ========== ========== ======= =====
+
+Calibration is met at all four with a margin of at least 0.39 LSB, and the
+trim codes stay at least 8 codes from either end of the range. The stretch
+row sndr_nyquist misses at sf_cold by 0.06 dB.
+
+9 Misses
 ========
 
 No row of the LDO, the flip-flop row, the encoder or the clock buffer
