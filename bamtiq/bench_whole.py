@@ -38,9 +38,12 @@ def at(t, wave, instants):
 #
 # With the switch's isolated well in place the operating point failed at
 # ss_cold through gmin and source stepping. A separate operating point in
-# gear with 1 Gohm from every node converges, and its nodes seed the run,
+# gear with a shunt from every node converges, and its nodes seed the run,
 # which keeps 1 Tohm so that no dynamic node of the flip-flops leaks away.
-SEED_OPTIONS = ".option method=gear reltol=1e-3 itl1=500 itl2=200 rshunt=1e9"
+# 1 Gohm failed at tt on code 17, where 100 Mohm converged, so the shunts
+# are tried in that order.
+SEED_OPTIONS = ".option method=gear reltol=1e-3 itl1=500 itl2=200 rshunt={shunt:g}"
+SEED_SHUNTS = (1e8, 1e9)
 RUN_OPTIONS = ".option method=trap reltol=1e-3 itl1=500 itl2=200 rshunt=1e12"
 
 
@@ -97,8 +100,17 @@ def main(argv=None):
 
     started = time.monotonic()
     seed_analysis = ".control\nop\nwrnodev whole_op.ic\n.endc"
-    spice.run(transient_deck(header, netlist, top, code, mid, amplitude, seed_analysis, SEED_OPTIONS),
-              folder, "whole_op", timeout=900)
+    for attempt, shunt in enumerate(SEED_SHUNTS, start=1):
+        try:
+            spice.run(transient_deck(header, netlist, top, code, mid, amplitude, seed_analysis,
+                                     SEED_OPTIONS.format(shunt=shunt)),
+                      folder, "whole_op", timeout=900)
+            log(f"seed operating point converged with {shunt:g} ohm shunts")
+            break
+        except spice.SimulationError as failure:
+            log(f"seed operating point with {shunt:g} ohm shunts: {failure}")
+            if attempt == len(SEED_SHUNTS):
+                raise
     try:
         seeds = nodesets((folder / "whole_op.ic").read_text())
     except OSError as failure:

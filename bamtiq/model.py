@@ -597,6 +597,13 @@ def main():
     log(f"model search: code {code}, rail {rail:.4f} V, T8 {model_levels[7]:.4f} V, "
         f"input-referred {mid:.4f} V, LSB {1e3 * lsb:.2f} mV")
 
+    # mid-scale error at the reset code, before trim
+    reset_rail = float(runs["rail"]["rails"][16])
+    reset_levels = fit.transition_at(transition, slope, curvature, reset_rail, RAIL_CENTRE)
+    reset_mid = fit.input_referred(reset_levels[7], th["pedestal"], th["pedestal_slope"], vref)
+    raw_error = reset_mid - vref
+    raw_lsb = measure.linearity(reset_levels)["lsb"]
+
     # transistors at the chosen code
     levels, mean_rail = own_transitions(header, netlist, folder, code)
     transistor_lsb = measure.linearity(levels)["lsb"]
@@ -636,6 +643,8 @@ def main():
     print(f"startup_us = {startup_us:.3f}")
     print(f"agreement_lsb = {agreement:.4f}")
     print(f"sndr_db = {sndr:.3f}")
+    print(f"raw_mid_error_mv = {1e3 * raw_error:.3f}")
+    print(f"raw_mid_error_lsb = {raw_error / raw_lsb:.4f}")
     print(f"lsb_mv = {1e3 * lsb:.3f}")
     print(f"noise_uv = {1e6 * runs['noise']:.2f}")
     return 0

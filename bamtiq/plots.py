@@ -24,11 +24,11 @@ class PlotError(Exception):
     pass
 
 
-def table(path, columns):
-    """Whitespace table with at least the given number of columns."""
+def table(path, columns, delimiter=None, skip=0):
+    """Table with at least the given number of columns."""
     if not path.is_file():
         raise PlotError(f"{path} is missing: run the bench first")
-    data = numpy.loadtxt(path, ndmin=2)
+    data = numpy.loadtxt(path, ndmin=2, delimiter=delimiter, skiprows=skip)
     if data.shape[0] < 2 or data.shape[1] < columns:
         raise PlotError(f"{path} holds {data.shape} values, {columns} columns expected")
     return data
@@ -116,7 +116,7 @@ def startup_plot(run, out, label):
 # ----------------------------------------------------------------------------
 
 def spectrum_plot(run, out, label):
-    data = table(run / "spec" / "model" / "tt" / "model_spectrum.csv", 2)
+    data = table(run / "spec" / "model" / "tt" / "model_sine_spectrum.csv", 2, delimiter=",", skip=1)
     fig, axes = figure(f"Model output spectrum, input near 50 MHz ({label})")
     axes.plot(data[:, 0] / 1e6, data[:, 1], linewidth=0.6)
     axes.set_xlabel("frequency (MHz)", fontsize=8)
