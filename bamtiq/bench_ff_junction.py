@@ -37,7 +37,7 @@ STAGES = [
 ]
 
 ROW_NODES = (" ".join(f"t{k}" for k in range(1, LEVELS + 1)) + " b0 b1 b2 b3 ck ckb "
-             + " ".join(f"q{k}" for k in range(1, LEVELS + 1)) + " d0 d1 d2 d3 t8 vdd 0")
+             + " ".join(f"q{k}" for k in range(1, LEVELS + 1)) + " d0 d1 d2 d3 t8out vdd 0")
 OPTIONS = ".option method=trap itl1=500 itl2=200 rshunt=1e12"
 
 
@@ -79,7 +79,7 @@ def deck(header, netlist, rail, changes, stop, saves):
                       f"cw{bit} t{bit} 0 3f")
     captured = " ".join(f"q{k}" for k in range(1, LEVELS + 1))
     loads = "\n".join(f"xload_{pin} load_{pin} {pin} vdd 0 sg13g2_inv_1"
-                      for pin in ("d0", "d1", "d2", "d3", "t8"))
+                      for pin in ("d0", "d1", "d2", "d3", "t8out"))
     return f"""* flip-flop row on the clock buffer, bank rail {rail} V
 {header}
 {netlist}
