@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* ff_row.spice : C2MOS flip-flop row, thermometer and code
+* ff_row.spice : flip-flop row, thermometer and code
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -8,68 +8,78 @@
 * The master's clocked feedback closes at the rising edge, so a bank output
 * left between levels regenerates to a full level before the encoder is read.
 * q is dynamic while ck is low. Its load is gates only, held for 5 ns.
+* Each clocked stage is a static inverter and a transmission gate. A stack
+* node between two off devices floated and was kicked up to 0.4 V past a
+* rail by the clock and data edges, so every stage's inner node is driven.
 .subckt ff_tiq d ck ckb q vdd vss
 
-* master input, transparent while ck low
-XMP1 mp1 d   vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u $ setup 0.3 ns at ss_cold, bank load about 3 fF
-XMP2 x   ck  mp1 vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u $ as XMP1, stacked
-XMN2 x   ckb mn1 vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ setup 0.3 ns at ss_cold, bank load about 3 fF
-XMN1 mn1 d   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as XMN2, stacked
+* master input, inverter and gate open while ck low
+XMP1 w1  d   vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u $ setup 0.3 ns at ss_cold, bank load about 3 fF
+XMN1 w1  d   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ setup 0.3 ns at ss_cold, bank load about 3 fF
+XMP2 x   ck  w1  vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u $ as XMP1, in series
+XMN2 x   ckb w1  vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as XMN1, in series
 
-* master regeneration loop, closed while ck high
+* master regeneration loop, gate open while ck high
 XMP3 y   x   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ minimum load on x
 XMN3 y   x   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum load on x
-XMP4 fp  y   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ regenerates x within 1 ns
-XMP5 x   ckb fp  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ as XMP4, stacked
-XMN5 x   ck  fn  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ regenerates x within 1 ns
-XMN4 fn  y   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMN5, stacked
+XMP4 w2  y   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ regenerates x within 1 ns
+XMN4 w2  y   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ regenerates x within 1 ns
+XMP5 x   ckb w2  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ as XMP4, in series
+XMN5 x   ck  w2  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMN4, in series
 
-* slave, transparent while ck high
+* slave, gate open while ck high
 * sized for three MAJ3 inputs, about 8 fF
-XMP6 sp  x   vdd vdd sg13_lv_pmos w=0.80u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ drives three MAJ3 inputs
-XMP7 q   ckb sp  vdd sg13_lv_pmos w=0.80u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ as XMP6, stacked
-XMN7 q   ck  sn  vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ drives three MAJ3 inputs
-XMN6 sn  x   vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ as XMN7, stacked
+XMP6 w3  x   vdd vdd sg13_lv_pmos w=0.80u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ drives three MAJ3 inputs
+XMN6 w3  x   vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ drives three MAJ3 inputs
+XMP7 q   ckb w3  vdd sg13_lv_pmos w=0.80u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ as XMP6, in series
+XMN7 q   ck  w3  vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ as XMN6, in series
 
 * wire estimates
 Cx x vss 1f
 Cy y vss 1f
+Cw1 w1 vss 0.5f
+Cw2 w2 vss 0.5f
+Cw3 w3 vss 0.5f
 .ends ff_tiq
 
 * ----------------------------------------------------------------------------
 * Code flip-flop
 * ----------------------------------------------------------------------------
 * Static slave with a keeper while ck low, so d holds its level at the pin.
+* Inverters and transmission gates as in ff_tiq, with no floating node.
 .subckt ff_code d ck ckb q vdd vss
 
-* master input, transparent while ck low
-XMP1 mp1 d   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ same input stage as the row
-XMP2 x   ck  mp1 vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ same input stage as the row
-XMN2 x   ckb mn1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same input stage as the row
-XMN1 mn1 d   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same input stage as the row
+* master input, inverter and gate open while ck low
+XMP1 w1  d   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ same input stage as the row
+XMN1 w1  d   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same input stage as the row
+XMP2 x   ck  w1  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ same input stage as the row
+XMN2 x   ckb w1  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same input stage as the row
 XMP3 y   x   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ minimum load on x
 XMN3 y   x   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum load on x
 
-* slave, transparent while ck high
-XMP4 sp  y   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ drives the output inverter only
-XMP5 z   ckb sp  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ as XMP4, stacked
-XMN5 z   ck  sn  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the output inverter only
-XMN4 sn  y   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMN5, stacked
+* slave, gate open while ck high
+XMP4 w2  y   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ drives the output inverter only
+XMN4 w2  y   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the output inverter only
+XMP5 z   ckb w2  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ as XMP4, in series
+XMN5 z   ck  w2  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMN4, in series
 
 * output driver, one inv_1 and wire
 XMP6 q   z   vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u $ one cell input and wire
 XMN6 q   z   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ one cell input and wire
 
-* slave keeper, closed while ck low
-XMP7 kp  q   vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.075p as=0.075p pd=1.12u ps=1.12u $ weak keeper, overdriven by the slave
-XMP8 z   ck  kp  vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.075p as=0.075p pd=1.12u ps=1.12u $ weak keeper, overdriven by the slave
-XMN8 z   ckb kn  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak keeper, overdriven by the slave
-XMN7 kn  q   vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak keeper, overdriven by the slave
+* slave keeper, gate open while ck low
+XMP7 w3  q   vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.075p as=0.075p pd=1.12u ps=1.12u $ weak keeper, overdriven by the slave
+XMN7 w3  q   vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak keeper, overdriven by the slave
+XMP8 z   ck  w3  vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.075p as=0.075p pd=1.12u ps=1.12u $ weak keeper, overdriven by the slave
+XMN8 z   ckb w3  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak keeper, overdriven by the slave
 
 * wire estimates
 Cx x vss 1f
 Cy y vss 1f
 Cz z vss 1f
+Cw1 w1 vss 0.5f
+Cw2 w2 vss 0.5f
+Cw3 w3 vss 0.5f
 .ends ff_code
 
 * ----------------------------------------------------------------------------
