@@ -20,6 +20,13 @@ it is kept outside signoff/. Every figure in this document comes from the
 schematic, with junction areas and estimated wire loads, except the
 bank's, which come from its C-only extraction.
 
+The configuration also lists the sign-off corners tt, ss_cold and ff_hot,
+so that a block bench can run there while its block is designed, and
+``make crossings`` leaves them out. Bench ff_junction is one such bench.
+It clocks the flip-flop row through the clock buffer, drives it from copies
+of the bank's output stages, and prints the worst forward bias of the
+row's junctions with the method of the whole bench.
+
 The crossings are listed in the table below. Res and cap give the kit's
 corner for the rppd and cap_cmim devices, and typ stands for the kit's
 typical models. Trim is the code on the LDO's tap in ldo_loop and

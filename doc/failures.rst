@@ -205,7 +205,7 @@ device was shortened from 4.6 um to 3.5 um, which moved the trip to about
 4 Flip-flop row and encoder
 ===========================
 
-Bench ff_row. The fixes came with commit a602ecc.
+Bench ff_row. The fixes of 4.1 and 4.2 came with commit a602ecc.
 
 4.1 Thermometer master slow at ss_cold
 --------------------------------------
@@ -235,3 +235,31 @@ reaches 5 ns. A crossing found within 3 ns is the same with the wider
 window, since the measure takes the first crossing after the window opens.
 The row captured every code in both runs. The fix came with commit
 c36d823.
+
+4.4 Floating stack nodes kicked past the rails
+----------------------------------------------
+
+Benches whole and ff_junction. In the first cut each clocked stage of both
+flip-flops was a C2MOS stack, with a data device and a clocked device in
+series on each side. The node between them floated whenever both were
+off. The clock edges, through the clocked device's overlap capacitance,
+and the bank's edges, through the data device's, then drove it past a
+rail. In whole the worst junction was forward-biased by 0.402 V at
+ss_cold and 0.301 V at tt, on the feedback stacks of comparators 8 and 4
+(commit 03915ae). ff_junction drives the row from copies of the bank's
+output stages on rails of 1.08 and 1.32 V, and gave 0.346 V at ss_cold on
+the input stack of comparator 13 (commit 24dc2ec with its t8 pin fixed,
+rerun from a copy of that tree).
+
+The two inner nodes of each stage are now one node, so every stage is a
+static inverter followed by a transmission gate, with the same devices and
+sizes. The inner node is always driven. With that change alone
+ff_junction gave 0.221 V at ss_cold. With a 0.5 fF wire estimate on each
+joined node it gives 0.200 V at ss_cold and 0.131 V at tt, on the input
+inverter of comparator 1, whose output stage steps fastest. In whole at
+tt the worst junction of the macro is now one of the input path's, at
+0.202 V (commit 4a9eee3). The row's setup at ss_cold in ff_row is
+0.342 ns, against 0.341 ns for the first cut in the same run, and both
+flip-flop rows of ff_meta are met at ss_cold and tt. The fix came with
+commit 4a9eee3.
+

@@ -9,8 +9,9 @@ bank runs on its own rail, regulated by an LDO from the 3.0 to 3.6 V I/O
 supply and trimmed in 32 steps so that the mid-scale transition lands on the
 system's 0.600 V reference. The input passes an hv clamp, an hv
 transmission-gate mux that selects the signal or the reference, and a
-bootstrapped track-and-hold. A row of C2MOS flip-flops captures the
-thermometer code, and a bubble-corrected mux tree encodes it. The bank is
+bootstrapped track-and-hold. A row of flip-flops, each stage a static
+inverter and a transmission gate, captures the thermometer code, and a
+bubble-corrected mux tree encodes it. The bank is
 drawn by script, and every bench simulates its extraction.
 
 ## 1 Block diagram
@@ -19,9 +20,9 @@ The signal path and the rail are shown below.
 
 ```
  vin --[hv clamp]--+
-                   +--[hv TG mux]--[bootstrapped lv switch]--+-- TIQ bank x15 --> C2MOS row --> MAJ3 --> mux tree --> C2MOS x4 --> d[3:0]
- vref -------------+   sel_ref          ck, ckb              |        |                 |
-   |                                                   1 pF cap_cmim  vtiq              +--> t8
+                   +--[hv TG mux]--[bootstrapped lv switch]--+-- TIQ bank x15 --> FF row --> MAJ3 --> mux tree --> FF x4 --> d[3:0]
+ vref -------------+   sel_ref          ck, ckb              |        |              |
+   |                                                   1 pF cap_cmim  vtiq           +--> t8
    +--> RC filter --> LDO (followers, 5T OTA, hv PMOS pass, Miller cap, rppd string, tap tree) --> vtiq, vtiq_ok
                        ^ trim[4:0]     ^ vddio
  clk --> clock buffer --> ck, ckb
