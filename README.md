@@ -130,9 +130,15 @@ At ss, -40 C and vddio 3.6 V, overrange gives 1.424 and 1.533 V on lv
 devices, 3.034 V on hv devices and 0.270 V of forward bias with vdd at
 1.08 and 1.32 V (rows overrange_lv_stress_io_high,
 overrange_hv_stress_io_high and overrange_forward_bias_io_high, commit
-98640bd). whole_forward_bias misses at tt and ss_cold on the inner nodes of
-the thermometer flip-flops' clocked stacks, and stands in signoff/pending.
-The stress rows of whole are taken from the hand-over to the sine on.
+98640bd). whole_forward_bias missed at tt and ss_cold on the inner nodes of
+the thermometer flip-flops' clocked stacks. Each stage of the row is now a
+static inverter and a transmission gate, with no floating node
+(doc/failures.rst, section 4.4). whole at tt then gives 0.202 V, on a
+junction of the input path, and its other figures at tt move by at most
+0.01 in the table's units, with lv stress down to 1.402 V (commit
+4a9eee3). The row stays in signoff/pending until whole has run at ss_cold
+and ff_hot on that tree. The stress rows of whole are taken from the
+hand-over to the sine on.
 
 bank_resolution misses at every corner on comparator 15 alone, whose PMOS
 works below threshold at the top of the range (doc/failures.rst, section
