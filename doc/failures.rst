@@ -248,8 +248,8 @@ rail. In whole the worst junction was forward-biased by 0.402 V at
 ss_cold and 0.301 V at tt, on the feedback stacks of comparators 8 and 4
 (commit 03915ae). ff_junction drives the row from copies of the bank's
 output stages on rails of 1.08 and 1.32 V, and gave 0.346 V at ss_cold on
-the input stack of comparator 13 (commit 24dc2ec with its t8 pin fixed,
-rerun from a copy of that tree).
+the input stack of comparator 13 (the first cut's row in the bench of
+commit 9d7cd05).
 
 The two inner nodes of each stage are now one node, so every stage is a
 static inverter followed by a transmission gate, with the same devices and
