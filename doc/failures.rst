@@ -256,10 +256,9 @@ static inverter followed by a transmission gate, with the same devices and
 sizes. The inner node is always driven. With that change alone
 ff_junction gave 0.221 V at ss_cold. With a 0.5 fF wire estimate on each
 joined node it gives 0.200 V at ss_cold, 0.131 V at tt and 0.082 V at
-ff_hot, the first two on the input inverter of comparator 1, whose output
-stage steps fastest. In whole at
-tt the worst junction of the macro is now one of the input path's, at
-0.202 V (commit 4a9eee3). The row's setup at ss_cold in ff_row is
+ff_hot, each on the input inverter of comparator 1, whose output stage
+steps fastest. In whole at tt the worst junction of the macro is now one
+of the input path's, at 0.202 V (commit 4a9eee3). The row's setup at ss_cold in ff_row is
 0.342 ns, against 0.341 ns for the first cut in the same bench, and
 meta_capture and meta_resolved are met at all three corners. whole at
 ss_cold on that tree was void, since its seeded operating point left the
