@@ -9,8 +9,9 @@ bank runs on its own rail, regulated by an LDO from the 3.0 to 3.6 V I/O
 supply and trimmed in 32 steps so that the mid-scale transition lands on the
 system's 0.600 V reference. The input passes an hv clamp, an hv
 transmission-gate mux that selects the signal or the reference, and a
-bootstrapped track-and-hold. A row of C2MOS flip-flops captures the
-thermometer code, and a bubble-corrected mux tree encodes it. The bank is
+bootstrapped track-and-hold. A row of flip-flops, each stage a static
+inverter and a transmission gate, captures the thermometer code, and a
+bubble-corrected mux tree encodes it. The bank is
 drawn by script, and every bench simulates its extraction.
 
 ## 1 Block diagram
@@ -19,9 +20,9 @@ The signal path and the rail are shown below.
 
 ```
  vin --[hv clamp]--+
-                   +--[hv TG mux]--[bootstrapped lv switch]--+-- TIQ bank x15 --> C2MOS row --> MAJ3 --> mux tree --> C2MOS x4 --> d[3:0]
- vref -------------+   sel_ref          ck, ckb              |        |                 |
-   |                                                   1 pF cap_cmim  vtiq              +--> t8
+                   +--[hv TG mux]--[bootstrapped lv switch]--+-- TIQ bank x15 --> FF row --> MAJ3 --> mux tree --> FF x4 --> d[3:0]
+ vref -------------+   sel_ref          ck, ckb              |        |              |
+   |                                                   1 pF cap_cmim  vtiq           +--> t8
    +--> RC filter --> LDO (followers, 5T OTA, hv PMOS pass, Miller cap, rppd string, tap tree) --> vtiq, vtiq_ok
                        ^ trim[4:0]     ^ vddio
  clk --> clock buffer --> ck, ckb
@@ -148,9 +149,15 @@ At ss, -40 C and vddio 3.6 V, overrange gives 1.424 and 1.533 V on lv
 devices, 3.034 V on hv devices and 0.270 V of forward bias with vdd at
 1.08 and 1.32 V (rows overrange_lv_stress_io_high,
 overrange_hv_stress_io_high and overrange_forward_bias_io_high, commit
-98640bd). whole_forward_bias misses at tt and ss_cold on the inner nodes of
-the thermometer flip-flops' clocked stacks, and stands in signoff/pending.
-The stress rows of whole are taken from the hand-over to the sine on.
+98640bd). whole_forward_bias missed at tt and ss_cold on the inner nodes of
+the thermometer flip-flops' clocked stacks. Each stage of the row is now a
+static inverter and a transmission gate, with no floating node
+(doc/failures.rst, section 4.4). whole at tt then gives 0.202 V, on a
+junction of the input path, and its other figures at tt move by at most
+0.01 in the table's units, with lv stress down to 1.402 V (commit
+4a9eee3). The row stays in signoff/pending until whole has run at ss_cold
+and ff_hot on that tree. The stress rows of whole are taken from the
+hand-over to the sine on.
 
 bank_resolution misses at every corner on comparator 15 alone, whose PMOS
 works below threshold at the top of the range (doc/failures.rst, section
