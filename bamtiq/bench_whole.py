@@ -42,8 +42,51 @@ def at(t, wave, instants):
 # which keeps 1 Tohm so that no dynamic node of the flip-flops leaks away.
 # 1 Gohm failed at tt on code 17, where 100 Mohm converged, so the shunts
 # are tried in that order.
+#
+# At ss_cold that operating point also found a second state of the input
+# path, its select rail at 1.67 V and the mux's select low under sel_ref
+# high, from which the transient took about 2 us to recover. The input path,
+# clock buffer and bank on a rail source are solved first, as overrange
+# does, and their nodes seed the whole macro.
 SEED_OPTIONS = ".option method=gear reltol=1e-3 itl1=500 itl2=200 rshunt={shunt:g}"
 SEED_SHUNTS = (1e8, 1e9)
+RAIL_LINE = "xrail vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio vss ldo"
+SELECT_SHARE = 0.8
+
+
+def input_path_top(top, rail):
+    """The macro with its LDO replaced by a rail source and no capture."""
+    if RAIL_LINE not in top:
+        raise SystemExit("the top level has no LDO line to replace")
+    lines = top.replace(RAIL_LINE, f"vrail vtiq vss {rail:.5f}\nrok vtiq_ok vss 1meg").splitlines()
+    kept, dropping = [], False
+    for line in lines:
+        if line.startswith(("xcapture", "xencode")):
+            dropping = True
+            continue
+        if dropping and line.startswith("+"):
+            continue
+        dropping = False
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def check_select(operating_point):
+    """The mux's select must sit high on its rail while sel_ref is high."""
+    values = {}
+    for line in operating_point.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 3 and parts[0] == ".ic":
+            values[parts[1].lower()] = float(parts[2])
+    try:
+        rail = values["v(xdut.xinput.srail)"]
+        select = values["v(xdut.xinput.selh)"]
+    except KeyError as missing:
+        raise SystemExit(f"the operating point holds no {missing}") from None
+    if select < SELECT_SHARE * rail:
+        raise SystemExit(f"the operating point left the select at {select:.3f} V "
+                         f"on a {rail:.3f} V rail under sel_ref high")
+    return rail, select
 RUN_OPTIONS = ".option method=trap reltol=1e-3 itl1=500 itl2=200 rshunt=1e12"
 
 
@@ -99,11 +142,19 @@ def main(argv=None):
     stop = HANDOVER + (arguments.conversions + 4) * PERIOD
 
     started = time.monotonic()
+    seed_analysis = ".control\nop\nwrnodev input_op.ic\n.endc"
+    spice.run(transient_deck(header, netlist, input_path_top(top, float(sweep["rail"].mean())), code,
+                             mid, amplitude, seed_analysis, SEED_OPTIONS.format(shunt=SEED_SHUNTS[0])),
+              folder, "input_op", timeout=900)
+    try:
+        input_seeds = nodesets((folder / "input_op.ic").read_text())
+    except OSError as failure:
+        raise SystemExit(f"the input path's operating point file cannot be read: {failure}")
     seed_analysis = ".control\nop\nwrnodev whole_op.ic\n.endc"
     for attempt, shunt in enumerate(SEED_SHUNTS, start=1):
         try:
             spice.run(transient_deck(header, netlist, top, code, mid, amplitude, seed_analysis,
-                                     SEED_OPTIONS.format(shunt=shunt)),
+                                     f"{input_seeds}\n{SEED_OPTIONS.format(shunt=shunt)}"),
                       folder, "whole_op", timeout=900)
             log(f"seed operating point converged with {shunt:g} ohm shunts")
             break
@@ -112,9 +163,12 @@ def main(argv=None):
             if attempt == len(SEED_SHUNTS):
                 raise
     try:
-        seeds = nodesets((folder / "whole_op.ic").read_text())
+        operating_point = (folder / "whole_op.ic").read_text()
     except OSError as failure:
         raise SystemExit(f"the operating point file cannot be read: {failure}")
+    rail, select = check_select(operating_point)
+    log(f"select {select:.3f} V on a {rail:.3f} V select rail at the operating point")
+    seeds = nodesets(operating_point)
     analysis = f".save {' '.join(sorted(saves))}\n.tran 0.2n {stop:g}"
     raw, _ = spice.run(transient_deck(header, netlist, top, code, mid, amplitude, analysis,
                                       f"{seeds}\n{RUN_OPTIONS}"),
