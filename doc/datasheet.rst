@@ -169,3 +169,270 @@ corners.
 
 The benches drive vin and vref through 100 ohm and the clock through 50 ohm
 with 50 ps edges, and load every digital output with an sg13g2_inv_1.
+
+4 Electrical characteristics
+============================
+
+4.1 Static and dynamic figures
+------------------------------
+
+The figures below were printed by ``signoff sim``, one bench at one corner
+at a time, on the commit named in the run column. The source column says
+whether a figure comes from the extracted bank with the other blocks as
+schematics (extracted), from schematics alone, or from the real-number
+model with parameters from block runs of the extracted bank at the same
+corner (model). LSB figures use each corner's own LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 9 9 9 7 11 17
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+     - Run
+   * - Full scale
+     - at least 0.35
+     - 0.547
+     - 0.400
+     - 0.673
+     - V
+     - extracted
+     - bank_dc, 017f32f
+   * - DNL after calibration
+     - at most 0.5
+     - 0.152
+     - 0.040
+     - 0.239
+     - LSB
+     - extracted
+     - bank_dc, 017f32f
+   * - INL after calibration, endpoint fit
+     - at most 0.5
+     - 0.194
+     - 0.040
+     - 0.267
+     - LSB
+     - extracted
+     - bank_dc, 017f32f
+   * - Missing codes, 30 mismatch samples
+     - 0
+     - 0
+     - 0
+     - 0
+     - codes
+     - extracted
+     - bank_dc, 017f32f
+   * - Non-monotonic steps, 30 mismatch samples
+     - 0
+     - 0
+     - 0
+     - 0
+     - steps
+     - extracted
+     - bank_dc, 017f32f
+   * - Worst DNL in 30 mismatch samples (stretch)
+     - at most 0.5
+     - 0.649
+     - 0.718
+     - 0.551
+     - LSB
+     - extracted
+     - bank_dc, 017f32f
+
+5 Mid-scale transition before and after trim
+=============================================
+
+Before the search the rail sits at code 16, and the mid-scale transition
+T8, referred to the input through the track-and-hold's pedestal, lies away
+from vref by the amounts in the next table. The search then moves the rail
+by up to 16 codes of about 7.7 mV each, which moves T8 by about 3.7 mV a
+code. The error after trim is model.cal_error_lsb. Every figure comes from
+the model bench, whose parameters come from block runs of the extracted
+bank, the LDO and the track-and-hold at that corner (model, commit
+a408251, the skewed corners from crossings/crossings.toml).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 14 18
+
+   * - Corner
+     - T8 - vref at code 16, mV
+     - T8 - vref at code 16, LSB
+     - Trim code
+     - Error after trim, LSB
+   * - tt
+     - -4.4
+     - -0.13
+     - 17
+     - 0.008
+   * - ss_cold
+     - -7.3
+     - -0.30
+     - 17
+     - 0.130
+   * - ff_hot
+     - 11.1
+     - 0.26
+     - 13
+     - 0.041
+   * - sf, -40 C
+     - 19.0
+     - 0.67
+     - 11
+     - 0.068
+   * - sf, 85 C
+     - 32.1
+     - 0.83
+     - 8
+     - 0.044
+   * - fs, -40 C
+     - -31.9
+     - -1.13
+     - 23
+     - 0.105
+   * - fs, 85 C
+     - -21.5
+     - -0.56
+     - 21
+     - 0.019
+
+The skewed corners move T8 most, because a TIQ's switching point follows
+the ratio of its NMOS and PMOS strengths. The widest spread, 64 mV from fs
+at -40 C to sf at 85 C, stays within the trim range, and the chosen codes
+stay at least 8 codes from either end.
+
+7 Start-up and calibration
+==========================
+
+The search logic runs on clk. Reset holds trim at 16 and sel_ref at 1, so
+the mux passes vref to the track-and-hold and the bank compares the held
+reference with T8. cal and vtiq_ok pass two-flop synchronisers, and t8 is
+registered once more inside the logic. Once the synchronised vtiq_ok is
+high, the search waits for the rail and then decides the five trim bits
+from the MSB. Each bit is set, the rail settles, and t8 is counted over 8
+samples. The bit is kept when at least 4 of them read 1, since t8 = 1 means
+that vref lies above T8 and the rail must rise. After the LSB the logic
+clears sel_ref and raises ready once the rail has recovered from the
+change of the bank's input.
+
+The phases of one search are given in the next table, in cycles of the
+100 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 10 16 10 10
+
+   * - Phase
+     - Cycles
+     - Time, us
+     - trim
+     - sel_ref
+     - ready
+   * - Synchronise vtiq_ok
+     - 3
+     - 0.03
+     - 16
+     - 1
+     - 0
+   * - Start wait, rail settles at code 16
+     - 512
+     - 5.12
+     - 16
+     - 1
+     - 0
+   * - MSB, count 8 samples of t8
+     - 8
+     - 0.08
+     - 16
+     - 1
+     - 0
+   * - Bits 3 to 0, 160 cycles of settling and 8 samples each
+     - 672
+     - 6.72
+     - trial code
+     - 1
+     - 0
+   * - Recovery after the hand-over
+     - 128
+     - 1.28
+     - final code
+     - 0
+     - 0
+   * - Converting
+     -
+     -
+     - final code
+     - 0
+     - 1
+
+A search therefore ends about 13.2 us after vtiq_ok rises. In the model
+bench vddio ramps up with reset released at the start of the ramp, and
+ready rises 13.95, 14.10 and 13.82 us after reset release at tt, ss_cold
+and ff_hot (model, make model-params of commit 330ab55), against the
+specification's 20 us.
+
+A rising edge of cal restarts the search from reset's state, and ready is
+low until it ends. A fall of vtiq_ok, for example when vddio collapses,
+clears ready at once and holds the search until the rail is back. With vdd
+and rst_n up before vddio the logic waits in its first phase, so it never
+reports ready on a dead rail. The logic bench checks these sequences and
+the trim code at both ends of its range (logic.failures 0, section 4.2).
+
+8 Noise
+=======
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient run. The comparator noise is therefore an estimate. The model
+bench biases the bank's input at T8 on a rail source, runs .noise, and
+divides the integrated output noise at t8 by the DC gain from the input.
+The estimate is 69.8, 55.6 and 86.0 uV rms at tt, ss_cold and ff_hot
+(model, make model-params of commit 330ab55), about 0.2% of an LSB. The
+model draws this noise for every comparator decision from seeded random
+numbers, so that the search's 8 samples a step have something to average.
+The hold capacitor's kT/C noise, about 64 uV rms for 1 pF at 300 K, is not
+included in the estimate.
+
+9 Area
+======
+
+Only the TIQ bank is drawn. Its area is measured on the layout, and the
+other blocks' areas are estimated from their device sizes, as the next
+table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - Item
+     - Area, um2
+     - Basis
+   * - TIQ bank, 17 slices
+     - 5,516
+     - measured, 210.46 by 26.21 um (signoff/tiq_bank.toml, commit 866171d)
+   * - Rail capacitor, 1 nF of lv NMOS gate
+     - 80,000
+     - estimated, four devices of 2000 by 10 um of gate
+   * - cap_cmim capacitors of the LDO and input path
+     - 21,300
+     - estimated, plate area, placed above the rail capacitor
+   * - Pass device and other LDO devices
+     - 3,000
+     - estimated, 1600 um of hv PMOS in 80 fingers with its well
+   * - rppd and rhigh resistors
+     - 3,600
+     - estimated, three times the resistor bodies
+   * - Flip-flop row, encoder, clock buffer and switch
+     - 1,500
+     - estimated from device sizes
+   * - Search logic
+     - 10,800
+     - estimated, 3,767 um2 of sg13g2_stdcell cells from synthesis at 35% utilisation (flow bench, commit 9903c9b)
+
+The macro without the search logic is estimated at about 0.1 mm2, most of
+it the rail capacitor. The cap_cmim plates are assumed to lie above the
+MOS capacitor, since cap_cmim is built between Metal5 and TopMetal1.
