@@ -85,6 +85,20 @@ track-and-hold and the LDO solved apart. The fixes came with commits
 57d42da and 03915ae. th_track does not seed its operating point yet and
 still fails at ss and -40 C (doc/crossings.rst, section 7).
 
+1.8 Operating point in a second state of the select circuit
+-----------------------------------------------------------
+
+Bench whole. With the trim code from the model's search (17 at ss_cold),
+the whole macro's operating point in gear with 1 Gohm shunts converged at
+ss_cold with the select rail at 1.67 V and the mux's select low under
+sel_ref high, and at tt it failed through gmin and source stepping. The
+transient recovered from the wrong state about 2 us after the hand-over,
+so the run printed 17.9 LSB of held error and 5 codes. The input path,
+clock buffer and bank on a rail source are now solved first, their nodes
+seed the macro's operating point with 100 Mohm shunts, and the bench
+fails if the select does not sit within 80% of its rail. All three
+corners then started in the right state (commit a408251).
+
 2 TIQ bank
 ==========
 
@@ -264,4 +278,47 @@ meta_capture and meta_resolved are met at all three corners. whole at
 ss_cold on that tree was void, since its seeded operating point left the
 select rail of the input path in a second DC state, and whole at ff_hot
 was not run. The fix came with commit 4a9eee3.
+
+5 Model and search logic
+========================
+
+Benches model and logic. The notes below came with the model bench
+(commit 330ab55) and the logic bench (commit 813e99d).
+
+5.1 Rail against trim code stalled in DC
+----------------------------------------
+
+Operating points of the LDO and bank took 2.3 s a code, and a DC sweep
+that stepped the trim bits did gmin stepping at every point. With 3000
+iterations it ran past 10 minutes. The OTA works in weak inversion, and
+Newton's method does not converge from the previous code's solution. One
+transient now steps through the 32 codes, each held 1 us and read over its
+last 0.1 us, and agrees with the operating points within 64 uV.
+
+5.2 Pedestal read while the source stepped
+------------------------------------------
+
+The first cut read the held value in a hold phase in which the next
+level's step arrived. At ss_cold a rising step kicked the held node by
++111 mV, which gave a pedestal slope of -0.377 V/V and moved the trim code
+from 17 to 24. Each level is now read only in a hold phase in which the
+source stays still. The kick itself is a fault of the track-and-hold
+(signoff/pending).
+
+5.3 Resolution runs too long
+----------------------------
+
+Four overdrives with the flip-flop row and a 50 ps step limit took over 6
+minutes at tt. The runs now load each comparator with the row's 3 fF of
+input in place of the row and use a 1 ns step limit, which times every
+comparator within 1% of the 50 ps runs, in 25 s.
+
+5.4 String ternary in Icarus
+----------------------------
+
+In Icarus with -g2012, a conditional operator that chose between a string
+literal and $sformatf, or between two string concatenations, failed to
+compile, and where it compiled it failed at run time with a net argument
+error. The logic bench uses if and else instead, and its driver treats any
+such message from the simulator as a failed run.
 
