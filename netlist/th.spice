@@ -212,13 +212,25 @@ xpass  gate passg boott boott sg13_lv_pmos w=4u l=0.13u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ boott to gate, 8x gate load
 xpgck  passg ck bootb vss sg13_hv_nmos w=3u l=0.45u ng=1
 +      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ starts the boost
-xpgg   passg gate bootb vss sg13_hv_nmos w=1u l=0.45u ng=1
-+      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ holds passg at bootb in track
+xpgg   passg gate bootb vss sg13_hv_nmos w=0.5u l=2u ng=1
++      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ weak, holds passg in track
+* At 1 um by 0.45 um it held passg down while the gate was still high, and
+* at ss_cold the switch stayed on 2 to 3.5 ns into the hold phase.
 * Lifts passg at the sampling edge so that the gate pull-down does not
 * drain the bootstrap capacitor through xpass. Its well sits on nwt, since
 * passg follows bootb up to the clamp level in track.
 xpgoff passg ck vdd nwt sg13_hv_pmos w=8u l=0.4u ng=1
-+      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ turns xpass off first, outpulls xpgg
++      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ holds passg at vdd through hold
+* With 1.08 V of drive and its well 0.6 V above its source, xpgoff alone
+* lifted passg in 3 ns at ss_cold. A capacitor from kick lifts it within
+* the clock edge. kick falls slowly, so the drop of passg at the start of
+* track does not pull the gate or gatex below vss through xgcas.
+xkp    kick ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ fast rise at the sampling edge
+xkn    kick ck vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
++      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ weak, slow fall in track
+xckp   kick passg cap_cmim w=6u l=6u                           $ 55 fF, lifts passg about 0.6 V
+cw_kk  kick vss 2f                                             $ wire estimate
 * The bottom plate follows track through an hv device of modest width, so
 * the gate climbs no faster than hold can follow. At 1 um the boost took
 * 5 ns at ss_cold and 1.05 V was never reached.
@@ -229,8 +241,8 @@ xbin   track gate bootb vss sg13_hv_nmos w=6u l=0.45u ng=1
 * passg, so with track low the pull-down waits until xpass is off. Pulled
 * down at once, the gate drained boott through xpass and dragged bootb
 * 0.18 V below vss.
-xgcas  gate passg gatex vss sg13_hv_nmos w=6u l=0.45u ng=1
-+      ad=2.04p as=2.04p pd=12.7u ps=12.7u                     $ cascode, gate reaches 2.8 V
+xgcas  gate passg gatex vss sg13_hv_nmos w=12u l=0.45u ng=2
++      ad=2.16p as=4.32p pd=13.4u ps=26.7u                     $ cascode, 2x for 0.3 ns turn-off at ss_cold
 xgdn   gatex ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ gate pull-down, sets the sampling edge
 xgkp   gatex ckb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
