@@ -85,6 +85,54 @@ track-and-hold and the LDO solved apart. The fixes came with commits
 57d42da and 03915ae. th_track does not seed its operating point yet and
 still fails at ss and -40 C (doc/crossings.rst, section 7).
 
+1.8 Switch still on in the hold phase at ss_cold
+-----------------------------------------------
+
+In the model bench's track-and-hold run, a 0.3 V rising step of the source
+2.5 ns into a hold phase moved the held node by 111 mV at ss_cold. The
+bench th_hold, which steps and slews the source early, midway and late in
+the hold phase, found up to 297 mV at ss_cold and 27 mV at tt. The switch
+itself conducted. Its gate stayed at about 1.4 V for 2 to 3.5 ns after the
+sampling edge at ss_cold, and for 0.9 ns at tt. The gate pull-down waits
+for passg through its cascode, and passg was lifted by xpgoff alone, an hv
+PMOS with 1.08 V of drive and its well 0.6 V above its source, while xpgg
+held passg down at bootb for as long as the gate was high. A falling step
+kept the switch off and moved the held node little, which hid the fault.
+
+A 55 fF capacitor now lifts passg at the sampling edge from a node that
+an inverter on ck drives up fast and down slowly. xpgg is weak, and the
+cascode is twice as wide. The switch is off within 0.4 ns of the edge at
+ss_cold. The capacitor was first driven from ckb, whose fast fall at the
+start of track pulled gatex 0.29 V below vss through the cascode.
+
+Steps 1 to 7 ran in a copy of the th_hold deck at ss_cold with the
+devices changed, and steps 0 and 8 in th_hold itself. The figure is the worst change of the held node from
+0.4 ns after the sampling edge to the end of the hold phase, which
+includes the cancellation step of about 4 to 7 mV that every case shares.
+The attempts and their figures are given in the table below.
+
+=====  ==================================================  ========  ========
+Step   Change                                              Worst     Same in
+                                                           change    every
+                                                           (mV)      case
+=====  ==================================================  ========  ========
+0      As drawn before                                     297       no
+1      xpgoff 24 um                                        153       no
+2      Step 1 and xpgg 0.5 by 2 um                         157       no
+3      Step 2 and 24 fF from ckb to passg                  25.0      no
+4      xpgg 0.5 by 2 um and 24 fF from ckb to passg        34.6      no
+5      xpgg 0.5 by 2 um, 55 fF from ckb, cascode 12 um     5.9       yes
+6      As step 5 with 96 fF, cascode 18 um, xgdn 8 um      8.1       yes
+7      Step 6 with xpgg as drawn                           7.9       yes
+8      Step 5 with the capacitor driven from kick          4.4       yes
+=====  ==================================================  ========  ========
+
+Steps 5 to 7 pulled the gate or gatex 0.16 to 0.29 V below vss at the
+start of track. Step 8 is the fix. Its kick, measured against a still
+source at the same level, is given with the bench's figures in
+signoff/pending.
+
+
 2 TIQ bank
 ==========
 

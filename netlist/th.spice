@@ -212,10 +212,12 @@ xpass  gate passg boott boott sg13_lv_pmos w=4u l=0.13u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ boott to gate, 8x gate load
 xpgck  passg ck bootb vss sg13_hv_nmos w=3u l=0.45u ng=1
 +      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ starts the boost
-xpgg   passg gate bootb vss sg13_hv_nmos w=0.5u l=2u ng=1
-+      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ weak, holds passg in track
-* At 1 um by 0.45 um it held passg down while the gate was still high, and
-* at ss_cold the switch stayed on 2 to 3.5 ns into the hold phase.
+xpgg   passg gate bootb vss sg13_hv_nmos w=1u l=1u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ holds passg at bootb in track
+* At L 0.45 um it held passg near 0.8 V at the sampling edge with the
+* input at 0.15 V, and the gate took 2.8 ns to fall at ss_cold. At 0.5 by
+* 2 um passg lagged bootb in track, and xpass saw 1.88 V from boott to
+* passg with the input at the rail.
 * Lifts passg at the sampling edge so that the gate pull-down does not
 * drain the bootstrap capacitor through xpass. Its well sits on nwt, since
 * passg follows bootb up to the clamp level in track.
@@ -223,12 +225,13 @@ xpgoff passg ck vdd nwt sg13_hv_pmos w=8u l=0.4u ng=1
 +      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ holds passg at vdd through hold
 * With 1.08 V of drive and its well 0.6 V above its source, xpgoff alone
 * lifted passg in 3 ns at ss_cold. A capacitor from kick lifts it within
-* the clock edge. kick falls slowly, so the drop of passg at the start of
-* track does not pull the gate or gatex below vss through xgcas.
+* the clock edge. kick falls more slowly than ckb, so the drop of passg at
+* the start of track does not pull gatex below vss through xgcas, and
+* before the boost lifts bootb, so passg follows bootb.
 xkp    kick ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 +      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ fast rise at the sampling edge
-xkn    kick ck vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-+      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ weak, slow fall in track
+xkn    kick ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ half of xkp, falls before the boost
 xckp   kick passg cap_cmim w=6u l=6u                           $ 55 fF, lifts passg about 0.6 V
 cw_kk  kick vss 2f                                             $ wire estimate
 * The bottom plate follows track through an hv device of modest width, so
