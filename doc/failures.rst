@@ -15,7 +15,7 @@ of their own.
 1 Track-and-hold
 ================
 
-Benches th_track, overrange and whole. Fixes 1.1 to 1.5 and the first
+Benches th_track, th_hold, overrange and whole. Fixes 1.1 to 1.5 and the first
 part of 1.6 came with commit d947b53, the rest of 1.6 with commit 08cad7c.
 
 1.1 Bootstrap capacitor drained at every sampling edge
@@ -99,39 +99,44 @@ PMOS with 1.08 V of drive and its well 0.6 V above its source, while xpgg
 held passg down at bootb for as long as the gate was high. A falling step
 kept the switch off and moved the held node little, which hid the fault.
 
-A 55 fF capacitor now lifts passg at the sampling edge from a node that
-an inverter on ck drives up fast and down slowly. xpgg is weak, and the
-cascode is twice as wide. The switch is off within 0.4 ns of the edge at
-ss_cold. The capacitor was first driven from ckb, whose fast fall at the
-start of track pulled gatex 0.29 V below vss through the cascode.
+A 55 fF capacitor now lifts passg at the sampling edge, driven from a node
+that an inverter on ck pulls up fast and down at half that strength.
+xpgg is longer, and the gate cascode is twice as wide. The switch is off
+within 0.4 ns of the edge at ss_cold.
 
-Steps 1 to 7 ran in a copy of the th_hold deck at ss_cold with the
-devices changed, and steps 0 and 8 in th_hold itself. The figure is the worst change of the held node from
-0.4 ns after the sampling edge to the end of the hold phase, which
-includes the cancellation step of about 4 to 7 mV that every case shares.
-The attempts and their figures are given in the table below.
+Steps 1 to 9 ran in a copy of the th_hold deck at ss_cold with the
+devices changed, and steps 0 and 10 in th_hold itself. The figure is the
+worst change of the held node from 0.4 ns after the sampling edge to the
+end of the hold phase. It includes the switch's charge and the
+cancellation step, 4 to 7 mV in all, wherever these land after 0.4 ns. The
+last column says whether every case gave nearly the same change, that is
+whether the source still reached the held node. The attempts and their
+figures are given in the table below.
 
-=====  ==================================================  ========  ========
-Step   Change                                              Worst     Same in
-                                                           change    every
-                                                           (mV)      case
-=====  ==================================================  ========  ========
-0      As drawn before                                     297       no
-1      xpgoff 24 um                                        153       no
-2      Step 1 and xpgg 0.5 by 2 um                         157       no
-3      Step 2 and 24 fF from ckb to passg                  25.0      no
-4      xpgg 0.5 by 2 um and 24 fF from ckb to passg        34.6      no
-5      xpgg 0.5 by 2 um, 55 fF from ckb, cascode 12 um     5.9       yes
-6      As step 5 with 96 fF, cascode 18 um, xgdn 8 um      8.1       yes
-7      Step 6 with xpgg as drawn                           7.9       yes
-8      Step 5 with the capacitor driven from kick          4.4       yes
-=====  ==================================================  ========  ========
+=====  ====================================================  =======  ========
+Step   Change                                                Worst    Same in
+                                                             change   every
+                                                             (mV)     case
+=====  ====================================================  =======  ========
+0      As drawn before                                       297      no
+1      xpgoff 24 um                                          153      no
+2      Step 1 and xpgg 0.5 by 2 um                           157      no
+3      Step 2 and 24 fF from ckb to passg                    25.0     no
+4      xpgg 0.5 by 2 um and 24 fF from ckb to passg          34.6     no
+5      xpgg 0.5 by 2 um, 55 fF from ckb, cascode 12 um       5.9      yes
+6      As step 5 with 96 fF, cascode 18 um, xgdn 8 um        8.1      yes
+7      Step 6 with xpgg as drawn                             7.9      yes
+8      Step 5 with the capacitor driven from a slow inverter 4.4      yes
+9      Step 8 with xpgg as drawn                             7.6      no
+10     Step 9 with xpgg at L 1 um and a faster inverter      STEP10   yes
+=====  ====================================================  =======  ========
 
 Steps 5 to 7 pulled the gate or gatex 0.16 to 0.29 V below vss at the
-start of track. Step 8 is the fix. Its kick, measured against a still
-source at the same level, is given with the bench's figures in
-signoff/pending.
-
+start of track, as passg fell with ckb. In step 8 passg lagged bootb
+through track, and overrange found 1.88 V from boott to passg on xpass at
+ss, vdd 1.32 V and vddio 3.6 V. In step 9 xpgg held passg near 0.8 V at
+the sampling edge with the input at 0.15 V, and the gate took 2.8 ns to
+fall. Step 10 is the fix.
 
 2 TIQ bank
 ==========
