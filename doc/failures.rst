@@ -128,7 +128,7 @@ Step   Change                                                Worst    Same in
 7      Step 6 with xpgg as drawn                             7.9      yes
 8      Step 5 with the capacitor driven from a slow inverter 4.4      yes
 9      Step 8 with xpgg as drawn                             7.6      no
-10     Step 9 with xpgg at L 1 um and a faster inverter      STEP10   yes
+10     Step 9 with xpgg at L 1 um and a faster inverter      6.7      yes
 =====  ====================================================  =======  ========
 
 Steps 5 to 7 pulled the gate or gatex 0.16 to 0.29 V below vss at the

@@ -223,6 +223,13 @@ eleven, from 4.24 to 9.70 ns, on comparator 15. th_track failed its
 operating point at the four crossings at ss and -40 C and misses its
 held-error goal at the other seven.
 
+th_hold steps and slews the source in the hold phase and runs at the three
+sign-off corners from the same file, outside CI. With the switch's turn-off
+fix (doc/failures.rst, section 1.8) it gives 0.21 mV at tt, 0.13 mV at
+ff_hot and 2.92 mV at ss_cold against the 2.5 mV goal, commit d377cae.
+At ss_cold the source itself moves the held node by at most 0.47 mV, and
+the rest comes from comparator 14 settling in the reference case.
+
 ## 5 Use
 
 The project needs the `signoff` command, ngspice with the kit's compiled
