@@ -138,6 +138,17 @@ ss, vdd 1.32 V and vddio 3.6 V. In step 9 xpgg held passg near 0.8 V at
 the sampling edge with the input at 0.15 V, and the gate took 2.8 ns to
 fall. Step 10 is the fix.
 
+With step 10, commit d377cae, overrange at ss_cold gives 1.453 V on lv
+devices, 2.700 V on hv devices and 0.169 V of forward bias. At ss, -40 C
+and vddio 3.6 V it gives 1.519 and 1.647 V on lv devices with vdd at 1.08
+and 1.32 V, 3.034 V on hv devices and at most 0.250 V of forward bias. The
+1.647 V is on xpass from boott to passg during the boost with the input at
+the rail, since passg lags bootb by up to 0.43 V through the longer xpgg,
+and leaves 3 mV to the specification's 1.65 V. The model bench at ss_cold
+reads -0.02 mV for the rising step that moved the held node by 111 mV, a
+calibration error of 0.0893 LSB and sndr_nyquist of 21.77 dB, still short
+on comparator 15.
+
 2 TIQ bank
 ==========
 
