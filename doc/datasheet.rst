@@ -21,22 +21,23 @@ the mid-scale transition lands on the 0.600 V reference.
 
 The input passes an hv NMOS clamp, an hv transmission-gate mux that selects
 the signal or the reference, and a bootstrapped lv track-and-hold with a
-1 pF hold capacitor. A row of C2MOS flip-flops captures the thermometer
-code at the rising clock edge, three-input majority gates remove single
-bubbles, and a transmission-gate mux tree encodes the code into four
-registered bits.
+1 pF hold capacitor. A row of flip-flops captures the thermometer code at
+the rising clock edge. Each of their stages is a static inverter and a
+transmission gate, and each master has a clocked regeneration loop.
+Three-input majority gates remove single bubbles, and a transmission-gate
+mux tree encodes the code into four registered bits.
 
 The blocks and their connections are shown below.
 
 .. code-block:: text
 
     vin --[hv clamp]--+
-                      +--[hv TG mux]--[bootstrapped lv switch]--+-- TIQ bank x15 --> C2MOS row --> MAJ3 --> mux tree --> C2MOS x4 --> d[3:0]
-    vref -------------+   sel_ref          ck, ckb              |        |                 |
-      |                                                   1 pF cap_cmim  vtiq              +--> t8 ---------+
-      +--> RC filter --> LDO (followers, 5T OTA, hv PMOS pass, Miller cap, rppd string, tap tree)          |
-                          ^ trim[4:0]     ^ vddio                       --> vtiq, vtiq_ok ----------------+--> search logic --> trim, sel_ref, ready
-    clk --> clock buffer --> ck, ckb                                                   rst_n, cal --------+
+                      +--[hv TG mux]--[bootstrapped lv switch]--+-- TIQ bank x15 --> FF row --> MAJ3 --> mux tree --> FF x4 --> d[3:0]
+    vref -------------+   sel_ref          ck, ckb              |         |            |
+      |                                                  1 pF cap_cmim   vtiq          +--> t8 ----+
+      +--> RC filter --> LDO (followers, 5T OTA, hv PMOS pass, Miller cap, rppd string, tap tree)  |
+                         ^ trim[4:0]     ^ vddio --> vtiq, vtiq_ok --------------------------------+--> search logic --> trim, sel_ref, ready
+    clk --> clock buffer --> ck, ckb                                                 rst_n, cal ---+
 
 2 Pins
 ======
