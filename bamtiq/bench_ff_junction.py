@@ -7,8 +7,8 @@ The clock buffer clocks the flip-flop row and encoder at 100 MHz, as in the
 macro. Copies of the bank's output stages drive the row through 200 ohm
 from their own rail, run once at 1.08 V and once at 1.32 V. The codes
 change once early in each cycle and once late in each cycle, and some are
-held for several cycles. Every junction of the row is checked from the
-third clock edge on, with the method of the whole bench.
+held for several cycles. Every junction of the row and of the encoder is
+checked from the third clock edge on, with the method of the whole bench.
 """
 import sys
 
@@ -115,10 +115,15 @@ def main():
     if len(nodes) != len(table["ff_row"][0]):
         raise MeasurementError(f"ff_row has {len(table['ff_row'][0])} ports, the bench gives {len(nodes)}")
     devices = list(stress.flatten(table, "ff_row", "xrow.", dict(zip(table["ff_row"][0], nodes))))
-    saves = {f"v({node})" for *_, nodes in devices for node in nodes if node != "0"}
+    captured = [f"q{k}" for k in range(1, LEVELS + 1)] + ["b0", "b1", "b2", "b3", "vdd", "0"]
+    if len(captured) != len(table["encoder"][0]):
+        raise MeasurementError(f"encoder has {len(table['encoder'][0])} ports, the bench gives {len(captured)}")
+    coder = list(stress.flatten(table, "encoder", "xenc.", dict(zip(table["encoder"][0], captured))))
+    saves = {f"v({node})" for *_, nodes in devices + coder for node in nodes if node != "0"}
     changes, stop = schedule()
 
     worst = None
+    worst_coder = None
     for rail in RAILS:
         name = f"ff_junction_{int(round(rail * 100))}"
         raw, _ = spice.run(deck(header, netlist, rail, changes, stop, saves), folder, name, timeout=900)
@@ -138,8 +143,13 @@ def main():
             print(f"rail {rail} V: {part} {volts:.3f} V at {path}", file=sys.stderr)
         if worst is None or found[0] > worst[0]:
             worst = found
-    print(f"worst junction {worst[1]}", file=sys.stderr)
+        coded = stress.forward(coder, data)
+        print(f"rail {rail} V: encoder {coded[0]:.3f} V at {coded[1]}", file=sys.stderr)
+        if worst_coder is None or coded[0] > worst_coder[0]:
+            worst_coder = coded
+    print(f"worst junction {worst[1]}, of the encoder {worst_coder[1]}", file=sys.stderr)
     print(f"forward_bias_v = {worst[0]:.4f}")
+    print(f"encoder_forward_bias_v = {worst_coder[0]:.4f}")
     return 0
 
 

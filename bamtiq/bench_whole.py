@@ -88,6 +88,42 @@ def check_select(operating_point):
                          f"on a {rail:.3f} V rail under sel_ref high")
     return rail, select
 RUN_OPTIONS = ".option method=trap reltol=1e-3 itl1=500 itl2=200 rshunt=1e12"
+HELD_PREFIXES = ("v(xdut.xinput.", "v(xdut.hold)")
+CLAMP_HEADROOM = 0.3
+
+
+def held_and_seeded(operating_point):
+    """.ic lines for the input path's nodes, .nodeset lines for the rest.
+
+    The clamp gate charges its 7.4 pF through 0.5 uA and the hold node has
+    no DC path in the hold phase. With nodesets alone Newton found no
+    foothold at ss_cold, and ngspice fell back without a word to a
+    transient operating point that left the clamp gate at 1.07 V. Held at
+    the seed's values, the input path keeps its state and the rest solves.
+    """
+    held, seeded = [], []
+    for line in nodesets(operating_point).splitlines():
+        node = line.split()[1]
+        if node.lower().startswith(HELD_PREFIXES):
+            held.append(".ic " + node)
+        else:
+            seeded.append(line)
+    if not held:
+        raise SystemExit("the operating point holds no node of the input path")
+    return "\n".join(held + seeded)
+
+
+def check_clamp(data):
+    """The clamp gate must start well above vlow, as the seed put it."""
+    try:
+        gate = float(numpy.real(data["v(xdut.xinput.vgc)"][0]))
+        low = float(numpy.real(data["v(xdut.xinput.vlow)"][0]))
+    except KeyError as missing:
+        raise SystemExit(f"the run saved no {missing}") from None
+    if gate < low + CLAMP_HEADROOM:
+        raise SystemExit(f"the run started with the clamp gate at {gate:.3f} V, "
+                         f"{gate - low:+.3f} V from vlow")
+    return gate, low
 
 
 def transient_deck(header, netlist, top, code, mid, amplitude, analysis, extra=""):
@@ -138,6 +174,7 @@ def main(argv=None):
         port: port for port in table["bamtiq"][0]} | {"vss": "0"}))
     saves = {f"v({node})" for *_, nodes in devices for node in nodes if node != "0"}
     saves |= {"v(xdut.ck)", "v(xdut.hold)", "v(xdut.vtiq)", "v(vin_source)", "v(sel_ref)",
+              "v(xdut.xinput.vgc)", "v(xdut.xinput.vlow)",
               "v(d0)", "v(d1)", "v(d2)", "v(d3)", "i(vdd)", "i(vddio)"}
     stop = HANDOVER + (arguments.conversions + 4) * PERIOD
 
@@ -168,13 +205,15 @@ def main(argv=None):
         raise SystemExit(f"the operating point file cannot be read: {failure}")
     rail, select = check_select(operating_point)
     log(f"select {select:.3f} V on a {rail:.3f} V select rail at the operating point")
-    seeds = nodesets(operating_point)
+    seeds = held_and_seeded(operating_point)
     analysis = f".save {' '.join(sorted(saves))}\n.tran 0.2n {stop:g}"
     raw, _ = spice.run(transient_deck(header, netlist, top, code, mid, amplitude, analysis,
                                       f"{seeds}\n{RUN_OPTIONS}"),
                        folder, "whole", timeout=3600)
     data = spice.read_raw(raw)
     log(f"transient: {len(data['time'])} points in {time.monotonic() - started:.0f} s of wall time")
+    gate, low = check_clamp(data)
+    log(f"clamp gate {gate:.3f} V against vlow {low:.3f} V at the start")
     t = numpy.real(data["time"])
 
     clock = numpy.real(data["v(xdut.ck)"])

@@ -6,36 +6,40 @@
 * Units
 * ----------------------------------------------------------------------------
 
-* majority, inverted output, from transmission gates
-* x = a xor b picks c where a and b differ, else a. Every node is driven
-* through an on gate, because a mirror gate's series stacks left nodes that
-* the input edges kicked 0.32 V below vss at ss_cold.
+* mirror majority, inverted output, a = q(k-1), b = q(k+1), c = q(k)
+* In each series pair the device beside the rail takes the bit that
+* switches last in a thermometer, so a stack node is never left floating
+* while the gate above it swings. With a next to y in the NMOS pair, its
+* fall kicked the node 0.32 V below vss at ss_cold.
 .subckt enc_majb a b c y vdd vss
-xia a  ab vdd vss enc_inv
-xib b  bb vdd vss enc_inv
-xxor ab a b bb x vdd vss enc_mux
-xix x  xb vdd vss enc_inv
-xsel c a x xb m vdd vss enc_mux
-xout m y vdd vss enc_inv
-Cx x vss 1f $ wire estimate
-Cm m vss 1f $ wire estimate
+XMN1 y   b   na  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, 2.5 ns budget per stage
+XMN2 na  a   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ a falls last, beside vss
+XMN3 y   c   nc  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, light input
+XMN4 nc  a   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, parallel pair
+XMN5 nc  b   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, parallel pair
+XMP1 pa  b   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ b rises last, beside vdd
+XMP2 y   a   pa  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ two in series, near the NMOS pull-down
+XMP3 pc  a   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ parallel pair, as XMP1
+XMP4 pc  b   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ parallel pair, as XMP1
+XMP5 y   c   pc  vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ light input, as XMP2
+Cy y vss 1.5f
 .ends enc_majb
 
 * end gates, MAJ3 with one input tied
-* y = not (a or b), a high passes vdd
 .subckt enc_nor2 a b y vdd vss
-xia a  ab vdd vss enc_inv
-xsel vdd b a ab m vdd vss enc_mux
-xout m y vdd vss enc_inv
-Cm m vss 1f $ wire estimate
+XMN1 y   a   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, parallel
+XMN2 y   b   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, parallel
+XMP1 pa  b   vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ q2 rises last, beside vdd
+XMP2 y   a   pa  vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ two in series, wider
+Cy y vss 1.5f
 .ends enc_nor2
 
-* y = not (a and b), a low passes vss
 .subckt enc_nand2 a b y vdd vss
-xia a  ab vdd vss enc_inv
-xsel b vss a ab m vdd vss enc_mux
-xout m y vdd vss enc_inv
-Cm m vss 1f $ wire estimate
+XMN1 y   b   na  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, two in series
+XMN2 na  a   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ q14 falls last, beside vss
+XMP1 y   a   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ as the MAJ3 pull-up
+XMP2 y   b   vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u $ as the MAJ3 pull-up
+Cy y vss 1.5f
 .ends enc_nand2
 
 .subckt enc_inv a y vdd vss

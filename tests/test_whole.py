@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# test_whole.py : start state of the whole bench
+# ----------------------------------------------------------------------------
+import numpy
+import pytest
+
+from bamtiq import bench_whole as bench
+from bamtiq.measure import MeasurementError
+
+POINT = """* operating point
+.ic v(xdut.xinput.vgc) = 2.09632
+.ic v(xdut.hold) = 0.317
+.ic v(xdut.vtiq) = 1.2083
+.ic v(xdut.holder) = 0.5
+"""
+
+
+def test_input_path_held_rest_seeded():
+    lines = bench.held_and_seeded(POINT).splitlines()
+    assert ".ic v(xdut.xinput.vgc)=2.09632" in lines
+    assert ".ic v(xdut.hold)=0.317" in lines
+    assert ".nodeset v(xdut.vtiq)=1.2083" in lines
+    # a name that only begins like the hold node is seeded, not held
+    assert ".nodeset v(xdut.holder)=0.5" in lines
+    assert len(lines) == 4
+
+
+def test_no_input_path_node_fails():
+    with pytest.raises(SystemExit):
+        bench.held_and_seeded(".ic v(xdut.vtiq) = 1.2\n")
+
+
+def test_garbled_operating_point_fails():
+    with pytest.raises(MeasurementError):
+        bench.held_and_seeded(".ic v(xdut.hold) 0.3 extra\n")
+
+
+def start(gate, low):
+    return {"v(xdut.xinput.vgc)": numpy.array([gate, 0.0]),
+            "v(xdut.xinput.vlow)": numpy.array([low, 0.0])}
+
+
+def test_clamp_gate_above_vlow_passes():
+    assert bench.check_clamp(start(2.096, 1.226)) == pytest.approx((2.096, 1.226))
+
+
+def test_clamp_gate_below_vlow_fails():
+    # the fallback state of the void ss_cold run
+    with pytest.raises(SystemExit):
+        bench.check_clamp(start(1.070, 1.226))
+
+
+def test_clamp_gate_and_vlow_swapped_fails():
+    with pytest.raises(SystemExit):
+        bench.check_clamp(start(1.226, 2.096))
+
+
+def test_clamp_gate_missing_fails():
+    with pytest.raises(SystemExit):
+        bench.check_clamp({"v(xdut.xinput.vlow)": numpy.array([1.2])})
