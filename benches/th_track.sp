@@ -38,12 +38,45 @@ itest hold 0 pulse(0 200u 46.5n 100p 100p 2.8n 30n)
 xdut vin vref sel ck ckb hold vdd vddio 0 th
 xbank hold t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vtiq 0 tiq_bank
 
-.option method=gear reltol=1e-4
+* Operating point. The run starts in a hold phase, in which hold has no DC
+* path but the leakage of the off switch and the bank's gates. At ss and
+* -40 C that leaves Newton, gmin and source stepping without a solution,
+* and the transient fallback left the clamp gate below vlow. hold is
+* therefore set to vref for the operating point alone, the value that the
+* first track phase gives it. The guesses are near the values at ss and
+* -40 C, where the solution is hardest to find.
+.ic v(hold)={vref}
+* bias and select rail
+.nodeset v(xdut.nbias)=0.82 v(xdut.tail)=0.55 v(xdut.pbias)={vddio-1.02}
+.nodeset v(xdut.vrs)=1.41 v(xdut.fbs)=1.39 v(xdut.fb)=0.58 v(xdut.nwt)=1.64
+.nodeset v(xdut.sgate)={vddio-0.87} v(xdut.srail)=2.61 v(xdut.vlow)=1.24
+* select latch, vref selected
+.nodeset v(xdut.selb_lv)=0 v(xdut.lsx1)=0 v(xdut.lsout1)=0 v(xdut.lsx2)=0.8
+.nodeset v(xdut.lsout2)=2.61 v(xdut.selh)=2.61 v(xdut.selhb)=0
+* clamp gate and clamped input
+.nodeset v(xdut.vgc)=2.12 v(xdut.clamped)=1.05
+* bootstrap and switch, held off
+.nodeset v(xdut.gate)=0 v(xdut.gatex)=0 v(xdut.pwell)=0 v(xdut.bootb)=0
+.nodeset v(xdut.lowb)=0 v(xdut.boott)={vdd} v(xdut.passg)={vdd} v(xdut.kick)={vdd}
+.nodeset v(xdut.gatelow)={vdd} v(xdut.lowd)={vdd}
+
+.option method=gear reltol=1e-4 itl1=500 itl2=200
 .tran 20p 245n
 .save v(hold) v(vins) v(vrs) v(vin) v(xdut.clamped) v(xdut.track)
++     v(xdut.selh) v(xdut.srail) v(xdut.vgc) v(xdut.vlow)
 
 .control
 run
+
+* A failed operating point becomes a transient one without notice, so the
+* run is refused unless the select rail and clamp gate start where a
+* solved operating point puts them.
+let select_ratio = v(xdut.selh)[0]/v(xdut.srail)[0]
+let clamp_lift = v(xdut.vgc)[0] - v(xdut.vlow)[0]
+if select_ratio < 0.8 | clamp_lift < 0.3
+  echo "operating point refused: selh/srail $&select_ratio, vgc-vlow $&clamp_lift V"
+  quit 1
+end
 
 * Ron at the end of the probe pulse
 let ron_switch = vector(7)*0
