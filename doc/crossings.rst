@@ -85,7 +85,12 @@ redesign     c36d823 th_track, bank_dc                ss_cold_vdd_high
 bank         017f32f bank_dc, bank_resolution         all eleven
 th           03915ae th_track                         all eleven
 model        9785463 model                            sf_cold, sf_hot, fs_cold, fs_hot
+track        cc177db th_track                         all eleven
 ============ ======= ================================ ========================================
+
+The set track ran through ``signoff sim`` one crossing at a time, with its
+output under build/signoff/track_<crossing>/, and ran the sign-off corners
+tt, ss_cold and ff_hot the same way.
 
 The three commits differ only in the planted fault's files (56436de) and in
 the data window of ff_row (c36d823, section 8). The set meta was stopped
@@ -299,7 +304,7 @@ trim31_vdd_low       10.9      110       126        175
 The bank ran from its C-only extraction, as in the sign-off configuration.
 bank_dc and bank_resolution ran at every crossing on the tree of commit
 017f32f (set bank, output in build/crossings_bank/), and th_track on that
-of commit 03915ae (set th, output in build/crossings_th/). bank_dc and bank_resolution run the trim search themselves,
+of commit cc177db (set track). bank_dc and bank_resolution run the trim search themselves,
 so the trim of trim0_vdd_high and trim31_vdd_low does not act on them, and
 those two crossings repeat ff_hot and ss_cold for the bank.
 
@@ -328,31 +333,60 @@ DNL, INL and full-scale rows everywhere, and misses the project's 4.0 ns
 resolution row everywhere, on comparator 15 alone (doc/failures.rst,
 section 2.5).
 
-The track-and-hold's figures are given in the next table. th_track failed
-its operating point at the four crossings at ss and -40 C
-(ss_cold_vdd_high, ss_cold_vddio_high, ss_cold_passives_bcs and
-trim31_vdd_low), through gmin and source stepping, and gave no figure
-there. The sign-off benches overrange and whole seed their operating points
-and run at ss_cold, but th_track does not yet.
+Since commit cc177db, th_track sets hold for its operating point and
+guesses the bias, select and bootstrap nodes (doc/failures.rst, section
+1.10). Its operating point now converges at every crossing and sign-off
+corner without gmin or source stepping. Before it, th_track failed its
+operating point at the four crossings at ss and -40 C and gave no figure
+there.
 
-==================== ======= ========= ===========
-Crossing             Ron,    Track     Held error,
-                     ohm     tau, ns   mV
-==================== ======= ========= ===========
-ff_hot_supplies_low  44.5    0.97      13.2
-sf_cold              33.2    0.86      14.8
-sf_hot               39.9    0.98      13.2
-fs_cold              31.9    0.71      17.4
-fs_hot               38.8    0.88      15.6
-ff_hot_passives_wcs  34.2    0.85      22.4
-trim0_vdd_high       34.9    0.79      23.6
-==================== ======= ========= ===========
+The track-and-hold's figures are given in the next table. Ref error is the
+held reference against its source with the input at 1.05 V.
 
-The switch stays within its 100 ohm budget. The track time constant misses
-its 0.8 ns budget at five of the seven crossings and the held error its
-2.5 mV budget at all seven. Both are block goals. The whole bench's
-held_input row, which judges the held voltage against the source, is met
-at the three sign-off corners.
+==================== ======= ========= =========== ==========
+Crossing             Ron,    Track     Held error, Ref error,
+                     ohm     tau, ns   mV          mV
+==================== ======= ========= =========== ==========
+ss_cold_vdd_high     28.5    1.34      16.7        3.08
+ff_hot_supplies_low  46.1    1.11      19.5        4.93
+ss_cold_vddio_high   73.3    none      16.7        2.33
+sf_cold              34.2    1.01      14.2        3.59
+sf_hot               41.3    1.14      19.4        3.96
+fs_cold              32.6    0.82      16.3        4.03
+fs_hot               39.7    1.00      20.2        4.54
+ff_hot_passives_wcs  34.7    0.95      11.5        4.70
+ss_cold_passives_bcs 87.4    1.03      17.0        3.55
+trim0_vdd_high       35.4    0.88      13.0        6.36
+trim31_vdd_low       68.7    none      20.2        2.34
+==================== ======= ========= =========== ==========
+
+At ss_cold_vddio_high and trim31_vdd_low, both with a 1.08 V vdd at ss and
+-40 C, the held node does not come within 5% of the step from 0.90 to
+1.05 V before its track phase ends. The time constant measure then finds
+nothing and signoff voids the run. Their other figures come from the run
+log. Over the levels up to 0.90 V their time constant reaches 1.13 ns and
+1.34 ns.
+
+The sign-off corners gave the figures in the next table. th_track reads no
+trim code, so ss_cold repeats trim31_vdd_low and ff_hot repeats
+trim0_vdd_high.
+
+==================== ======= ========= =========== ==========
+Corner               Ron,    Track     Held error, Ref error,
+                     ohm     tau, ns   mV          mV
+==================== ======= ========= =========== ==========
+tt                   36.2    0.99      18.7        4.06
+ss_cold              68.7    none      20.2        2.34
+ff_hot               35.4    0.88      13.0        6.36
+==================== ======= ========= =========== ==========
+
+The switch stays within its 100 ohm budget everywhere. The track time
+constant misses its 0.8 ns budget wherever it is measured, and the held
+error its 2.5 mV budget everywhere. Both are block goals. The set th, on
+commit 03915ae before the turn-off fix of doc/failures.rst section 1.9,
+gave 0.71 to 0.98 ns and 13.2 to 23.6 mV at the seven crossings that ran.
+The whole bench's held_input row, which judges the held voltage against
+the source, is met at the three sign-off corners.
 
 8 Calibration at the skewed corners
 ===================================

@@ -82,8 +82,8 @@ of 1 Tohm let tt through but not ss_cold. whole now solves a separate
 operating point in gear with 1 Gohm from every node and seeds its transient
 with those nodes, which keeps 1 Tohm. overrange seeds its run from the
 track-and-hold and the LDO solved apart. The fixes came with commits
-57d42da and 03915ae. th_track does not seed its operating point yet and
-still fails at ss and -40 C (doc/crossings.rst, section 7).
+57d42da and 03915ae. th_track's own operating point is the subject of
+1.10.
 
 1.8 Operating point in a second state of the select circuit
 -----------------------------------------------------------
@@ -100,7 +100,7 @@ fails if the select does not sit within 80% of its rail. All three
 corners then started in the right state (commit a408251).
 
 1.9 Switch still on in the hold phase at ss_cold
------------------------------------------------
+------------------------------------------------
 
 In the model bench's track-and-hold run, a 0.3 V rising step of the source
 2.5 ns into a hold phase moved the held node by 111 mV at ss_cold. The
@@ -163,6 +163,22 @@ reads -0.02 mV for the rising step that moved the held node by 111 mV, a
 calibration error of 0.0893 LSB and sndr_nyquist of 21.77 dB, still short
 on comparator 15.
 
+1.10 Operating point of th_track at ss and -40 C
+------------------------------------------------
+
+Bench th_track. Its run starts in a hold phase, in which the held node has
+no DC path but the leakage of the off switch and the bank's gates. At ss
+and -40 C Newton, gmin and source stepping all failed at the four
+crossings, and the transient fallback, where it finished, left the clamp
+gate below vlow. With the held node alone set by .ic to vref for the
+operating point, the value that the first track phase gives it, the
+operating point converged at all four. The bench now does that, guesses
+the bias, select, clamp and bootstrap nodes at their values at ss and
+-40 C, allows 500 Newton iterations as th_hold does, and refuses a run
+whose select rail or clamp gate does not start where a solved operating
+point puts them. It converges without gmin or source stepping at the
+eleven crossings and the three sign-off corners (commit cc177db).
+
 2 TIQ bank
 ==========
 
@@ -197,7 +213,7 @@ worst code is now 1 LSB from the bank's DC code, with 17 of 256 codes off
 by one (commit 866171d).
 
 2.2 Encoder bits between levels in the DC sweep
------------------------------------------------
+------------------------------------------------
 
 The DC sweep of bank and encoder has no latch, so at an input within about
 a millivolt of a transition a comparator output can sit at mid-rail and
@@ -300,7 +316,7 @@ DC path, so the operating point and the held code wandered. The slave now
 has a weak keeper that closes while ck is low.
 
 4.3 Row bench missed late data at two crossings
------------------------------------------------
+------------------------------------------------
 
 Bench ff_row at the crossings ss_cold_vdd_high and ff_hot_supplies_low of
 crossings/crossings.toml. The bench looked for each data crossing up to
