@@ -115,8 +115,11 @@ kept the switch off and moved the held node little, which hid the fault.
 
 A 55 fF capacitor now lifts passg at the sampling edge, driven from a node
 that an inverter on ck pulls up fast and down at half that strength.
-xpgg is longer, and the gate cascode is twice as wide. The switch is off
-within 0.4 ns of the edge at ss_cold.
+xpgg is longer, and the gate cascode is twice as wide. At ss_cold the gate
+comes within 0.4 V of the track node 0.4 ns after the edge with the input
+at 0.45 V and above, 0.53 ns after it at 0.30 V and 1.11 ns after it at
+0.15 V, where the switch's source is lowest (waveform of th_track at
+ss_cold, commit cc177db).
 
 Steps 1 to 9 ran in a copy of the th_hold deck at ss_cold with the
 devices changed, and steps 0 and 10 in th_hold itself. The figure is the
@@ -127,23 +130,23 @@ last column says whether every case gave nearly the same change, that is
 whether the source still reached the held node. The attempts and their
 figures are given in the table below.
 
-=====  ====================================================  =======  ========
-Step   Change                                                Worst    Same in
-                                                             change   every
-                                                             (mV)     case
-=====  ====================================================  =======  ========
-0      As drawn before                                       297      no
-1      xpgoff 24 um                                          153      no
-2      Step 1 and xpgg 0.5 by 2 um                           157      no
-3      Step 2 and 24 fF from ckb to passg                    25.0     no
-4      xpgg 0.5 by 2 um and 24 fF from ckb to passg          34.6     no
-5      xpgg 0.5 by 2 um, 55 fF from ckb, cascode 12 um       5.9      yes
-6      As step 5 with 96 fF, cascode 18 um, xgdn 8 um        8.1      yes
-7      Step 6 with xpgg as drawn                             7.9      yes
-8      Step 5 with the capacitor driven from a slow inverter 4.4      yes
-9      Step 8 with xpgg as drawn                             7.6      no
-10     Step 9 with xpgg at L 1 um and a faster inverter      6.7      yes
-=====  ====================================================  =======  ========
+=====  ========================================================  =======  ========
+Step   Change                                                    Worst    Same in
+                                                                 change   every
+                                                                 (mV)     case
+=====  ========================================================  =======  ========
+0      As drawn before                                           297      no
+1      xpgoff 24 um                                              153      no
+2      Step 1 and xpgg 0.5 by 2 um                               157      no
+3      Step 2 and 24 fF from ckb to passg                        25.0     no
+4      xpgg 0.5 by 2 um and 24 fF from ckb to passg              34.6     no
+5      xpgg 0.5 by 2 um, 55 fF from ckb, cascode 12 um           5.9      yes
+6      As step 5 with 96 fF, cascode 18 um, xgdn 8 um            8.1      yes
+7      Step 6 with xpgg as drawn                                 7.9      yes
+8      Step 5 with the capacitor driven from a slow inverter     4.4      yes
+9      Step 8 with xpgg as drawn                                 7.6      no
+10     Step 9 with xpgg at L 1 um and a faster inverter          6.7      yes
+=====  ========================================================  =======  ========
 
 Steps 5 to 7 pulled the gate or gatex 0.16 to 0.29 V below vss at the
 start of track, as passg fell with ckb. In step 8 passg lagged bootb
