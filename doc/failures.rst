@@ -182,6 +182,38 @@ whose select rail or clamp gate does not start where a solved operating
 point puts them. It converges without gmin or source stepping at the
 eleven crossings and the three sign-off corners (commit cc177db).
 
+1.11 Transient fallback in whole at ss_cold
+-------------------------------------------
+
+Bench whole. After the switch's turn-off fix of 1.9, the transient of
+whole at ss_cold started with the clamp gate at 1.07 V, 0.16 V below vlow,
+where the seed operating point had put it at 2.10 V. The clamp held the
+input at 0.39 V, and the run printed 18.5 LSB of held error and 4 codes.
+With nodesets alone Newton found no solution, and ngspice fell back
+without a message to a transient operating point, which leaves the clamp
+gate's 7.4 pF only partly charged through its 0.5 uA. The nodes of the
+input path are now held at the seed's values with .ic for the operating
+point, the rest is seeded with .nodeset, and the bench fails unless the
+clamp gate starts at least 0.3 V above vlow. The operating point then
+converges without gmin or source stepping (fix with commit 55de9ad).
+
+1.12 Clamp gate slow at power-up
+--------------------------------
+
+Bench th_startup, which ramps vddio from 0 in 1 us and reads the clamp's
+output with a 1.05 V input. The clamp gate's 7.4 pF charged through the
+replica's 0.5 uA alone. At tt the input reached the clamp's output within
+5% only 22.3 us after the ramp began, and at ss_cold the clamp gate was at
+1.33 V and the clamp's output at 0.60 V after 30 us. The search raises
+ready about 14 us after the ramp, so the first conversions after ready
+would have been clipped (the th.spice of commit 55de9ad). No bench had
+run the input path from power-up, since whole and overrange start from a
+solved operating point. The replica now carries 4 uA, eight times the
+current through eight times the width, so the clamp level is unchanged,
+and a matched NMOS sink returns the replica's current from the divider
+tap. th_startup now gives 8.1, 4.3 and 2.2 us at ss_cold, tt and ff_hot
+against a 10 us goal.
+
 2 TIQ bank
 ==========
 

@@ -70,10 +70,17 @@ cw_vlo vlow vss 3f                                             $ wire estimate
 * ----------------------------------------------------------------------------
 * vgc = vlow + Vgs of a replica run near the clamp's own current density
 * with vin at the rail, so the clamp stops near vlow at every corner.
-xmrep  vgc pbias vddio vddio sg13_hv_pmos w=0.5u l=2u ng=1
-+      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ quarter of xmpd, 0.5 uA
-xdrep  vgc vgc vlow vss sg13_hv_nmos w=8u l=0.45u ng=1
-+      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ clamp replica, 1/40 of its W
+* The replica's current also charges xcgc at power-up. At 0.5 uA vgc was
+* still at 0.60 V 14 us into a vddio ramp at ss_cold, when the search ends,
+* and the clamp held the input near ground.
+xmrep  vgc pbias vddio vddio sg13_hv_pmos w=4u l=2u ng=1
++      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ 2x xmpd, 4 uA, charges xcgc in 5 us
+xdrep  vgc vgc vlow vss sg13_hv_nmos w=64u l=0.45u ng=8
++      ad=10.9p as=13.6p pd=66.7u ps=83.4u                     $ clamp replica, 1/5 of its W at 8x the current
+* The replica's current would lift the divider tap, so a matched sink
+* returns it.
+xmsink vlow nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
++      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ 2x xmbn, as xmrep
 * The clamp's gate and source capacitance kick vgc at every vin edge.
 xcgc   vgc vss cap_cmim w=70u l=70u                            $ 7.4 pF, holds vgc through vin edges
 cw_vgc vgc vss 5f                                              $ wire estimate
