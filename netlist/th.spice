@@ -63,7 +63,9 @@ cw_nwt nwt vss 5f                                              $ wire estimate
 cw_vlo vlow vss 3f                                             $ wire estimate
 * Initial guess only. From all nodes at zero, the operating point of the
 * rail loop needed gmin stepping, which failed in the decks with the LDO.
-.nodeset v(srail)=2.65 v(sgate)=2.5 v(fb)=0.6 v(vlow)=1.3
+* Without the clamp gate's guess the model's track-and-hold run failed at
+* ss_cold once the replica drew 4 uA.
+.nodeset v(srail)=2.65 v(sgate)=2.5 v(fb)=0.6 v(vlow)=1.3 v(vgc)=2.1
 
 * ----------------------------------------------------------------------------
 * Clamp gate bias
