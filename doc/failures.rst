@@ -166,6 +166,14 @@ reads -0.02 mV for the rising step that moved the held node by 111 mV, a
 calibration error of 0.0893 LSB and sndr_nyquist of 21.77 dB, still short
 on comparator 15.
 
+At tt and ff_hot with vddio at 3.6 V, overrange then gave 1.685 and
+1.689 V on xpass, past the 1.65 V limit, since passg lagged bootb through
+xpgg during the boost (the th.spice of commit 6cbbf47). xpgg is now 2 um
+wide at L 1 um. At tt with vddio at 3.6 V overrange gives 1.566 V on lv
+devices, and th_hold at ss_cold gives 2.95 mV against 2.92 mV with xpgg
+1 um wide (scratch copies of that tree with xpgg 1.5 and 2 um wide, which
+gave 1.614 and 1.566 V and 2.93 and 2.95 mV).
+
 1.10 Operating point of th_track at ss and -40 C
 ------------------------------------------------
 

@@ -221,12 +221,13 @@ xpass  gate passg boott boott sg13_lv_pmos w=4u l=0.13u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ boott to gate, 8x gate load
 xpgck  passg ck bootb vss sg13_hv_nmos w=3u l=0.45u ng=1
 +      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ starts the boost
-xpgg   passg gate bootb vss sg13_hv_nmos w=1u l=1u ng=1
-+      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ holds passg at bootb in track
+xpgg   passg gate bootb vss sg13_hv_nmos w=2u l=1u ng=1
++      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ holds passg at bootb in track, 2 um for the boost
 * At L 0.45 um it held passg near 0.8 V at the sampling edge with the
 * input at 0.15 V, and the gate took 2.8 ns to fall at ss_cold. At 0.5 by
 * 2 um passg lagged bootb in track, and xpass saw 1.88 V from boott to
-* passg with the input at the rail.
+* passg with the input at the rail. At 1 by 1 um it still saw 1.69 V at
+* tt and ff_hot with vddio at 3.6 V.
 * Lifts passg at the sampling edge so that the gate pull-down does not
 * drain the bootstrap capacitor through xpass. Its well sits on nwt, since
 * passg follows bootb up to the clamp level in track.
