@@ -208,8 +208,8 @@ converges without gmin or source stepping (fix with commit 55de9ad).
 1.12 Clamp gate slow at power-up
 --------------------------------
 
-Bench th_startup, which ramps vddio from 0 in 1 us and reads the clamp's
-output with a 1.05 V input. The clamp gate's 7.4 pF charged through the
+Bench th_startup, which ramps vddio, vref and the input from 0 in 1 us
+and vdd in 0.5 us, and reads the clamp's output with a 1.05 V input. The clamp gate's 7.4 pF charged through the
 replica's 0.5 uA alone. At tt the input reached the clamp's output within
 5% only 22.3 us after the ramp began, and at ss_cold the clamp gate was at
 1.33 V and the clamp's output at 0.60 V after 30 us. The search raises
@@ -219,8 +219,8 @@ run the input path from power-up, since whole and overrange start from a
 solved operating point. The replica now carries 4 uA, eight times the
 current through eight times the width, so the clamp level is unchanged,
 and a matched NMOS sink returns the replica's current from the divider
-tap. th_startup now gives 8.1, 4.3 and 2.2 us at ss_cold, tt and ff_hot
-against a 10 us goal.
+tap. th_startup now gives 7.2, 3.8 and 2.2 us at ss_cold, tt and ff_hot
+against a 10 us goal (commit 26d1b1a).
 
 2 TIQ bank
 ==========
