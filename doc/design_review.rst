@@ -40,8 +40,10 @@ and the bench and row that cover it.
      - High
      - A 0.3 mA sink on the rail, mirrored from the bias, and Miller
        compensation for a crossover of at least 0.7 MHz.
-     - ldo_loop at 0, 0.1 and 1 mA, ripple and ldo_startup. The search's
-       waits against settling wait for the model (pending).
+     - ldo_loop at 0, 0.1 and 1 mA, ripple and ldo_startup. The model
+       bench fits the rail's settling after 8-code steps at each corner,
+       and the logic bench runs the search's waits against it (rows
+       calibration, startup and search_bench).
    * - R3
      - The bank's current peaks at mid-scale and moves the rail by more than
        an LSB at 4 MHz.
@@ -56,8 +58,9 @@ and the bench and row that cover it.
        ready.
      - High
      - The macro drives vtiq_ok, high once the rail passes about 0.9 V.
-     - The detector is in the LDO. The logic bench case waits for the logic
-       (pending).
+     - The detector is in the LDO. The logic bench raises vdd and rst_n
+       10 us before vddio, and lets vddio reach 90% during the MSB's wait,
+       at each corner's parameters (row search_bench).
    * - R5
      - A shifter on vddio puts 3.6 V across an hv gate, and an hv pull-down
        cannot flip at ss_cold.
@@ -127,8 +130,9 @@ shortest run that shows it. The table below gives the outcome.
        that puts T8 on vref leaves at least 31 mV of T8 inside the trim
        range, beyond the 20 mV budget (sizing report of make bank,
        schematic, commit 029f6c5).
-     - Sizing report (make bank). Calibration at sf and fs waits for the
-       model (pending).
+     - Sizing report (make bank), and the model bench at sf and fs at
+       -40 and 85 C, whose calibration error is at most 0.105 LSB
+       (doc/crossings.rst, section 8).
    * - 4
      - A thermometer bit left between levels at the rising edge can make the
        encoder read 0 or 15 at mid-scale.
@@ -216,3 +220,61 @@ extracted bank, from the signoff sim runs named there.
        with the flip-flop row and clock buffer. A small capacitor driven in
        antiphase cancels about half of the switch's channel charge.
      - overrange, and the whole row held_input.
+
+4 Findings of the work on the model and the input path
+======================================================
+
+The model bench, the hold and start-up benches of the track-and-hold and
+the whole bench at ss_cold found the faults below. None changes the
+architecture. The table gives each finding as the project met it, its
+severity, the fix and the bench and row that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D7
+     - At ss_cold the switch stayed on for 2 to 3.5 ns after the sampling
+       edge, and a step of the source in the hold phase moved the held
+       node by up to 297 mV.
+     - High
+     - A 55 fF capacitor lifts passg at the sampling edge, and the gate
+       cascode is twice as wide (doc/failures.rst, section 1.9).
+     - th_hold at the sign-off corners, block goal th_hold_kick, which
+       stands in signoff/pending at 2.95 mV at ss_cold against 2.5 mV.
+   * - D8
+     - After a vddio ramp the clamp gate took 22 us to pass the input at
+       tt and more than 30 us at ss_cold, while ready rises after about
+       14 us.
+     - High
+     - The clamp replica carries 4 uA, and a matched sink returns its
+       current from the divider tap (doc/failures.rst, section 1.12).
+     - th_startup at the sign-off corners, block goal th_clamp_startup of
+       10 us.
+   * - D9
+     - Stack nodes of the flip-flops and of the encoder's gates were
+       kicked 0.32 to 0.40 V past a rail at ss_cold, past the project's
+       0.3 V forward-bias row.
+     - Low
+     - Each flip-flop stage is a static inverter and a transmission gate.
+       The encoder's gates keep their series pairs, with the bit that
+       switches last beside the rail (doc/failures.rst, sections 4.4 and
+       4.5).
+     - ff_junction, and whole_forward_bias, which stands in
+       signoff/pending at ss_cold.
+   * - D10
+     - ngspice fell back without a message to a transient operating point
+       when Newton failed, and whole once started with the select circuit
+       or the clamp gate in a wrong state.
+     - Medium
+     - whole seeds its operating point from the input path, holds the
+       input path's nodes at the seed for the operating point, and fails
+       unless the select and the clamp gate start where they belong
+       (doc/failures.rst, sections 1.8 and 1.11). th_track does the same
+       (section 1.10).
+     - whole at every corner, th_track at the crossings.

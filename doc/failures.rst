@@ -402,6 +402,31 @@ ss_cold on that tree was void, since its seeded operating point left the
 select rail of the input path in a second DC state, and whole at ff_hot
 was not run. The fix came with commit 4a9eee3.
 
+4.5 Stack nodes of the encoder's gates
+--------------------------------------
+
+Benches whole, bank_dc, overrange and ff_junction. With the flip-flop row
+fixed as in 4.4, whole at ss_cold found 0.320 V of forward bias on the
+stack node of an encoder majority gate (commit a408251). A first fix built
+the majority and end gates from transmission-gate muxes and inverters, so
+that no series pair was left (commit 5762bb3). Its encoder bench met every
+code, but the DC sweep of LDO, bank and encoder in whole and bank_dc
+stalled at tt at 0.427 V, where the same sweep without the encoder took
+6.5 s, and the operating point of overrange failed at ss_cold. The
+muxes' selects come from the bank's outputs, which sit between the rails at
+some points of a DC sweep, and then no device drives the mux output.
+
+The gates are static CMOS again. In each series pair the device beside the
+rail now takes the thermometer bit that switches last, so that in a
+gradual code change the pair's node is held while the gate above it
+swings (commit 55de9ad). whole at ss_cold then gave 0.324 V, at a
+junction of the PMOS pair's node in the majority gate of bit 3. A code
+jump switches both inputs of a pair together, and no order helps then.
+The kit's own sg13g2_nand2_1 and sg13g2_nor2_1 drive their stack nodes
+0.423 and 0.428 V past the rails at ss_cold when both inputs switch
+together (bench stack_kick of crossings/crossings.toml, 0.356 and 0.362 V
+at tt). The row stands in signoff/pending.
+
 5 Model and search logic
 ========================
 
