@@ -18,6 +18,7 @@ LEVELS = 15
 WIDTH_IN = 4.8
 HEIGHT_IN = 3.0
 DPI = 100
+SPECTRUM_FLOOR_DB = -100
 
 
 class PlotError(Exception):
@@ -121,6 +122,8 @@ def spectrum_plot(run, out, label):
     axes.plot(data[:, 0] / 1e6, data[:, 1], linewidth=0.6)
     axes.set_xlabel("frequency (MHz)", fontsize=8)
     axes.set_ylabel("dBFS", fontsize=8)
+    # empty bins of a coherent record read near -400 dBFS
+    axes.set_ylim(bottom=SPECTRUM_FLOOR_DB)
     save(fig, out / "model_spectrum.png")
 
 
