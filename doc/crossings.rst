@@ -86,11 +86,15 @@ bank         017f32f bank_dc, bank_resolution         all eleven
 th           03915ae th_track                         all eleven
 model        9785463 model                            sf_cold, sf_hot, fs_cold, fs_hot
 track        cc177db th_track                         all eleven
+replica      032e4f2 th_track, th_startup             all eleven
+skew_replica 032e4f2 model                            sf_cold, sf_hot, fs_cold, fs_hot
+enc_order    032e4f2 encoder                          all eleven
 ============ ======= ================================ ========================================
 
 The set track ran through ``signoff sim`` one crossing at a time, with its
 output under build/signoff/track_<crossing>/, and ran the sign-off corners
-tt, ss_cold and ff_hot the same way.
+tt, ss_cold and ff_hot the same way. The set replica ran as one ``signoff sim`` of both benches at the eleven
+crossings, two runs at a time.
 
 The three commits differ only in the planted fault's files (56436de) and in
 the data window of ff_row (c36d823, section 8). The set meta was stopped
@@ -254,24 +258,36 @@ ss_cold the setup of 0.341 ns is listed as a miss of the first cut.
 =========
 
 encoder checks the 16 codes and 182 single bubbles at operating points,
-then times the slowest output steps. The budget is 5 ns. The table below
-gives the results.
+then times the slowest output steps. The budget is 5 ns. Since commit
+55de9ad each series pair of the encoder's gates has the bit that switches
+last beside the rail (doc/failures.rst, section 4.5), and encoder ran again
+at the eleven crossings on commit 032e4f2 (set enc_order, output in
+build/crossings_encoder/). The table below gives the results.
 
 ==================== ======== ======== ============
 Crossing             Cases    Errors   Settling, ns
 ==================== ======== ======== ============
 ss_cold_vdd_high     198      0        0.56
-ff_hot_supplies_low  198      0        0.55
+ff_hot_supplies_low  198      0        0.53
 ss_cold_vddio_high   198      0        0.99
 sf_cold              198      0        0.56
 sf_hot               198      0        0.57
 fs_cold              198      0        0.56
 fs_hot               198      0        0.56
-ff_hot_passives_wcs  198      0        0.39
+ff_hot_passives_wcs  198      0        0.37
 ss_cold_passives_bcs 198      0        0.99
-trim0_vdd_high       198      0        0.39
+trim0_vdd_high       198      0        0.37
 trim31_vdd_low       198      0        0.99
 ==================== ======== ======== ============
+
+The set fast, on the encoder before the change of order, gave the same
+errors and settling times within 0.02 ns.
+
+stack_kick is a reference and no row. It switches both inputs of the kit's
+own sg13g2_nand2_1 together, and both inputs of its sg13g2_nor2_1, and
+reads how far each gate's stack node goes past its rail. It gave 0.423 and
+0.428 V at ss_cold, 0.356 and 0.362 V at tt and 0.277 and 0.276 V at
+ff_hot (signoff sim of commit 6930e1b, sign-off corners only).
 
 6 Clock buffer
 ==============
@@ -335,81 +351,96 @@ section 2.5).
 
 Since commit cc177db, th_track sets hold for its operating point and
 guesses the bias, select and bootstrap nodes (doc/failures.rst, section
-1.10). Its operating point now converges at every crossing and sign-off
-corner without gmin or source stepping. Before it, th_track failed its
-operating point at the four crossings at ss and -40 C and gave no figure
-there.
+1.10). Its operating point converges at every crossing and sign-off corner
+without gmin or source stepping. Before it, th_track failed its operating
+point at the four crossings at ss and -40 C and gave no figure there.
 
-The track-and-hold's figures are given in the next table. Ref error is the
-held reference against its source with the input at 1.05 V.
+The track-and-hold changed twice after the set track. The clamp replica
+carries 4 uA with a matched sink, and xpgg is 2 um wide (doc/failures.rst,
+sections 1.9 and 1.12). th_track and th_startup then ran at all eleven
+crossings on commit 032e4f2 (set replica, output in build/crossings_th/),
+and th_track at tt on the same tree. The track-and-hold's figures of that
+set are given in the next table. Ref error is the held reference against
+its source with the input at 1.05 V.
 
-==================== ======= ========= =========== ==========
-Crossing             Ron,    Track     Held error, Ref error,
-                     ohm     tau, ns   mV          mV
-==================== ======= ========= =========== ==========
-ss_cold_vdd_high     28.5    1.34      16.7        3.08
-ff_hot_supplies_low  46.1    1.11      19.5        4.93
-ss_cold_vddio_high   73.3    none      16.7        2.33
-sf_cold              34.2    1.01      14.2        3.59
-sf_hot               41.3    1.14      19.4        3.96
-fs_cold              32.6    0.82      16.3        4.03
-fs_hot               39.7    1.00      20.2        4.54
-ff_hot_passives_wcs  34.7    0.95      11.5        4.70
-ss_cold_passives_bcs 87.4    1.03      17.0        3.55
-trim0_vdd_high       35.4    0.88      13.0        6.36
-trim31_vdd_low       68.7    none      20.2        2.34
-==================== ======= ========= =========== ==========
+==================== ======= ========= =========== ========== ==========
+Crossing             Ron,    Track     Held error, Ref error, Start-up,
+                     ohm     tau, ns   mV          mV         us
+==================== ======= ========= =========== ========== ==========
+ss_cold_vdd_high     28.6    1.24      16.2        3.02       7.27
+ff_hot_supplies_low  46.0    1.31      21.0        4.86       2.62
+ss_cold_vddio_high   80.5    none      16.5        2.30       6.01
+sf_cold              34.3    0.98      14.2        3.54       5.04
+sf_hot               41.3    1.23      19.8        3.87       3.43
+fs_cold              32.7    0.803     16.3        3.99       4.38
+fs_hot               39.8    1.01      20.5        4.47       3.25
+ff_hot_passives_wcs  34.7    0.96      11.5        4.66       3.67
+ss_cold_passives_bcs 95.1    none      18.1        3.52       3.93
+trim0_vdd_high       35.4    0.93      13.1        6.30       2.19
+trim31_vdd_low       75.6    none      19.9        2.31       7.24
+==================== ======= ========= =========== ========== ==========
 
-At ss_cold_vddio_high and trim31_vdd_low, both with a 1.08 V vdd at ss and
--40 C, the held node does not come within 5% of the step from 0.90 to
+At ss_cold_vddio_high, ss_cold_passives_bcs and trim31_vdd_low, all at ss
+and -40 C, the held node does not come within 5% of the step from 0.90 to
 1.05 V before its track phase ends. The time constant measure then finds
 nothing and signoff voids the run. Their other figures come from the run
-log. Over the levels up to 0.90 V their time constant reaches 1.13 ns and
-1.34 ns.
+log. Over the levels up to 0.90 V their time constant reaches 1.08, 1.01
+and 1.27 ns. In the set track, before the two changes,
+ss_cold_passives_bcs gave 1.03 ns with 87.4 ohm. Start-up is th_startup's
+input_settle_us, the time from the start of the vddio ramp until a
+1.05 V input reaches the clamp's output within 5%. It meets its 10 us goal
+at every crossing.
 
-The sign-off corners gave the figures in the next table. th_track reads no
-trim code, so ss_cold repeats trim31_vdd_low and ff_hot repeats
-trim0_vdd_high.
+th_track at the sign-off corners gave the figures in the next table, tt
+from the set replica and the other two from the crossings that they
+repeat. th_track reads no trim code, so ss_cold repeats trim31_vdd_low and
+ff_hot repeats trim0_vdd_high.
 
 ==================== ======= ========= =========== ==========
 Corner               Ron,    Track     Held error, Ref error,
                      ohm     tau, ns   mV          mV
 ==================== ======= ========= =========== ==========
-tt                   36.2    0.99      18.7        4.06
-ss_cold              68.7    none      20.2        2.34
-ff_hot               35.4    0.88      13.0        6.36
+tt                   36.2    0.98      18.7        3.99
+ss_cold              75.6    none      19.9        2.31
+ff_hot               35.4    0.93      13.1        6.30
 ==================== ======= ========= =========== ==========
 
 The switch stays within its 100 ohm budget everywhere. The track time
-constant misses its 0.8 ns budget wherever it is measured, and the held
-error its 2.5 mV budget everywhere. Both are block goals. The set th, on
-commit 03915ae before the turn-off fix of doc/failures.rst section 1.9,
-gave 0.71 to 0.98 ns and 13.2 to 23.6 mV at the seven crossings that ran.
-The whole bench's held_input row, which judges the held voltage against
-the source, is met at the three sign-off corners.
+constant misses its 0.8 ns budget wherever it is measured, at fs_cold by
+3 ps, and the held error its 2.5 mV budget everywhere. Both are block goals. The
+held error grows toward the 1.05 V level, and against the 0.60 V level,
+where the trim absorbs the pedestal, 6 to 12 mV remain (set track). The
+set th, on commit 03915ae before the turn-off fix of doc/failures.rst
+section 1.9, gave 0.71 to 0.98 ns and 13.2 to 23.6 mV at the seven
+crossings that ran. The whole bench's held_input row, which judges the
+held voltage against the source, is met at the three sign-off corners.
 
 8 Calibration at the skewed corners
 ===================================
 
 The model bench ran at the kit's skewed corners at both ends of the
-temperature range (run set model). Its parameters come from block runs of
-the extracted bank, the LDO and the track-and-hold at each crossing, and
-the search is the synthesisable logic in Icarus. The figures are given in
-the next table.
+temperature range on commit 032e4f2, after the track-and-hold's changes
+(set skew_replica, output in build/crossings_model/). Its parameters come
+from block runs of the extracted bank, the LDO and the track-and-hold at
+each crossing, and the search is the synthesisable logic in Icarus. The
+figures are given in the next table. Raw is T8 against vref at the reset
+code 16, referred to the input, before the search.
 
-==================== ===== ========== ========== ========== ======= =====
-Crossing             Trim  cal_error, startup,   agreement, SNDR,   LSB,
-                           LSB        us         LSB        dB      mV
-==================== ===== ========== ========== ========== ======= =====
-sf_cold              11    0.068      14.02      0.012      23.94   26.5
-sf_hot               8     0.044      13.87      0.015      24.16   35.7
-fs_cold              23    0.105      14.00      0.025      25.50   31.0
-fs_hot               21    0.019      13.89      0.021      25.23   40.3
-==================== ===== ========== ========== ========== ======= =====
+==================== ===== ======== ========== ========== ========== ======= =====
+Crossing             Trim  Raw,     cal_error, startup,   agreement, SNDR,   LSB,
+                           mV       LSB        us         LSB        dB      mV
+==================== ===== ======== ========== ========== ========== ======= =====
+sf_cold              11    18.8     0.073      14.02      0.012      23.91   26.5
+sf_hot               8     31.8     0.052      13.87      0.015      23.87   35.7
+fs_cold              23    -32.0    0.111      14.00      0.025      25.53   31.0
+fs_hot               21    -21.8    0.030      13.89      0.021      25.21   40.3
+==================== ===== ======== ========== ========== ========== ======= =====
 
-Calibration is met at all four with a margin of at least 0.39 LSB, and the
+Calibration is met at all four with a margin of at least 0.38 LSB, and the
 trim codes stay at least 8 codes from either end of the range. The stretch
-row sndr_nyquist misses at sf_cold by 0.06 dB.
+row sndr_nyquist misses at sf_cold by 0.09 dB and at sf_hot by 0.13 dB.
+The set model, on commit 9785463 before the changes, gave the same trim
+codes and a calibration error of 0.019 to 0.105 LSB.
 
 9 Misses
 ========
