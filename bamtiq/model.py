@@ -49,7 +49,9 @@ STEP_DOWN = 8e-6
 STEP_UP = 11e-6
 STAIR_START = 14e-6
 FIRST_HOLD = 2e-6
-CODE_HOLD = 1.0e-6
+# At 1 us a code's hold was only 5% over five rail time constants at
+# ss_cold, and under them with the planted rail-step fault.
+CODE_HOLD = 1.5e-6
 AVERAGE = 0.1e-6
 TRIM_EDGE = 1e-9
 
