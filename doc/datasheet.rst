@@ -174,15 +174,23 @@ with 50 ps edges, and load every digital output with an sg13g2_inv_1.
 4 Electrical characteristics
 ============================
 
-4.1 Static and dynamic figures
-------------------------------
+Every figure of this section was printed by ``signoff``, one bench at one
+corner, on the commit named in the run column. Commit 873bfac is one ``signoff
+run`` of signoff/bamtiq.toml, and commit 8443f3f is ``make model-params`` and
+the logic bench on the model's parameters of that run. The source column
+says whether a figure comes from the extracted bank with the other blocks
+as schematics that carry junction areas and estimated wire loads
+(extracted), from schematics alone, from the real-number model with
+parameters from block runs of the extracted bank, the LDO and the
+track-and-hold at the same corner (model), or from the routed search logic
+(routed). LSB figures use each corner's own LSB.
 
-The figures below were printed by ``signoff sim``, one bench at one corner
-at a time, on the commit named in the run column. The source column says
-whether a figure comes from the extracted bank with the other blocks as
-schematics (extracted), from schematics alone, or from the real-number
-model with parameters from block runs of the extracted bank at the same
-corner (model). LSB figures use each corner's own LSB.
+4.1 Static transfer
+-------------------
+
+The bank's DC transfer, read through the LDO and encoder at the trim code
+that the search's DC rule finds, gives the figures below. The mismatch rows
+run 30 fixed-seed samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +211,7 @@ corner (model). LSB figures use each corner's own LSB.
      - 0.673
      - V
      - extracted
-     - bank_dc, 017f32f
+     - bank_dc, 873bfac
    * - DNL after calibration
      - at most 0.5
      - 0.152
@@ -211,7 +219,7 @@ corner (model). LSB figures use each corner's own LSB.
      - 0.239
      - LSB
      - extracted
-     - bank_dc, 017f32f
+     - bank_dc, 873bfac
    * - INL after calibration, endpoint fit
      - at most 0.5
      - 0.194
@@ -219,7 +227,7 @@ corner (model). LSB figures use each corner's own LSB.
      - 0.267
      - LSB
      - extracted
-     - bank_dc, 017f32f
+     - bank_dc, 873bfac
    * - Missing codes, 30 mismatch samples
      - 0
      - 0
@@ -227,7 +235,7 @@ corner (model). LSB figures use each corner's own LSB.
      - 0
      - codes
      - extracted
-     - bank_dc, 017f32f
+     - bank_dc, 873bfac
    * - Non-monotonic steps, 30 mismatch samples
      - 0
      - 0
@@ -235,7 +243,7 @@ corner (model). LSB figures use each corner's own LSB.
      - 0
      - steps
      - extracted
-     - bank_dc, 017f32f
+     - bank_dc, 873bfac
    * - Worst DNL in 30 mismatch samples (stretch)
      - at most 0.5
      - 0.649
@@ -243,7 +251,362 @@ corner (model). LSB figures use each corner's own LSB.
      - 0.551
      - LSB
      - extracted
-     - bank_dc, 017f32f
+     - bank_dc, 873bfac
+
+4.2 Conversion
+--------------
+
+The whole macro converts 256 samples of a full-scale 2 MHz sine at 100 MS/s
+from the hand-over of the mux, at the trim code that the model's search
+chose at that corner. The conversion error is each code against the code of
+the bank's own transitions at the held voltage. The figures are given in
+the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 9 9 9 7 11 17
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+     - Run
+   * - Conversion error at 2 MHz, 256 samples
+     - at most 1
+     - 1
+     - 1
+     - 1
+     - LSB
+     - extracted
+     - whole, 873bfac
+   * - Held input against source
+     - at most 1
+     - 0.318
+     - 0.437
+     - 0.282
+     - LSB
+     - extracted
+     - whole, 873bfac
+   * - Codes seen
+     - 16
+     - 16
+     - 16
+     - 16
+     - codes
+     - extracted
+     - whole, 873bfac
+   * - Codes off by one LSB, of 256
+     -
+     - 16
+     - 18
+     - 17
+     -
+     - extracted
+     - whole, 873bfac
+   * - Trim code from the model's search
+     -
+     - 17
+     - 17
+     - 13
+     -
+     - model
+     - whole, 873bfac
+   * - Peak rail disturbance while converting
+     -
+     - 16.6
+     - 9.2
+     - 19.2
+     - mV
+     - extracted
+     - whole, 873bfac
+   * - Comparator resolution, one LSB step (project row)
+     - at most 4.0
+     - 5.91
+     - 9.21
+     - 4.49
+     - ns
+     - extracted
+     - bank_resolution, 873bfac
+   * - Metastable t8 captured, off by more than 0 LSB
+     - 0
+     - 0
+     - 0
+     - 0
+     - LSB
+     - schematic
+     - ff_meta, 873bfac
+   * - Metastable t8 levels not resolved
+     - 0
+     - 0
+     - 0
+     - 0
+     - levels
+     - schematic
+     - ff_meta, 873bfac
+
+The comparators' resolution row is the project's own, and comparator 15
+alone misses it at every corner (section 11).
+
+4.3 Rail
+--------
+
+The LDO's figures with the extracted bank on its rail are given in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 9 9 9 7 11 17
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+     - Run
+   * - Mid-scale shift, 100 mVpp at 100 kHz on vddio
+     - at most 0.25
+     - 0.053
+     - 0.083
+     - 0.037
+     - LSB
+     - extracted
+     - ripple, 873bfac
+   * - Phase margin, 0 to 1 mA added load
+     - at least 45
+     - 82.1
+     - 73.7
+     - 77.4
+     - deg
+     - extracted
+     - ldo_loop, 873bfac
+   * - Crossover at 0 mA
+     -
+     - 1.46
+     - 1.32
+     - 1.74
+     - MHz
+     - extracted
+     - ldo_loop, 873bfac
+   * - Gain margin, worst load
+     -
+     - 15.3
+     - 11.1
+     - 15.8
+     - dB
+     - extracted
+     - ldo_loop, 873bfac
+   * - Start-up, vddio at 90% to rail within 1%
+     - at most 5
+     - 0.78
+     - 0.86
+     - 0.71
+     - us
+     - extracted
+     - ldo_startup, 873bfac
+   * - Rail peak at start-up
+     -
+     - 1.44
+     - 1.40
+     - 1.46
+     - V
+     - extracted
+     - ldo_startup, 873bfac
+   * - Rail time constant, 8-code step
+     -
+     - 162
+     - 189
+     - 136
+     - ns
+     - extracted
+     - model, 8443f3f
+
+4.4 Calibration and dynamic figures
+-----------------------------------
+
+The model runs the search logic from power-up and converts a full-scale
+sine just below Nyquist. Its figures are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 9 9 9 7 11 17
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+     - Run
+   * - Calibration error after the search
+     - at most 0.5
+     - 0.015
+     - 0.089
+     - 0.058
+     - LSB
+     - model
+     - model, 8443f3f
+   * - Start-up, reset release to ready
+     - at most 20
+     - 13.95
+     - 14.10
+     - 13.82
+     - us
+     - model
+     - model, 8443f3f
+   * - Model against transistors, 15 transitions
+     - at most 0.25
+     - 0.018
+     - 0.027
+     - 0.018
+     - LSB
+     - model
+     - model, 8443f3f
+   * - SNDR, full scale at 49.78 MHz (stretch)
+     - at least 24
+     - 25.01
+     - 21.74
+     - 25.46
+     - dB
+     - model
+     - model, 8443f3f
+   * - Track time constant with the bank
+     -
+     - 0.60
+     - 0.65
+     - 0.59
+     - ns
+     - schematic
+     - model, 8443f3f
+
+4.5 Search logic
+----------------
+
+The search logic's figures are given in the next table. The logic bench
+runs the RTL against the model at each corner's parameters in one run, and
+the flow bench times the kit's slow and fast Liberty corners itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 12 10 10 12 18
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Unit
+     - Source
+     - Run
+   * - Failed checks of the logic bench at the three corners' parameters
+     - 0
+     - 0
+     - checks
+     - model
+     - logic, 8443f3f
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - outputs
+     - RTL
+     - logic, 8443f3f
+   * - Router DRC markers
+     - 0
+     - 0
+     - markers
+     - routed
+     - flow, 873bfac
+   * - Setup slack at 100 MHz, slow and fast Liberty, 5% derate
+     - at least 0
+     - 3.477
+     - ns
+     - routed
+     - flow, 873bfac
+   * - Hold slack, slow and fast Liberty, 5% derate
+     - at least 0
+     - 0.107
+     - ns
+     - routed
+     - flow, 873bfac
+
+4.6 Device stress and junctions
+-------------------------------
+
+The stress rows take the worst of Vgs, Vgd, Vgb and Vds of every device.
+The forward-bias rows take the worst forward voltage of every MOS junction
+and of the isolated well. whole reads them from the hand-over on, and
+overrange with vin at 0, at vddio and alternating between them every
+sample. The figures are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 9 9 9 7 11 17
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+     - Run
+   * - lv device stress while converting
+     - at most 1.65
+     - 1.397
+     - 1.426
+     - 1.575
+     - V
+     - extracted
+     - whole, 873bfac
+   * - hv device stress while converting
+     - at most 3.3
+     - 2.839
+     - 2.781
+     - 3.078
+     - V
+     - extracted
+     - whole, 873bfac
+   * - Junction forward bias while converting (project row)
+     - at most 0.3
+     - 0.196
+     - 0.324
+     - 0.245
+     - V
+     - extracted
+     - whole, 873bfac
+   * - lv device stress, vin at 0 and vddio
+     - at most 1.65
+     - 1.488
+     - 1.435
+     - 1.573
+     - V
+     - extracted
+     - overrange, 873bfac
+   * - hv device stress, vin at 0 and vddio
+     - at most 3.3
+     - 2.841
+     - 2.750
+     - 3.062
+     - V
+     - extracted
+     - overrange, 873bfac
+   * - Junction forward bias, vin at 0 and vddio
+     - at most 0.3
+     - 0.208
+     - 0.166
+     - 0.245
+     - V
+     - extracted
+     - overrange, 873bfac
+
+At ss, -40 C and vddio 3.6 V, overrange gives 1.502 and 1.550 V on lv
+devices with vdd at 1.08 and 1.32 V, 3.037 V on hv devices and 0.245 V of
+forward bias (signoff run of commit 873bfac). The forward bias of whole at
+ss_cold, 0.324 V, is on a stack node of the encoder and misses the
+project's 0.3 V row (section 11).
 
 5 Mid-scale transition before and after trim
 =============================================
@@ -252,60 +615,149 @@ Before the search the rail sits at code 16, and the mid-scale transition
 T8, referred to the input through the track-and-hold's pedestal, lies away
 from vref by the amounts in the next table. The search then moves the rail
 by up to 16 codes of about 7.7 mV each, which moves T8 by about 3.7 mV a
-code. The error after trim is model.cal_error_lsb. Every figure comes from
-the model bench, whose parameters come from block runs of the extracted
-bank, the LDO and the track-and-hold at that corner (model, commit
-a408251, the skewed corners from crossings/crossings.toml).
+code. The error after trim is model.cal_error_lsb. Every figure of the
+table comes from the model bench, whose parameters come from block runs of
+the extracted bank, the LDO and the track-and-hold at that corner (model,
+``make model-params`` of commit 8443f3f at the sign-off corners, and
+crossings/crossings.toml on commit 032e4f2 at the skewed corners, before
+the rail run held each code 1.5 us).
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 16 16 14 18
+   :widths: 14 16 16 10 16 12
 
    * - Corner
      - T8 - vref at code 16, mV
      - T8 - vref at code 16, LSB
      - Trim code
      - Error after trim, LSB
+     - Run
    * - tt
-     - -4.4
-     - -0.13
+     - -4.6
+     - -0.14
      - 17
-     - 0.008
+     - 0.015
+     - 8443f3f
    * - ss_cold
-     - -7.3
-     - -0.30
+     - -6.3
+     - -0.26
      - 17
-     - 0.130
+     - 0.089
+     - 8443f3f
    * - ff_hot
-     - 11.1
-     - 0.26
+     - 10.3
+     - 0.24
      - 13
-     - 0.041
+     - 0.058
+     - 8443f3f
    * - sf, -40 C
-     - 19.0
-     - 0.67
+     - 18.8
+     - 0.66
      - 11
-     - 0.068
+     - 0.073
+     - 032e4f2
    * - sf, 85 C
-     - 32.1
-     - 0.83
+     - 31.8
+     - 0.82
      - 8
-     - 0.044
+     - 0.052
+     - 032e4f2
    * - fs, -40 C
-     - -31.9
+     - -32.0
      - -1.13
      - 23
-     - 0.105
+     - 0.111
+     - 032e4f2
    * - fs, 85 C
-     - -21.5
-     - -0.56
+     - -21.8
+     - -0.57
      - 21
-     - 0.019
+     - 0.030
+     - 032e4f2
 
 The skewed corners move T8 most, because a TIQ's switching point follows
 the ratio of its NMOS and PMOS strengths. The widest spread, 64 mV from fs
 at -40 C to sf at 85 C, stays within the trim range, and the chosen codes
 stay at least 8 codes from either end.
+
+Mismatch moves T8 as well. bank_dc reads T8 of the bank alone, without the
+track-and-hold, against vref at code 16 in each of its 30 mismatch samples
+at each corner. The spread is given in the next table (extracted, signoff
+run of commit 873bfac).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 20
+
+   * - Corner
+     - Nominal, mV
+     - Least, mV
+     - Greatest, mV
+     - Mean, mV
+     - Standard deviation, mV
+   * - tt
+     - -8.8
+     - -19.1
+     - 3.3
+     - -9.4
+     - 5.7
+   * - ss_cold
+     - -8.9
+     - -19.0
+     - 3.0
+     - -9.6
+     - 5.7
+   * - ff_hot
+     - 4.7
+     - -7.2
+     - 17.1
+     - 3.3
+     - 6.0
+
+The greatest distance from vref over the samples, 19.1 mV, is about 5
+codes of trim, so every sample lies well inside the trim range. The error
+after trim in the mismatch samples is not simulated, since the model takes
+the nominal bank's transitions.
+
+6 Power
+=======
+
+whole reads the mean power from vdd and vddio over its 256 conversions at
+100 MS/s. The specification sets its limit, 4 mW, at tt. The figures and
+their split between the supplies are given in the next table (extracted,
+signoff run of commit 873bfac, split from the same run's supply currents).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 16 18
+
+   * - Corner
+     - Total, mW
+     - From vddio, mW
+     - From vdd, mW
+     - vddio current, mA
+   * - tt
+     - 2.00
+     - 1.92
+     - 0.08
+     - 0.58
+   * - ss_cold
+     - 1.23
+     - 1.17
+     - 0.06
+     - 0.39
+   * - ff_hot
+     - 3.28
+     - 3.18
+     - 0.10
+     - 0.88
+
+Most of the power is the bank's static current, which the LDO draws from
+vddio. A TIQ conducts through both its devices while its input lies near
+its switching point, and the held input always lies among the 15 first
+stages' switching points. The vddio share also holds the bias of the LDO
+and of the input path. The clock buffer, flip-flop row and encoder draw
+the vdd share. The search logic is not included.
 
 7 Start-up and calibration
 ==========================
@@ -374,15 +826,23 @@ The phases of one search are given in the next table, in cycles of the
 A search therefore ends about 13.2 us after vtiq_ok rises. In the model
 bench vddio ramps up with reset released at the start of the ramp, and
 ready rises 13.95, 14.10 and 13.82 us after reset release at tt, ss_cold
-and ff_hot (model, make model-params of commit 330ab55), against the
-specification's 20 us.
+and ff_hot (model, make model-params of commit 8443f3f), against the
+specification's 20 us. The search takes 1323 cycles, where the
+architecture counts 1490 (Bamtiq architecture, section 3.5), because the
+MSB's trial code is the reset code and needs no settling wait.
+
+The input path's clamp bias starts with vddio as well. After a vddio ramp
+of 1 us, a 1.05 V input reaches the clamp's output within 5% after 7.2,
+3.8 and 2.2 us at ss_cold, tt and ff_hot, and after at most 7.3 us at the
+eleven crossings (th_startup, schematic, commits 26d1b1a and 032e4f2), so
+the input passes before ready rises.
 
 A rising edge of cal restarts the search from reset's state, and ready is
 low until it ends. A fall of vtiq_ok, for example when vddio collapses,
 clears ready at once and holds the search until the rail is back. With vdd
 and rst_n up before vddio the logic waits in its first phase, so it never
 reports ready on a dead rail. The logic bench checks these sequences and
-the trim code at both ends of its range (logic.failures 0, section 4.2).
+the trim code at both ends of its range (logic.failures 0, section 4.5).
 
 8 Noise
 =======
@@ -392,7 +852,7 @@ transient run. The comparator noise is therefore an estimate. The model
 bench biases the bank's input at T8 on a rail source, runs .noise, and
 divides the integrated output noise at t8 by the DC gain from the input.
 The estimate is 69.8, 55.6 and 86.0 uV rms at tt, ss_cold and ff_hot
-(model, make model-params of commit 330ab55), about 0.2% of an LSB. The
+(model, make model-params of commit 8443f3f), about 0.2% of an LSB. The
 model draws this noise for every comparator decision from seeded random
 numbers, so that the search's 8 samples a step have something to average.
 The hold capacitor's kT/C noise, about 64 uV rms for 1 pF at 300 K, is not
@@ -437,3 +897,108 @@ table shows.
 The macro without the search logic is estimated at about 0.1 mm2, most of
 it the rail capacitor. The cap_cmim plates are assumed to lie above the
 MOS capacitor, since cap_cmim is built between Metal5 and TopMetal1.
+
+10 Curves
+=========
+
+The curves below are drawn by ``make plots``, which runs bank_dc,
+ldo_loop, ldo_startup and model at tt through ``signoff sim`` and plots
+their output with bamtiq/plots.py. They come from commit 00acaf1.
+
+The bank's DC transfer at the trim code of the search is shown below
+(extracted bank, LDO and encoder as schematics).
+
+.. image:: plots/bank_transfer.png
+
+Its DNL and INL after calibration are shown below (extracted).
+
+.. image:: plots/bank_linearity.png
+
+The LDO's loop gain and phase with the bank on the rail are shown below
+(extracted bank, LDO as a schematic).
+
+.. image:: plots/ldo_loop.png
+
+The rail's start-up after a vddio ramp is shown below (extracted bank,
+LDO as a schematic).
+
+.. image:: plots/ldo_startup.png
+
+The model's output spectrum for a full-scale sine just below 50 MHz is
+shown below (model).
+
+.. image:: plots/model_spectrum.png
+
+The drawn bank, 17 slices at a pitch of 12.38 um, is shown below
+(``make layout-png``).
+
+.. image:: ../layout/tiq_bank.png
+
+11 Rows not met and limitations
+===============================
+
+The rows in the next table are not met. Each stands in signoff/pending
+with its figure and reason, and each row of the specification or the
+project also with its attempts and the analysis that shows it out of
+reach. The project rows and block goals are the project's own. The
+specification's rows are all met except the two stretch rows, which gate
+nothing. The figures come from the runs of section 4 and, for the block
+goals, from doc/crossings.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 22 44
+
+   * - Row
+     - Limit
+     - Best figure
+     - Reason
+   * - bank_resolution (project row)
+     - at most 4.0 ns
+     - 4.49 ns at ff_hot, 9.21 ns at ss_cold
+     - Comparator 15's PMOS works below threshold at the top of the range. Comparators 1 to 14 resolve within 4.9 ns at ss_cold, and conversion is met at every corner.
+   * - whole_forward_bias (project row)
+     - at most 0.3 V
+     - 0.196 V at tt, 0.324 V at ss_cold
+     - A stack node of an encoder gate is kicked past vdd when both inputs of a series pair switch together. The kit's own two-input gates reach 0.42 V in the same case.
+   * - dnl_mismatch (stretch)
+     - at most 0.5 LSB
+     - 0.551 LSB at ff_hot, 0.718 LSB at ss_cold
+     - Misses in 2, 1 and 2 of 30 samples at tt, ss_cold and ff_hot. Adjacent transitions differ by about 4 mV rms, and 0.5 LSB at ss_cold is about 3 standard deviations.
+   * - sndr_nyquist (stretch)
+     - at least 24 dB
+     - 25.46 dB at ff_hot, 21.74 dB at ss_cold
+     - Comparator 15 needs more than the 4.65 ns from the sampling edge to the capture at ss_cold for overdrives below about 1.2 LSB.
+   * - vtiq_disturbance (block goal)
+     - at most 6 mV
+     - 9.2 mV at ss_cold, 19.2 mV at ff_hot
+     - The bank's current swings with the input. conversion is met at every corner.
+   * - th_hold_kick (block goal)
+     - at most 2.5 mV
+     - 0.20 mV at ff_hot, 2.95 mV at ss_cold
+     - Comparator 14 settling pulls the held node in the still case against which the steps are read.
+   * - th_held_error (block goal)
+     - at most 2.5 mV
+     - 11.5 mV, at every crossing above it
+     - The switch's charge and the pedestal cancellation leave 6 to 12 mV that varies with the level. held_input is met at every corner.
+   * - ff_row_setup (block goal)
+     - at most 0.3 ns
+     - 0.342 ns at ss_cold
+     - The thermometer flip-flop's master input stage at ss_cold. meta_capture and meta_resolved are met.
+
+
+The following limitations apply to the figures of this datasheet.
+
+* Only the TIQ bank is drawn and extracted. The other blocks are
+  schematics with junction areas and estimated wire loads.
+* The comparator noise is an estimate from .noise, and the model draws it.
+  ngspice's transient runs are noiseless.
+* The calibration, start-up and spectrum figures come from the model. The
+  model agrees with the extracted bank within model.agreement_lsb at the
+  chosen trim code.
+* The search takes 1323 cycles, where the architecture counts 1490
+  (Bamtiq architecture, section 3.5), since the MSB's trial code is the
+  reset code and needs no settling wait.
+* The stress rows of whole are read from the hand-over to the sine on, so
+  the power-up transient of the macro is not covered by them. th_startup
+  and ldo_startup cover the clamp bias and the rail at power-up.
