@@ -450,8 +450,8 @@ The first cut read the held value in a hold phase in which the next
 level's step arrived. At ss_cold a rising step kicked the held node by
 +111 mV, which gave a pedestal slope of -0.377 V/V and moved the trim code
 from 17 to 24. Each level is now read only in a hold phase in which the
-source stays still. The kick itself is a fault of the track-and-hold
-(signoff/pending).
+source stays still. The kick itself was a fault of the track-and-hold
+(section 1.9).
 
 5.3 Resolution runs too long
 ----------------------------
