@@ -7,7 +7,10 @@
 Bamtiq design failures
 =======================
 
-Every figure in these notes comes from the schematic. Each section names
+Every figure in these notes comes from the blocks' schematics, with the
+bank's C-only extraction wherever a bench simulates the bank, as the
+sign-off configuration does, or from the model where a note says so. Each
+section names
 the benches that showed the failure and the commit that brought the fix.
 Runs made while a block was designed, before that commit, name no commit
 of their own.
@@ -15,7 +18,7 @@ of their own.
 1 Track-and-hold
 ================
 
-Benches th_track, th_hold, overrange and whole. Fixes 1.1 to 1.5 and the first
+Benches th_track, th_hold, th_startup, overrange and whole. Fixes 1.1 to 1.5 and the first
 part of 1.6 came with commit d947b53, the rest of 1.6 with commit 08cad7c.
 
 1.1 Bootstrap capacitor drained at every sampling edge
