@@ -52,7 +52,7 @@ plots: layout
 # Every bench at every crossing takes about three hours of one core. The
 # variables narrow a run, for example CROSSING_BENCHES=ldo_loop
 # CROSSING_CORNERS=sf_cold,fs_hot.
-CROSSING_BENCHES ?= ldo_loop ldo_startup ldo_dc ff_row ff_meta encoder clk_skew th_track bank_dc bank_resolution model
+CROSSING_BENCHES ?= ldo_loop ldo_startup ldo_dc ff_row ff_meta encoder clk_skew th_track th_startup bank_dc bank_resolution model
 CROSSING_CORNERS ?= ss_cold_vdd_high,ff_hot_supplies_low,ss_cold_vddio_high,sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_passives_wcs,ss_cold_passives_bcs,trim0_vdd_high,trim31_vdd_low
 CROSSING_JOBS    ?= 2
 CROSSING_OUT     ?= build/crossings

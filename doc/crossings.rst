@@ -25,7 +25,8 @@ so that a block bench can run there while its block is designed, and
 ``make crossings`` leaves them out. Bench ff_junction is one such bench.
 It clocks the flip-flop row through the clock buffer, drives it from copies
 of the bank's output stages, and prints the worst forward bias of the
-row's junctions with the method of the whole bench.
+row's junctions, and of the encoder's, with the method of the whole bench.
+th_hold and stack_kick run only there as well.
 
 The crossings are listed in the table below. Res and cap give the kit's
 corner for the rppd and cap_cmim devices, and typ stands for the kit's
