@@ -964,7 +964,7 @@ goals, from doc/crossings.rst.
    * - dnl_mismatch (stretch)
      - at most 0.5 LSB
      - 0.551 LSB at ff_hot, 0.718 LSB at ss_cold
-     - Misses in 2, 1 and 2 of 30 samples at tt, ss_cold and ff_hot. Adjacent transitions differ by about 4 mV rms, and 0.5 LSB at ss_cold is about 3 standard deviations.
+     - Misses in 2, 1 and 2 of 30 samples at tt, ss_cold and ff_hot. Adjacent transitions differ by about 4 mV rms, and 0.5 LSB at ss_cold is about 3 standard deviations. A bank sized for 2.0 mV met the row but slowed comparator 15 past 10 ns at tt.
    * - sndr_nyquist (stretch)
      - at least 24 dB
      - 25.46 dB at ff_hot, 21.74 dB at ss_cold

@@ -232,7 +232,8 @@ The sizing report of make bank, and benches whole and bank_dc. The
 whole figures of 2.1 come from commit 08cad7c at ss_cold, and its
 comparator-15 figures from a scratch deck at ss_cold that was not kept.
 The fix of 2.2 came with commit 2ea3e9d and that of 2.3 with commit
-029f6c5.
+029f6c5. The figures of 2.6 come from a signoff run of a scratch tree,
+commit 149c758 with a 2.0 mV sizing target, which was not kept.
 
 2.1 End comparators slow at ss_cold
 -----------------------------------
@@ -305,6 +306,20 @@ extracted wiring on the stage node (commit 866171d). Comparators 1 to 13
 resolve within 3.3 ns there. Only more headroom on the rail would speed
 comparator 15 further, and the trim range with its mismatch budget bounds
 the rail. The row stays in the pending list with its three attempts.
+
+2.6 Bank sized for 2 mV slowed comparator 15
+--------------------------------------------
+
+dnl_mismatch misses in one or two of 30 samples at each corner with
+sigma(Vm) at most 2.81 mV. With every first stage sized for 2.0 mV the
+row was met, at most 0.443 LSB in 90 samples. The bank then drew 0.41 mA
+rather than 0.24 mA at tt, and the sizing put the rail for T8 = vref at
+1.209 V rather than 1.218 V. The search chose code 16 rather than 18 at
+tt, so comparator 15's PMOS, which works below threshold, lost about
+16 mV of source-gate voltage. bank_resolution went from 5.91 to 10.07 ns
+at tt and found no resolved output within 15 ns at ss_cold, and
+overrange's operating point failed at ss_cold. The 2.8 mV bank stays, and
+dnl_mismatch stays a stretch miss in the pending list with three attempts.
 
 3 LDO
 =====

@@ -85,9 +85,9 @@ Every row of the specification is met, except the two stretch rows. Two
 of the project's own rows miss, bank_resolution on comparator 15 and
 whole_forward_bias at ss_cold on a stack node of the encoder, and five
 block goals miss. Each stands in signoff/pending with its best figure.
-The two project rows and sndr_nyquist stand there with three attempts and
-the analysis that shows them out of reach, and dnl_mismatch with two
-attempts and its analysis. doc/datasheet.rst, section 11, lists them.
+The two project rows and both stretch rows stand there with three attempts
+and the analysis that shows them out of reach. doc/datasheet.rst,
+section 11, lists them.
 
 ## 3 Blocks
 
