@@ -62,21 +62,26 @@ def input_wave():
     return " ".join(points), windows, len(values)
 
 
-def nodesets(text):
-    """.nodeset lines from the .ic lines that ngspice's wrnodev writes."""
-    lines = []
+def operating_point(text):
+    """Node voltages, in file order, from the .ic lines that ngspice's wrnodev writes."""
+    values = {}
     for line in text.splitlines():
         match = re.match(r"^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", line.strip(), re.IGNORECASE)
         if match:
             value = float(match.group(2))
             if not numpy.isfinite(value):
                 raise MeasurementError(f"operating point of {match.group(1)} is not finite")
-            lines.append(f".nodeset {match.group(1)}={value:.6g}")
+            values[match.group(1)] = value
         elif line.strip() and not line.startswith("*"):
             raise MeasurementError(f"unread line in the operating point file: {line}")
-    if not lines:
+    if not values:
         raise MeasurementError("the operating point file holds no node")
-    return "\n".join(lines)
+    return values
+
+
+def nodesets(text):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes."""
+    return "\n".join(f".nodeset {node}={value:.6g}" for node, value in operating_point(text).items())
 
 
 def deck(header, netlist, wave, analysis, parts=("th", "ldo", "row"), extra=""):

@@ -17,7 +17,7 @@ import time
 import numpy
 
 from bamtiq import corners, measure, model, search, spice, stress
-from bamtiq.bench_overrange import nodesets, windowed
+from bamtiq.bench_overrange import nodesets, operating_point, windowed
 
 PERIOD = 10e-9
 EDGE = 50e-12
@@ -71,13 +71,9 @@ def input_path_top(top, rail):
     return "\n".join(kept)
 
 
-def check_select(operating_point):
+def check_select(text):
     """The mux's select must sit high on its rail while sel_ref is high."""
-    values = {}
-    for line in operating_point.splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) == 3 and parts[0] == ".ic":
-            values[parts[1].lower()] = float(parts[2])
+    values = {node.lower(): value for node, value in operating_point(text).items()}
     try:
         rail = values["v(xdut.xinput.srail)"]
         select = values["v(xdut.xinput.selh)"]
@@ -87,12 +83,14 @@ def check_select(operating_point):
         raise SystemExit(f"the operating point left the select at {select:.3f} V "
                          f"on a {rail:.3f} V rail under sel_ref high")
     return rail, select
+
+
 RUN_OPTIONS = ".option method=trap reltol=1e-3 itl1=500 itl2=200 rshunt=1e12"
 HELD_PREFIXES = ("v(xdut.xinput.", "v(xdut.hold)")
 CLAMP_HEADROOM = 0.3
 
 
-def held_and_seeded(operating_point):
+def held_and_seeded(text):
     """.ic lines for the input path's nodes, .nodeset lines for the rest.
 
     The clamp gate charges its 7.4 pF through 0.5 uA and the hold node has
@@ -102,12 +100,11 @@ def held_and_seeded(operating_point):
     the seed's values, the input path keeps its state and the rest solves.
     """
     held, seeded = [], []
-    for line in nodesets(operating_point).splitlines():
-        node = line.split()[1]
+    for node, value in operating_point(text).items():
         if node.lower().startswith(HELD_PREFIXES):
-            held.append(".ic " + node)
+            held.append(f".ic {node}={value:.6g}")
         else:
-            seeded.append(line)
+            seeded.append(f".nodeset {node}={value:.6g}")
     if not held:
         raise SystemExit("the operating point holds no node of the input path")
     return "\n".join(held + seeded)
@@ -200,12 +197,12 @@ def main(argv=None):
             if attempt == len(SEED_SHUNTS):
                 raise
     try:
-        operating_point = (folder / "whole_op.ic").read_text()
+        point_text = (folder / "whole_op.ic").read_text()
     except OSError as failure:
         raise SystemExit(f"the operating point file cannot be read: {failure}")
-    rail, select = check_select(operating_point)
+    rail, select = check_select(point_text)
     log(f"select {select:.3f} V on a {rail:.3f} V select rail at the operating point")
-    seeds = held_and_seeded(operating_point)
+    seeds = held_and_seeded(point_text)
     analysis = f".save {' '.join(sorted(saves))}\n.tran 0.2n {stop:g}"
     raw, _ = spice.run(transient_deck(header, netlist, top, code, mid, amplitude, analysis,
                                       f"{seeds}\n{RUN_OPTIONS}"),

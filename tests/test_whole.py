@@ -58,3 +58,33 @@ def test_clamp_gate_and_vlow_swapped_fails():
 def test_clamp_gate_missing_fails():
     with pytest.raises(SystemExit):
         bench.check_clamp({"v(xdut.xinput.vlow)": numpy.array([1.2])})
+
+
+def select_point(rail, select):
+    return (f"* operating point\n.ic v(xdut.xinput.srail) = {rail}\n"
+            f".ic v(xdut.xinput.selh) = {select}\n.ic v(xdut.hold) = 0.6\n")
+
+
+def test_select_high_on_its_rail_passes():
+    assert bench.check_select(select_point(3.3, 3.25)) == pytest.approx((3.3, 3.25))
+
+
+def test_select_low_under_sel_ref_fails():
+    # the second state of the input path at ss_cold
+    with pytest.raises(SystemExit):
+        bench.check_select(select_point(1.67, 0.05))
+
+
+def test_select_just_below_its_share_fails():
+    with pytest.raises(SystemExit):
+        bench.check_select(select_point(3.3, 0.79 * 3.3))
+
+
+def test_select_missing_fails():
+    with pytest.raises(SystemExit):
+        bench.check_select(".ic v(xdut.xinput.srail) = 3.3\n")
+
+
+def test_select_garbled_point_fails():
+    with pytest.raises(MeasurementError):
+        bench.check_select(select_point(3.3, 3.25) + ".ic v(xdut.xinput.vgc) 2.1 extra\n")
