@@ -4,15 +4,16 @@
 """Command bench ff_junction.
 
 The clock buffer clocks the flip-flop row and encoder at 100 MHz, as in the
-macro. Copies of the bank's output stages drive the row through 200 ohm
-from their own rail, run once at 1.08 V and once at 1.32 V. The codes
-change once early in each cycle and once late in each cycle, and some are
-held for several cycles. Every junction of the row and of the encoder is
+macro. Copies of the bank's output stages, read from its netlist, drive the
+row through 200 ohm from their own rail, run once at 1.08 V and once at
+1.32 V. The codes change once early in each cycle and once late in each
+cycle, and some are held for several cycles. Every junction of the row and of the encoder is
 checked from the third clock edge on, with the method of the whole bench.
 """
+import re
 import sys
 
-from bamtiq import spice, stress
+from bamtiq import corners, spice, stress
 from bamtiq.bench_overrange import windowed
 from bamtiq.measure import MeasurementError
 from bamtiq.search import signoff_inputs
@@ -29,16 +30,42 @@ LEVELS = 15
 CODES = [0, 15, 7, 8, 1, 14, 6, 9, 2, 13, 5, 10, 3, 12, 4, 11, 0, 0, 15, 15, 0]
 OFFSETS = (1.5e-9, 9.0e-9)
 
-# second-stage widths of the bank, wn and wp in um
-STAGES = [
-    (3.20, 0.60), (2.22, 0.70), (1.57, 0.82), (1.14, 0.98), (0.85, 1.18),
-    (0.66, 1.47), (0.52, 1.87), (0.41, 2.38), (0.34, 3.26), (0.28, 4.55),
-    (0.23, 6.28), (0.19, 9.86), (0.16, 16.92), (0.15, 35.85), (0.15, 90.28),
-]
+BANK = corners.ROOT / "netlist" / "tiq_bank.spice"
+# xn<k>b t<k> x<k> vss vss sg13_lv_nmos w=... $ restoring stage
+STAGE_LINE = re.compile(r"^x([np])(\d+)b\s+t(\d+)\s+x(\d+)\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\s+([^$]*)",
+                        re.IGNORECASE)
 
 ROW_NODES = (" ".join(f"t{k}" for k in range(1, LEVELS + 1)) + " b0 b1 b2 b3 ck ckb "
              + " ".join(f"q{k}" for k in range(1, LEVELS + 1)) + " d0 d1 d2 d3 t8out vdd 0")
 OPTIONS = ".option method=trap itl1=500 itl2=200 rshunt=1e12"
+
+
+def output_stages(text):
+    """(model, parameters) of each comparator's restoring NMOS and PMOS.
+
+    The bench copies the bank's own second stages, so that their edges
+    follow the sized bank.
+    """
+    stages = {}
+    for line in text.splitlines():
+        match = STAGE_LINE.match(line.strip())
+        if not match:
+            continue
+        kind, index = match.group(1).lower(), int(match.group(2))
+        if int(match.group(3)) != index or int(match.group(4)) != index:
+            raise MeasurementError(f"restoring stage {index} on another comparator's nodes: {line}")
+        if not match.group(5).lower().endswith(f"_{kind}mos"):
+            raise MeasurementError(f"restoring stage {index} with the wrong device: {line}")
+        if kind in stages.setdefault(index, {}):
+            raise MeasurementError(f"restoring stage {index} has two {kind}MOS")
+        stages[index][kind] = (match.group(5), match.group(6).strip())
+    if sorted(stages) != list(range(1, LEVELS + 1)):
+        raise MeasurementError(f"the bank netlist holds restoring stages {sorted(stages)}, "
+                               f"not 1 to {LEVELS}")
+    for index, pair in stages.items():
+        if set(pair) != {"n", "p"}:
+            raise MeasurementError(f"restoring stage {index} lacks a device")
+    return [stages[index] for index in range(1, LEVELS + 1)]
 
 
 def schedule():
@@ -67,15 +94,14 @@ def input_wave(bit, rail, changes):
     return " ".join(points)
 
 
-def deck(header, netlist, rail, changes, stop, saves):
+def deck(header, netlist, rail, changes, stop, saves, bank_stages):
     stages = []
-    for bit, (wn, wp) in enumerate(STAGES, start=1):
+    for bit, stage in enumerate(bank_stages, start=1):
+        (nmos, nsize), (pmos, psize) = stage["n"], stage["p"]
         stages.append(f"vu{bit} u{bit}_source 0 pwl({input_wave(bit, rail, changes)})\n"
                       f"ru{bit} u{bit}_source u{bit} 200\n"
-                      f"xsn{bit} t{bit} u{bit} 0 0 sg13_lv_nmos w={wn}u l=0.50u ng=1 "
-                      f"ad={wn * 0.34:.4f}p as={wn * 0.34:.4f}p pd={2 * wn + 0.68:.2f}u ps={2 * wn + 0.68:.2f}u\n"
-                      f"xsp{bit} t{bit} u{bit} vt vt sg13_lv_pmos w={wp}u l=0.50u ng=1 "
-                      f"ad={wp * 0.34:.4f}p as={wp * 0.34:.4f}p pd={2 * wp + 0.68:.2f}u ps={2 * wp + 0.68:.2f}u\n"
+                      f"xsn{bit} t{bit} u{bit} 0 0 {nmos} {nsize}\n"
+                      f"xsp{bit} t{bit} u{bit} vt vt {pmos} {psize}\n"
                       f"cw{bit} t{bit} 0 3f")
     captured = " ".join(f"q{k}" for k in range(1, LEVELS + 1))
     loads = "\n".join(f"xload_{pin} load_{pin} {pin} vdd 0 sg13g2_inv_1"
@@ -121,12 +147,17 @@ def main():
     coder = list(stress.flatten(table, "encoder", "xenc.", dict(zip(table["encoder"][0], captured))))
     saves = {f"v({node})" for *_, nodes in devices + coder for node in nodes if node != "0"}
     changes, stop = schedule()
+    try:
+        bank_stages = output_stages(BANK.read_text())
+    except OSError as failure:
+        raise SystemExit(f"the bank netlist cannot be read: {failure}")
 
     worst = None
     worst_coder = None
     for rail in RAILS:
         name = f"ff_junction_{int(round(rail * 100))}"
-        raw, _ = spice.run(deck(header, netlist, rail, changes, stop, saves), folder, name, timeout=900)
+        raw, _ = spice.run(deck(header, netlist, rail, changes, stop, saves, bank_stages),
+                           folder, name, timeout=900)
         data = windowed(spice.read_raw(raw), FIRST_RISE + SETTLE * PERIOD, stop)
         found = stress.forward(devices, data)
         # the five worst devices, for the log

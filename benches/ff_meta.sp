@@ -70,9 +70,9 @@ Vu src 0 PWL(0 {uc - 10 * du}
 + {197n-te} {uc + 8 * du} {197n+te} {uc + 9 * du}
 + {207n-te} {uc + 9 * du} {207n+te} {uc + 10 * du})
 Ru src u 200
-* copy of the bank's eighth output stage
-XMN8 t8 u 0  0  sg13_lv_nmos w=0.41u l=0.50u ng=1 ad=0.139p as=0.139p pd=1.50u ps=1.50u
-XMP8 t8 u vt vt sg13_lv_pmos w=2.38u l=0.50u ng=1 ad=0.809p as=0.809p pd=5.44u ps=5.44u
+* copy of the bank's eighth output stage, as in netlist/tiq_bank.spice
+XMN8 t8 u 0  0  sg13_lv_nmos w=0.34u l=0.35u ng=1 ad=1.156e-13 as=1.156e-13 pd=1.36e-06 ps=1.36e-06
+XMP8 t8 u vt vt sg13_lv_pmos w=1.64u l=0.35u ng=1 ad=5.576e-13 as=5.576e-13 pd=3.96e-06 ps=3.96e-06
 * bank to row wire, estimate
 Cw8 t8 0 3f
 

@@ -58,28 +58,29 @@ Vu src 0 PWL(0 {vt*(0<k)}
 + {245n+ho-te} 0 {245n+ho+te} {vt}
 + {255n+ho-te} {vt} {255n+ho+te} 0)
 Ru src in 200
-XMN out in 0 0 sg13_lv_nmos w={wn} l=0.50u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
-XMP out in rail rail sg13_lv_pmos w={wp} l=0.50u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+XMN out in 0 0 sg13_lv_nmos w={wn} l=0.35u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMP out in rail rail sg13_lv_pmos w={wp} l=0.35u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
 * bank to row wire, estimate
 Cw out 0 3f
 .ends bankbit
 
-* widths of the bank's second stages
-Xs1  t1  vt bankbit k=1  wn=3.20u wp=0.60u
-Xs2  t2  vt bankbit k=2  wn=2.22u wp=0.70u
-Xs3  t3  vt bankbit k=3  wn=1.57u wp=0.82u
-Xs4  t4  vt bankbit k=4  wn=1.14u wp=0.98u
-Xs5  t5  vt bankbit k=5  wn=0.85u wp=1.18u
-Xs6  t6  vt bankbit k=6  wn=0.66u wp=1.47u
-Xs7  t7  vt bankbit k=7  wn=0.52u wp=1.87u
-Xs8  t8  vt bankbit k=8  wn=0.41u wp=2.38u
-Xs9  t9  vt bankbit k=9  wn=0.34u wp=3.26u
-Xs10 t10 vt bankbit k=10 wn=0.28u wp=4.55u
-Xs11 t11 vt bankbit k=11 wn=0.23u wp=6.28u
-Xs12 t12 vt bankbit k=12 wn=0.19u wp=9.86u
-Xs13 t13 vt bankbit k=13 wn=0.16u wp=16.92u
-Xs14 t14 vt bankbit k=14 wn=0.15u wp=35.85u
-Xs15 t15 vt bankbit k=15 wn=0.15u wp=90.28u
+* widths of the bank's second stages, as in netlist/tiq_bank.spice
+* tests/test_bench_copies.py fails when the bank is resized and these are not.
+Xs1  t1  vt bankbit k=1  wn=0.90u wp=0.15u
+Xs2  t2  vt bankbit k=2  wn=1.49u wp=0.27u
+Xs3  t3  vt bankbit k=3  wn=0.60u wp=0.22u
+Xs4  t4  vt bankbit k=4  wn=0.29u wp=0.15u
+Xs5  t5  vt bankbit k=5  wn=0.52u wp=0.59u
+Xs6  t6  vt bankbit k=6  wn=0.82u wp=1.73u
+Xs7  t7  vt bankbit k=7  wn=0.49u wp=1.53u
+Xs8  t8  vt bankbit k=8  wn=0.34u wp=1.64u
+Xs9  t9  vt bankbit k=9  wn=0.44u wp=2.61u
+Xs10 t10 vt bankbit k=10 wn=0.32u wp=1.90u
+Xs11 t11 vt bankbit k=11 wn=0.17u wp=1.02u
+Xs12 t12 vt bankbit k=12 wn=0.15u wp=0.90u
+Xs13 t13 vt bankbit k=13 wn=0.15u wp=0.90u
+Xs14 t14 vt bankbit k=14 wn=0.15u wp=0.90u
+Xs15 t15 vt bankbit k=15 wn=0.15u wp=0.90u
 
 * row and encoder
 Xrow t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3
