@@ -90,6 +90,8 @@ track        cc177db th_track                         all eleven
 replica      032e4f2 th_track, th_startup             all eleven
 skew_replica 032e4f2 model                            sf_cold, sf_hot, fs_cold, fs_hot
 enc_order    032e4f2 encoder                          all eleven
+copies       cb325c0 ff_row, ff_meta                  ss_cold_vdd_high, ff_hot_supplies_low,
+                                                      sf_cold, sf_hot, fs_cold, fs_hot
 ============ ======= ================================ ========================================
 
 The set track ran through ``signoff sim`` one crossing at a time, with its
@@ -98,7 +100,11 @@ tt, ss_cold and ff_hot the same way. The set replica ran as one ``signoff sim`` 
 crossings, two runs at a time.
 
 The three commits differ only in the planted fault's files (56436de) and in
-the data window of ff_row (c36d823, section 8). The set meta was stopped
+the data window of ff_row (c36d823, section 8). Until commit cb325c0,
+ff_row and ff_meta drove the row from copies of an earlier bank's output
+stages, at L 0.5 um and up to 3.6 times as wide as the sized bank's
+(doc/failures.rst, section 4.6). The set copies reran both benches with
+the bank's present stages, and sections 4.1 and 4.2 give its figures. The set meta was stopped
 during its third crossing, once the rest were seen to repeat sign-off
 cases, and its figures come from the logs of the first two. In the set row,
 ff_hot_supplies_low gave no figures, and its figures come from row_window.
@@ -216,7 +222,7 @@ with it while the hv NMOS that senses the rail does not change.
 ff_meta holds t8 within microvolts of the master's trip and reads the code
 after the next edge. The project's rows require every code to be 7 or 8
 and every captured level to be within 10% of vdd of a rail 0.5 ns before
-the next edge. The next table gives the figures.
+the next edge. The next table gives the figures (set copies).
 
 ==================== ======== ============ ==============
 Crossing             Levels   Unresolved   Worst code
@@ -234,7 +240,7 @@ fs_hot               63       0            0
 -------------------------
 
 ff_row drives the row from copies of the bank's output stages on a rail of
-1.08 V and then of 1.32 V. The next table gives the wrong codes of 17, the
+1.08 V and then of 1.32 V. The next table gives, from the set copies, the wrong codes of 17, the
 codes read with a bit between levels, and the worst setup, hold and
 clock-to-q over both rails. Setup is held to the block budget of 0.3 ns.
 
@@ -242,18 +248,20 @@ clock-to-q over both rails. Setup is held to the block budget of 0.3 ns.
 Crossing             Wrong  Between  Setup, ns Hold, ns  Clock-to-q,
                      codes  levels                       ns
 ==================== ====== ======== ========= ========= ============
-ss_cold_vdd_high     0      0        0.240     -0.074    0.109
-ff_hot_supplies_low  0      0        0.258     -0.081    0.125
-sf_cold              0      0        0.261     -0.067    0.123
-sf_hot               0      0        0.284     -0.077    0.132
-fs_cold              0      0        0.208     -0.065    0.119
-fs_hot               0      0        0.278     -0.074    0.124
+ss_cold_vdd_high     0      0        0.430     -0.067    0.088
+ff_hot_supplies_low  0      0        0.228     -0.067    0.087
+sf_cold              0      0        0.214     -0.051    0.085
+sf_hot               0      0        0.211     -0.064    0.089
+fs_cold              0      0        0.238     -0.060    0.095
+fs_hot               0      0        0.378     -0.076    0.097
 ==================== ====== ======== ========= ========= ============
 
 Every hold figure is negative, so it stays below the track-and-hold's
-turn-on delay as the block budget requires. The worst setup, 0.284 ns at
-sf_hot, is within the budget at every crossing. At the sign-off corner
-ss_cold the setup of 0.341 ns is listed as a miss of the first cut.
+turn-on delay as the block budget requires. The setup misses the 0.3 ns
+budget at ss_cold_vdd_high, 0.430 ns, and at fs_hot, 0.378 ns, both with
+the bank's output stages on the 1.08 V rail. At the sign-off corner
+ss_cold the setup is 0.352 ns (signoff sim of crossings/crossings.toml on
+commit cb325c0). The miss stands in signoff/pending as a block goal.
 
 5 Encoder
 =========

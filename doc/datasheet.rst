@@ -177,7 +177,9 @@ with 50 ps edges, and load every digital output with an sg13g2_inv_1.
 Every figure of this section was printed by ``signoff``, one bench at one
 corner, on the commit named in the run column. Commit 873bfac is one ``signoff
 run`` of signoff/bamtiq.toml, and commit 8443f3f is ``make model-params`` and
-the logic bench on the model's parameters of that run. The source column
+the logic bench on the model's parameters of that run. Commit cb325c0 is
+``signoff sim`` of ff_meta at the three corners, after its copy of the
+bank's eighth output stage was brought up to the sized bank. The source column
 says whether a figure comes from the extracted bank with the other blocks
 as schematics that carry junction areas and estimated wire loads
 (extracted), from schematics alone, from the real-number model with
@@ -337,7 +339,7 @@ the next table.
      - 0
      - LSB
      - schematic
-     - ff_meta, 873bfac
+     - ff_meta, cb325c0
    * - Metastable t8 levels not resolved
      - 0
      - 0
@@ -345,7 +347,7 @@ the next table.
      - 0
      - levels
      - schematic
-     - ff_meta, 873bfac
+     - ff_meta, cb325c0
 
 The comparators' resolution row is the project's own, and comparator 15
 alone misses it at every corner (section 11).
@@ -983,8 +985,8 @@ goals, from doc/crossings.rst.
      - The switch's charge and the pedestal cancellation leave 6 to 12 mV that varies with the level. held_input is met at every corner.
    * - ff_row_setup (block goal)
      - at most 0.3 ns
-     - 0.342 ns at ss_cold
-     - The thermometer flip-flop's master input stage at ss_cold. meta_capture and meta_resolved are met.
+     - 0.352 ns at ss_cold, 0.430 ns at ss_cold_vdd_high
+     - The worst figures come with the bank's output stages on a 1.08 V rail. meta_capture and meta_resolved are met, and so is conversion.
 
 
 The following limitations apply to the figures of this datasheet.

@@ -445,6 +445,23 @@ The kit's own sg13g2_nand2_1 and sg13g2_nor2_1 drive their stack nodes
 together (bench stack_kick of crossings/crossings.toml, 0.356 and 0.362 V
 at tt). The row stands in signoff/pending.
 
+4.6 Row benches driven by an earlier bank's stages
+--------------------------------------------------
+
+ff_row and ff_meta are plain decks with typed copies of the bank's output
+stages. The copies kept the widths of the bank before commit 866171d, at
+L 0.5 um, after the bank was resized at L 0.35 um, and ff_junction copied
+the same list. Stage 1's NMOS was 3.20 um in the copy and 0.90 um in the
+bank. With the present stages ff_row's setup
+at ss_cold went from 0.342 to 0.352 ns. The crossings ss_cold_vdd_high
+and fs_hot gave 0.240 and 0.278 ns with the first cut's row and the old
+copies, and miss the 0.3 ns goal at 0.430 and 0.378 ns with the present
+row and stages. ff_junction's worst row junction went from 0.200 to
+0.181 V at ss_cold and from 0.131 to 0.114 V at tt. ff_meta gave the same
+figures (schematic, commit cb325c0). ff_junction now reads the stages from
+netlist/tiq_bank.spice, and tests/test_bench_copies.py fails when the two
+decks' copies differ from it. The fix came with commit cb325c0.
+
 5 Model and search logic
 ========================
 
