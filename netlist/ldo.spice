@@ -26,6 +26,81 @@ xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 .ends ldo_inv
 
 * ----------------------------------------------------------------------------
+* Two-input NOR
+* ----------------------------------------------------------------------------
+.subckt ldo_nor2 a b y vdd vss
+xna y  a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as ldo_inv
+xnb y  b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xna
+xpa ya a vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pair, twice ldo_inv's PMOS
+xpb y  b ya  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xpa
+cw_ya ya vss 1f
+.ends ldo_nor2
+
+* ----------------------------------------------------------------------------
+* Regulation flag: vddio level and pass gate drive
+* ----------------------------------------------------------------------------
+* vtiq_ok is high while vddio lies above a divider trip on vref_f and the
+* pass gate's source-gate voltage, read by a replica, stays below what the
+* bank's load needs. Both comparisons meet in the vdd domain, and every
+* current comes from nbias, so with vddio down the flag stays low.
+.subckt ldo_ok vddio vdd vss nbias drive vref_f vtiq_ok
+
+* vddio divider, 2.50 V rising and 2.30 V falling at vref 0.600 V
+xrdt vddio div vss rhigh w=0.5u l=475u  $ 1.4 Mohm, about 1.8 uA at 3.3 V
+xrdb div   dh  vss rhigh w=0.5u l=150u  $ ratio 0.240 with xrdh shorted
+xrdh dh    vss vss rhigh w=0.5u l=17.7u $ ratio 0.261 once the flag is high
+xmdh dh    lvn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ shorts xrdh while vddio is low, the hysteresis
+
+* reference current, from nbias into the vdd domain
+xmrn pref  nbias vss vss sg13_hv_nmos w=1u    l=2u  ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u $ half of xmb, about 2.4 uA
+xmrp pref  pref  vdd vdd sg13_lv_pmos w=2u    l=2u  ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u $ diode, long L for mirror accuracy
+xmrk pref  vdd   vss vss sg13_hv_nmos w=0.3u  l=20u ng=1 ad=0.10p  as=0.10p  pd=1.28u ps=1.28u $ keeper, 0.2 uA, holds ln and lp up with vddio down
+
+* level comparator, drains in the vdd domain
+xmlt ltail nbias  vss   vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copy of xmrn
+xmla ln    div    ltail vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ weak inversion, long L for offset
+xmlb lm    vref_f ltail vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches xmla
+xmld lm    lm     vdd   vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds xmlb's drain near ln's trip, for equal drain voltages
+xmlp ln    pref   vdd   vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of xmrp, half the tail, trips at div = vref_f
+
+* pass gate replica
+* A copy of the pass device's source-gate voltage reads its current. In
+* regulation the pass carries at most about 2 mA, bank, sink and 1.5 mA of
+* added load. While the loop slews or the pass sits in dropout the gate is
+* pulled low and the replica carries many times more.
+xmrr rd    drive vddio vddio sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1/800 of xmpass, same L
+xmrd rd    rd    vss   vss   sg13_hv_nmos w=2u l=2u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ diode, holds xmrr's drain-source under 3.3 V
+xmrm lp    rd    vss   vss   sg13_hv_nmos w=2u l=2u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ copy of xmrd into the vdd domain
+xmlu lp    pref  vdd   vdd   sg13_lv_pmos w=3u l=2u   ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.5 x reference, flag set below about 2.8 mA of pass current
+xmlh hx    pref  vdd   vdd   sg13_lv_pmos w=1u l=2u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 x more while set, cleared above about 3.8 mA
+xmls lp    lpb   hx    vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch, on while the flag is set
+
+* flag logic, vdd domain
+xil0 ln  lvl      vdd vss ldo_inv
+xil1 lvl lvn      vdd vss ldo_inv
+xilp lp  lpb      vdd vss ldo_inv
+xnor lvn lpb okr  vdd vss ldo_nor2
+xio0 okr okb      vdd vss ldo_inv
+xio1 okb vtiq_ok  vdd vss ldo_inv
+
+* wire loads (estimates)
+cw_div   div   vss 3f
+cw_dh    dh    vss 2f
+cw_pref  pref  vss 3f
+cw_ltail ltail vss 2f
+cw_ln    ln    vss 3f
+cw_lm    lm    vss 2f
+cw_rd    rd    vss 3f
+cw_lp    lp    vss 3f
+cw_hx    hx    vss 1f
+cw_lpb   lpb   vss 2f
+cw_lvl   lvl   vss 1f
+cw_lvn   lvn   vss 3f
+cw_okr   okr   vss 2f
+cw_okb   okb   vss 2f
+.ends ldo_ok
+
+* ----------------------------------------------------------------------------
 * Regulator core, feedback tap (select) and follower gate (sense) apart
 * ----------------------------------------------------------------------------
 .subckt ldo_core vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio vss
@@ -155,12 +230,8 @@ xm4_0  l3_0   l3_1   l4_0   trim3 trimb3 vtiq vss ldo_mux2
 xm4_1  l3_2   l3_3   l4_1   trim3 trimb3 vtiq vss ldo_mux2
 xm5_0  l4_0   l4_1   select trim4 trimb4 vtiq vss ldo_mux2
 
-* rail detector, trips near 0.9 V
-xmdet okn vtiq vss vss sg13_hv_nmos w=0.5u  l=3.5u ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u $ L sets the trip, 0.85 to 0.94 V
-xmpu  okn vss  vdd vdd sg13_lv_pmos w=0.15u l=8u   ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak load, under 1 uA
-xid0  okn ok0     vdd vss ldo_inv
-xid1  ok0 ok1     vdd vss ldo_inv
-xid2  ok1 vtiq_ok vdd vss ldo_inv
+* regulation flag
+xok vddio vdd vss nbias drive vref_f vtiq_ok ldo_ok
 
 * wire loads (estimates)
 cw_nbias nbias  vss 10f
@@ -175,7 +246,6 @@ cw_mill  miller vss 10f
 cw_vtiq  vtiq   vss 100f
 cw_sel   select vss 5f
 cw_sense sense  vss 5f
-cw_okn   okn    vss 2f
 ct0  tap0   vss 2f
 ct1  tap1   vss 2f
 ct2  tap2   vss 2f
