@@ -11,6 +11,8 @@ Block runs at the corner give the parameters of the real-number model
 - the LDO and bank with the bank input at vref, one transient holding the
   vddio ramp of the start-up bench, an 8-code step down and up, and every
   trim code in turn;
+- the same circuit at code 16 on the 200 us vddio ramp of the slow-ramp
+  bench, up, held and down, for the dropout and vtiq_ok's vddio trips;
 - the track-and-hold with the bank attached, stepping between three levels
   about vref;
 - the comparators' resolution time at four overdrives, by bank_resolution's
@@ -54,6 +56,15 @@ FIRST_HOLD = 2e-6
 CODE_HOLD = 1.5e-6
 AVERAGE = 0.1e-6
 TRIM_EDGE = 1e-9
+
+# slow ramp of the LDO and bank, as benches/ldo_ramp.sp
+SLOW_START = 5e-6
+SLOW_RAMP = 200e-6
+SLOW_HOLD = 20e-6
+SLOW_LOW = 1.5
+SLOW_TAIL = 5e-6
+OK_BAND_FLOOR = 0.002
+OK_LEVEL_MARGIN = 0.01
 
 # track-and-hold run: the level steps in the hold phase of cycle 2, 5 and 8
 TH_STEP = 0.15
@@ -203,6 +214,58 @@ cok vtiq_ok 0 5f
 """
 
 
+def slow_schedule(vddio):
+    """(time, vddio) corners of the slow ramp up, hold and fall, and its end."""
+    top = SLOW_START + SLOW_RAMP
+    fall = top + SLOW_HOLD
+    bottom = fall + SLOW_RAMP * (vddio - SLOW_LOW) / vddio
+    return [(0.0, 0.0), (SLOW_START, 0.0), (top, vddio), (fall, vddio), (bottom, SLOW_LOW)], bottom + SLOW_TAIL
+
+
+def slow_deck(header, netlist, vddio):
+    points, stop = slow_schedule(vddio)
+    ramp = " ".join(f"{t:.6g} {v:.4f}" for t, v in points)
+    return f"""* LDO and bank at code {START_CODE} on a slow vddio ramp, up and down
+{header}
+{netlist}
+vdd vdd 0 {{vdd}}
+vddio vddio 0 pwl({ramp})
+vref_source vref_source 0 {{vref}}
+rref vref_source vref {search.SOURCE_OHMS}
+vin_source vin_source 0 {{vref}}
+rin vin_source in {search.SOURCE_OHMS}
+{search.trim_sources(START_CODE)}
+xldo vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo
+xbank in {outputs()} vtiq 0 tiq_bank
+cok vtiq_ok 0 5f
+.option method=gear
+.save v(vtiq) v(vddio) v(vtiq_ok)
+.tran 20n {stop:g} 0 100n
+.end
+"""
+
+
+def slow_runs(header, netlist, folder, vdd, goal, log):
+    """dropout_v and vtiq_ok's vddio trips from the slow ramp."""
+    vddio = header_value(header, "vddio")
+    points, _ = slow_schedule(vddio)
+    raw, _ = spice.run(slow_deck(header, netlist, vddio), folder, "model_slow")
+    data = spice.read_raw(raw)
+    time = numpy.real(data["time"])
+    rail = numpy.real(data["v(vtiq)"])
+    supply = numpy.real(data["v(vddio)"])
+    ok = numpy.real(data["v(vtiq_ok)"])
+    up = time <= points[3][0]
+    dropout, spread = fit.dropout_fit(supply[up], rail[up], goal)
+    rise = fit.supply_at_edge(time[up], ok[up], supply[up], 0.5 * vdd, falling=False)
+    fall = fit.supply_at_edge(time[~up], ok[~up], supply[~up], 0.5 * vdd, falling=True)
+    log(f"slow ramp: dropout {1e3 * dropout:.1f} mV (spread {1e3 * spread:.1f} mV), "
+        f"vtiq_ok rises at vddio {rise:.3f} V and falls at {fall:.3f} V")
+    if not fall < rise:
+        raise MeasurementError("vtiq_ok falls above the vddio at which it rises")
+    return {"dropout": dropout, "ok_rise_vddio": rise, "ok_fall_vddio": fall}
+
+
 def rail_runs(header, netlist, folder, vdd, log):
     changes, windows, stop = code_schedule()
     raw, _ = spice.run(rail_deck(header, netlist, vdd, stop), folder, "model_rail")
@@ -223,14 +286,23 @@ def rail_runs(header, netlist, folder, vdd, log):
     if CODE_HOLD < 5 * rail_tau:
         raise MeasurementError(f"each code is held {1e9 * CODE_HOLD:.0f} ns, under five time "
                                f"constants of {1e9 * rail_tau:.0f} ns")
-    ok_level = fit.level_at_edge(time, ok, rail, 0.5 * vdd)
+    # The flag now rises near the settled rail, or on the start-up overshoot,
+    # so the start-up regime ends below code 0's rail at the latest.
+    edge_level = fit.level_at_edge(time, ok, rail, 0.5 * vdd)
+    ok_level = min(edge_level, float(rails[0]) - OK_LEVEL_MARGIN)
+    if fit.edge_times(time, ok, 0.5 * vdd, falling=True).size:
+        raise MeasurementError("vtiq_ok falls in the fast run, on a code step")
+    band, deficit = fit.ok_band(time, ok, rail, rails[START_CODE], 0.5 * vdd, OK_BAND_FLOOR)
+    log(f"fast ramp: vtiq_ok rises with the rail {1e3 * deficit:+.1f} mV below code "
+        f"{START_CODE}'s, at {edge_level:.4f} V, ok_level {ok_level:.4f} V")
+    slow = slow_runs(header, netlist, folder, vdd, rails[START_CODE], log)
+    dropout = slow["dropout"]
     before = time <= STEP_DOWN
-    dropouts = numpy.arange(0.01, 3.0, 0.01)
     taus = numpy.geomspace(1e-9, 10e-6, 241)
-    dropout, startup_tau, residual = fit.startup_fit(time[before], supply[before], rail[before],
-                                                     rails[START_CODE], rail_tau, ok_level,
-                                                     dropouts, taus)
-    log(f"start-up fit: dropout {dropout:.3f} V, tau {1e9 * startup_tau:.1f} ns, "
+    startup_tau, residual = fit.startup_tau_fit(time[before], supply[before], rail[before],
+                                                rails[START_CODE], rail_tau, ok_level, dropout,
+                                                taus)
+    log(f"start-up fit: tau {1e9 * startup_tau:.1f} ns at dropout {dropout:.3f} V, "
         f"rms error {1e3 * residual:.1f} mV")
     final_supply = float(supply[-1])
     if final_supply - dropout <= rails[-1]:
@@ -242,6 +314,9 @@ def rail_runs(header, netlist, folder, vdd, log):
         "startup_tau": startup_tau,
         "dropout": dropout,
         "ok_level": ok_level,
+        "ok_rise_vddio": slow["ok_rise_vddio"],
+        "ok_fall_vddio": slow["ok_fall_vddio"],
+        "ok_band": band,
     }
 
 
@@ -470,7 +545,14 @@ def params_text(corner, bank, rail, th, resolution, noise, note=""):
                    "large-signal settling time constant at start-up"),
         assignment("dropout_v", f"{rail['dropout']:.4f}",
                    "vddio - vtiq below which the pass device saturates"),
-        assignment("ok_level", f"{rail['ok_level']:.4f}", "V, rail at which vtiq_ok rises"),
+        assignment("ok_level", f"{rail['ok_level']:.4f}",
+                   "V, rail below which startup_tau_ns applies"),
+        assignment("ok_rise_vddio", f"{rail['ok_rise_vddio']:.4f}",
+                   "V, vddio above which the level flag sets"),
+        assignment("ok_fall_vddio", f"{rail['ok_fall_vddio']:.4f}",
+                   "V, vddio below which the level flag clears"),
+        assignment("ok_band_v", f"{rail['ok_band']:.4f}",
+                   "V, rail deficit within which the loop flag sets"),
         assignment("track_tau_ns", f"{1e9 * th['track_tau']:.4f}",
                    "T/H tracking time constant with the bank attached"),
         assignment("pedestal_v", f"{th['pedestal']:.6f}", "V, held minus source at vref"),

@@ -194,6 +194,83 @@ def level_at_edge(time, logic, rail, threshold):
     return float(numpy.interp(edges[0], time, _vector(rail, "rail")))
 
 
+def dropout_fit(supply, rail, goal, low_share=0.5, margin=0.02):
+    """dropout_v (V) from a slow ramp on which the rail follows vddio.
+
+    The samples in dropout are those with the rail between low_share of the
+    goal, above the pass device's turn-on, and margin below the goal. The
+    fit is the median of vddio - vtiq there, with its spread.
+    """
+    supply = _vector(supply, "supply")
+    rail = _vector(rail, "rail")
+    if supply.shape != rail.shape:
+        raise MeasurementError("supply and rail differ in length")
+    if not goal > margin:
+        raise MeasurementError("the goal must lie above the margin")
+    keep = (rail > low_share * goal) & (rail < goal - margin)
+    if numpy.count_nonzero(keep) < 10:
+        raise MeasurementError("fewer than ten samples of the rail in dropout")
+    gap = supply[keep] - rail[keep]
+    if numpy.any(gap < -margin):
+        raise MeasurementError("the rail lies above vddio in dropout")
+    return float(numpy.median(gap)), float(numpy.ptp(gap))
+
+
+def startup_tau_fit(time, supply, rail, goal, rail_tau, ok_level, dropout, taus):
+    """startup_tau (s) that best gives the rail up to ok_level, at a known dropout.
+
+    As startup_fit, with dropout_v fixed by the slow ramp.
+    """
+    time = _vector(time, "time")
+    supply = _vector(supply, "supply")
+    rail = _vector(rail, "rail")
+    if not time.shape == supply.shape == rail.shape:
+        raise MeasurementError("time, supply and rail differ in length")
+    rising = numpy.nonzero(supply > 0.01 * numpy.max(supply))[0]
+    reached = numpy.nonzero(rail >= ok_level)[0]
+    if rising.size == 0 or reached.size == 0:
+        raise MeasurementError("the supply does not rise or the rail does not reach ok_level")
+    first, last = max(rising[0] - 1, 0), reached[0]
+    if last - first < 10:
+        raise MeasurementError("fewer than ten points of start-up below ok_level")
+    grid = numpy.linspace(time[first], time[last], 400)
+    supply_grid = numpy.interp(grid, time, supply)
+    rail_grid = numpy.interp(grid, time, rail)
+    taus = _vector(taus, "taus")
+    model = model_rail(grid, supply_grid, goal, dropout, taus, rail_tau, ok_level, rail_grid[0])
+    error = numpy.sqrt(numpy.mean((model - rail_grid[:, None]) ** 2, axis=0))
+    j = int(numpy.argmin(error))
+    if j in (0, taus.size - 1):
+        raise MeasurementError("the best start-up fit lies on the edge of the grid")
+    return float(taus[j]), float(error[j])
+
+
+def supply_at_edge(time, logic, supply, threshold, falling):
+    """vddio at the one edge of a logic output in the given direction.
+
+    A second edge in that direction means that the flag toggles, and fails.
+    """
+    time = _vector(time, "time")
+    edges = edge_times(time, _vector(logic, "logic"), threshold, falling=falling)
+    if edges.size == 0:
+        raise MeasurementError(f"the output never {'falls' if falling else 'rises'}")
+    if edges.size > 1:
+        raise MeasurementError(f"the output {'falls' if falling else 'rises'} {edges.size} times")
+    return float(numpy.interp(edges[0], time, _vector(supply, "supply")))
+
+
+def ok_band(time, logic, rail, goal, threshold, floor):
+    """Rail deficit below goal at the first rise of vtiq_ok, at least floor (V)."""
+    time = _vector(time, "time")
+    edges = edge_times(time, _vector(logic, "logic"), threshold, falling=False)
+    if edges.size == 0:
+        raise MeasurementError("the output never rises")
+    if not floor > 0:
+        raise MeasurementError("the floor must be positive")
+    deficit = goal - float(numpy.interp(edges[0], time, _vector(rail, "rail")))
+    return max(deficit, floor), deficit
+
+
 # ----------------------------------------------------------------------------
 # Track-and-hold
 # ----------------------------------------------------------------------------

@@ -269,3 +269,86 @@ def test_sndr_garbled_codes_fail():
 def test_prime_below():
     assert fit.prime_below(2048) == 2039
     assert fit.prime_below(12) == 11
+
+
+# slow ramp and vtiq_ok
+
+def slow_case(dropout, goal=1.2):
+    supply = numpy.linspace(0, 3.3, 3301)
+    rail = numpy.minimum(goal, numpy.clip(supply - dropout, 0, None))
+    return supply, rail
+
+
+@pytest.mark.parametrize("dropout", [0.05, 0.20])
+def test_dropout_fit_of_a_following_rail(dropout):
+    supply, rail = slow_case(dropout)
+    found, spread = fit.dropout_fit(supply, rail, 1.2)
+    assert found == pytest.approx(dropout, abs=1e-3)
+    assert spread < 1e-3
+
+
+def test_dropout_fit_without_dropout_samples_fails():
+    supply = numpy.linspace(0, 3.3, 100)
+    with pytest.raises(MeasurementError):
+        fit.dropout_fit(supply, numpy.full(100, 1.2), 1.2)
+
+
+def test_dropout_fit_rail_above_vddio_fails():
+    supply, rail = slow_case(0.1)
+    with pytest.raises(MeasurementError):
+        fit.dropout_fit(supply, rail + 0.3, 1.5)
+
+
+def test_startup_tau_fit_at_known_dropout():
+    time, supply, rail = ramp_case(0.8, 200e-9)
+    tau, error = fit.startup_tau_fit(time, supply, rail, 1.2, 150e-9, 0.9, 0.8,
+                                     numpy.geomspace(10e-9, 2e-6, 121))
+    assert tau == pytest.approx(200e-9, rel=0.06)
+    assert error < 5e-3
+
+
+def test_startup_tau_fit_on_grid_edge_fails():
+    time, supply, rail = ramp_case(0.8, 200e-9)
+    with pytest.raises(MeasurementError):
+        fit.startup_tau_fit(time, supply, rail, 1.2, 150e-9, 0.9, 0.8,
+                            numpy.geomspace(10e-9, 100e-9, 21))
+
+
+def flag_case():
+    """vddio up to 3.3 V and down to 1.5 V, a flag set at 2.6 V and cleared at 2.4 V."""
+    time = numpy.linspace(0, 400e-6, 40001)
+    supply = numpy.interp(time, [0, 200e-6, 220e-6, 329e-6], [0, 3.3, 3.3, 1.5])
+    flag = numpy.zeros_like(time)
+    up = time <= 220e-6
+    flag[up & (supply > 2.6)] = 1.2
+    flag[~up & (supply > 2.4)] = 1.2
+    return time, supply, flag
+
+
+def test_supply_at_edge_both_directions():
+    time, supply, flag = flag_case()
+    assert fit.supply_at_edge(time, flag, supply, 0.6, falling=False) == pytest.approx(2.6, abs=2e-3)
+    assert fit.supply_at_edge(time, flag, supply, 0.6, falling=True) == pytest.approx(2.4, abs=2e-3)
+
+
+def test_supply_at_edge_toggling_flag_fails():
+    time, supply, flag = flag_case()
+    flag[(time > 100e-6) & (time < 101e-6)] = 1.2
+    with pytest.raises(MeasurementError):
+        fit.supply_at_edge(time, flag, supply, 0.6, falling=False)
+
+
+def test_supply_at_edge_flag_that_never_rises_fails():
+    time, supply, _ = flag_case()
+    with pytest.raises(MeasurementError):
+        fit.supply_at_edge(time, numpy.zeros_like(time), supply, 0.6, falling=False)
+
+
+@pytest.mark.parametrize("level,band", [(1.15, 0.05), (1.19, 0.01), (1.25, 0.002)])
+def test_ok_band_is_the_deficit_or_the_floor(level, band):
+    time = numpy.linspace(0, 2e-6, 2001)
+    rail = numpy.where(time < 1e-6, level * time / 1e-6, level)
+    flag = numpy.where(time > 1.0005e-6, 1.2, 0.0)
+    found, deficit = fit.ok_band(time, flag, rail, 1.2, 0.6, 0.002)
+    assert found == pytest.approx(band, abs=1e-3)
+    assert deficit == pytest.approx(1.2 - level, abs=2e-3)
