@@ -26,27 +26,24 @@ xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 .ends ldo_inv
 
 * ----------------------------------------------------------------------------
-* Three-input NOR
+* Two-input NOR
 * ----------------------------------------------------------------------------
-.subckt ldo_nor3 a b c y vdd vss
+.subckt ldo_nor2 a b y vdd vss
 xna y  a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as ldo_inv
 xnb y  b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xna
-xnc y  c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xna
-xpa ya a vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ series three, three times ldo_inv's PMOS
-xpb yb b ya  vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as xpa
-xpc y  c yb  vdd sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as xpa
+xpa ya a vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pair, twice ldo_inv's PMOS
+xpb y  b ya  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xpa
 cw_ya ya vss 1f
-cw_yb yb vss 1f
-.ends ldo_nor3
+.ends ldo_nor2
 
 * ----------------------------------------------------------------------------
 * Regulation flag: vddio level and pass gate drive
 * ----------------------------------------------------------------------------
-* vtiq_ok is high while vddio lies above a divider trip on vref_f and the
-* pass device, read by a replica of its source-gate voltage, carries a
-* current within what the bank's load needs. The comparisons meet in the
-* vdd domain, and every current comes from nbias, so with vddio down the
-* flag stays low.
+* vtiq_ok is high once vddio has stood above a divider trip on vref_f, and
+* the pass device, read by a replica of its source-gate voltage, has
+* carried no more than the bank's load needs, for about 2 us. The
+* comparisons meet in the vdd domain, and every current comes from nbias,
+* so with vddio down the flag stays low.
 .subckt ldo_ok vddio vdd vss nbias drive vref_f vtiq_ok
 
 * vddio divider, 2.50 V rising and 2.30 V falling at vref 0.600 V
@@ -79,22 +76,23 @@ xmlu lp    pref  vdd   vdd   sg13_lv_pmos w=3u l=2u   ng=1 ad=1.02p as=1.02p pd=
 xmlh hx    pref  vdd   vdd   sg13_lv_pmos w=1u l=2u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 x more while set, cleared above about 3.8 mA
 xmls lp    lpb   hx    vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch, on while the flag is set
 
-* pass on, slow to clear
-* lq falls once the pass carries its load within the window of lp, so a
-* start-up overshoot, with the pass off, never counts. A pass held off for
-* over about 1 us, a rail above its goal, raises lq again, while the pass's
-* pause on a code step down, about 0.2 us, does not.
-xmrq qs    rd    vss   vss   sg13_hv_nmos w=16u l=2u  ng=2 ad=2.72p as=3.40p pd=19.36u ps=22.72u $ 8 x xmrd, pass on above about 0.12 mA
-xmqs lq    lp    qs    vss   sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch, xmrq acts only within lp's window
-xmqu lq    pref  vdd   vdd   sg13_lv_pmos w=1u  l=2u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of xmrp, charges xcq
-xcq  lq    vss   cap_cmim w=38u l=38u                                                                      $ 2.2 pF, 1 us to the NOR's trip
-
 * flag logic, vdd domain
 xil0 ln  lvl      vdd vss ldo_inv
 xil1 lvl lvn      vdd vss ldo_inv
 xilp lp  lpb      vdd vss ldo_inv
-xnor lvn lpb lq okr vdd vss ldo_nor3
-xio0 okr okb      vdd vss ldo_inv
+xnor lvn lpb both vdd vss ldo_nor2
+xib  both bothb   vdd vss ldo_inv
+
+* hold-off
+* Both conditions must hold for about 2 us before the flag rises. On a 1 us
+* vddio ramp the rail overshoots its goal by up to 0.24 V with the pass
+* still conducting, since the Miller-loaded gate lags vddio, and the
+* replica then reads a normal current. Either condition failing clears the
+* flag at once.
+xmdu ld  pref  vdd vdd sg13_lv_pmos w=1u l=2u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of xmrp, about 1.2 uA into xcd
+xmdr ld  bothb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ discharges xcd while a condition fails
+xcd  ld  vss   cap_cmim w=54u l=54u                                                             $ 4.4 pF, 2 us to the inverter's trip
+xio0 ld  okb      vdd vss ldo_inv
 xio1 okb vtiq_ok  vdd vss ldo_inv
 
 * wire loads (estimates)
@@ -107,11 +105,12 @@ cw_lm    lm    vss 2f
 cw_rd    rd    vss 3f
 cw_lp    lp    vss 3f
 cw_hx    hx    vss 1f
-cw_qs    qs    vss 2f
 cw_lpb   lpb   vss 2f
 cw_lvl   lvl   vss 1f
 cw_lvn   lvn   vss 3f
-cw_okr   okr   vss 2f
+cw_both  both  vss 2f
+cw_bothb bothb vss 2f
+cw_ld    ld    vss 3f
 cw_okb   okb   vss 2f
 .ends ldo_ok
 
