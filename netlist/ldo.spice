@@ -81,19 +81,21 @@ xil0 ln  lvl      vdd vss ldo_inv
 xil1 lvl lvn      vdd vss ldo_inv
 xilp lp  lpb      vdd vss ldo_inv
 xnor lvn lpb both vdd vss ldo_nor2
-xib  both bothb   vdd vss ldo_inv
 
 * hold-off
 * Both conditions must hold for about 2 us before the flag rises. On a 1 us
 * vddio ramp the rail overshoots its goal by up to 0.24 V with the pass
 * still conducting, since the Miller-loaded gate lags vddio, and the
 * replica then reads a normal current. Either condition failing clears the
-* flag at once.
-xmdu ld  pref  vdd vdd sg13_lv_pmos w=1u l=2u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of xmrp, about 1.2 uA into xcd
-xmdr ld  bothb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ discharges xcd while a condition fails
+* flag at once. ld sits low while the flag is set, so that xcd holds no
+* charge when vdd goes down from normal operation.
+xmdu ld  nbias vss vss sg13_hv_nmos w=0.5u l=2u    ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ quarter of xmb, about 1.2 uA out of xcd
+xmdr ld  both  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ recharges xcd to vdd while a condition fails
+xmdc ld  ld    vdd vss sg13_lv_nmos w=8u   l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=10.72u $ returns xcd's charge to vdd as vdd falls, off while ld <= vdd
 xcd  ld  vss   cap_cmim w=54u l=54u                                                             $ 4.4 pF, 2 us to the inverter's trip
-xio0 ld  okb      vdd vss ldo_inv
-xio1 okb vtiq_ok  vdd vss ldo_inv
+xio0 ld  ok0      vdd vss ldo_inv
+xio1 ok0 ok1      vdd vss ldo_inv
+xio2 ok1 vtiq_ok  vdd vss ldo_inv
 
 * wire loads (estimates)
 cw_div   div   vss 3f
@@ -109,9 +111,9 @@ cw_lpb   lpb   vss 2f
 cw_lvl   lvl   vss 1f
 cw_lvn   lvn   vss 3f
 cw_both  both  vss 2f
-cw_bothb bothb vss 2f
 cw_ld    ld    vss 3f
-cw_okb   okb   vss 2f
+cw_ok0   ok0   vss 2f
+cw_ok1   ok1   vss 2f
 .ends ldo_ok
 
 * ----------------------------------------------------------------------------
