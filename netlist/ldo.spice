@@ -46,8 +46,8 @@ cw_ya ya vss 1f
 * so with vddio down the flag stays low.
 .subckt ldo_ok vddio vdd vss nbias drive vref_f vtiq_ok
 
-* vddio divider, 2.50 V rising and 2.30 V falling at vref 0.600 V
-xrdt vddio div vss rhigh w=0.5u l=475u  $ 1.4 Mohm, about 1.8 uA at 3.3 V
+* vddio divider, trips 2.59 V rising and 2.39 V falling at tt (DC)
+xrdt vddio div vss rhigh w=0.5u l=475u  $ 1.4 Mohm, 1.8 uA at 3.3 V
 xrdb div   dh  vss rhigh w=0.5u l=150u  $ ratio 0.240 with xrdh shorted
 xrdh dh    vss vss rhigh w=0.5u l=17.7u $ ratio 0.261 once the flag is high
 xmdh dh    lvn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ shorts xrdh while vddio is low, the hysteresis
@@ -72,8 +72,8 @@ xmlp ln    pref   vdd   vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.6
 xmrr rd    drive vddio vddio sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1/800 of xmpass, same L
 xmrd rd    rd    vss   vss   sg13_hv_nmos w=2u l=2u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ diode, holds xmrr's drain-source under 3.3 V
 xmrm lp    rd    vss   vss   sg13_hv_nmos w=2u l=2u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ copy of xmrd into the vdd domain
-xmlu lp    pref  vdd   vdd   sg13_lv_pmos w=3u l=2u   ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.5 x reference, flag set below about 2.8 mA of pass current
-xmlh hx    pref  vdd   vdd   sg13_lv_pmos w=1u l=2u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 x more while set, cleared above about 3.8 mA
+xmlu lp    pref  vdd   vdd   sg13_lv_pmos w=3u l=2u   ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.5 x reference, set below 2.3 mA of added load at tt, 1.9 mA at ss_cold
+xmlh hx    pref  vdd   vdd   sg13_lv_pmos w=1u l=2u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 x more while set, cleared above 3.3 mA at tt, 2.7 mA at ss_cold
 xmls lp    lpb   hx    vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch, on while the flag is set
 
 * flag logic, vdd domain
