@@ -54,6 +54,8 @@ cok   ok    0    5f
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
+* Steps of at most 100 ns resolve the flag's 2 us hold-off and the rail's
+* 160 ns settling, and the 345 us run takes about 20 s.
 .option method=gear reltol=1e-4
 .tran 20n {stop_time} 0 100n
 .save v(vtiq) v(vddio) v(ok) v(vdd)
