@@ -16,16 +16,20 @@ module bamtiq_cal #(
     input  logic       t8,
     output logic [4:0] trim,
     output logic       sel_ref,
-    output logic       ready
+    output logic       ready,
+    output logic       cal_fail
 );
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         WAIT_RAIL,
         WAIT_START,
         SETTLE,
         COUNT,
+        CHECK_SETTLE,
+        CHECK_COUNT,
         RECOVER,
-        DONE
+        DONE,
+        FAILED
     } state_t;
 
     localparam int COUNTER_BITS = $clog2(START_WAIT + 1);
@@ -35,6 +39,8 @@ module bamtiq_cal #(
     logic [3:0]              ones;
     logic [2:0]              bit_index;
     logic [4:0]              code;
+    logic                    above;
+    logic                    below_one;
 
     // ------------------------------------------------------------------------
     // Synchronisers
@@ -72,6 +78,11 @@ module bamtiq_cal #(
 
     // The trial bit is already set in trim while it settles and is counted,
     // so trim = code | (1 << bit_index) in SETTLE and COUNT.
+    // The check then counts t8 at the chosen code and at the code above by
+    // the same rule, and passes when t8 reads 1 at the code and 0 above it,
+    // so a stuck t8 or a vref outside the trim range fails it.
+    wire said_one = (total >= 4'(KEEP_COUNT));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= WAIT_RAIL;
@@ -82,6 +93,9 @@ module bamtiq_cal #(
             trim      <= 5'd16;
             sel_ref   <= 1'b1;
             ready     <= 1'b0;
+            above     <= 1'b0;
+            below_one <= 1'b0;
+            cal_fail  <= 1'b0;
         end else if (!rail_ok || cal_start) begin
             state     <= WAIT_RAIL;
             counter   <= '0;
@@ -91,6 +105,8 @@ module bamtiq_cal #(
             trim      <= 5'd16;
             sel_ref   <= 1'b1;
             ready     <= 1'b0;
+            above     <= 1'b0;
+            below_one <= 1'b0;
         end else begin
             case (state)
                 WAIT_RAIL: begin
@@ -123,13 +139,54 @@ module bamtiq_cal #(
                         code    <= kept;
                         counter <= '0;
                         if (bit_index == 3'd0) begin
-                            trim    <= kept;
-                            sel_ref <= 1'b0;
-                            state   <= RECOVER;
+                            trim  <= kept;
+                            above <= 1'b0;
+                            // code 31 has no code above it
+                            if (kept == 5'd31) begin
+                                cal_fail <= 1'b1;
+                                state    <= FAILED;
+                            end else begin
+                                state <= CHECK_SETTLE;
+                            end
                         end else begin
                             trim      <= kept | (5'd1 << (bit_index - 1'b1));
                             bit_index <= bit_index - 1'b1;
                             state     <= SETTLE;
+                        end
+                    end else begin
+                        ones    <= ones + {3'd0, t8_reg};
+                        counter <= counter + 1'b1;
+                    end
+                end
+
+                CHECK_SETTLE: begin
+                    if (counter == COUNTER_BITS'(STEP_WAIT - 1)) begin
+                        counter <= '0;
+                        ones    <= '0;
+                        state   <= CHECK_COUNT;
+                    end else begin
+                        counter <= counter + 1'b1;
+                    end
+                end
+
+                CHECK_COUNT: begin
+                    if (counter == COUNTER_BITS'(SAMPLES - 1)) begin
+                        counter <= '0;
+                        if (!above) begin
+                            below_one <= said_one;
+                            trim      <= code + 5'd1;
+                            above     <= 1'b1;
+                            state     <= CHECK_SETTLE;
+                        end else begin
+                            trim <= code;
+                            if (below_one && !said_one) begin
+                                sel_ref  <= 1'b0;
+                                cal_fail <= 1'b0;
+                                state    <= RECOVER;
+                            end else begin
+                                cal_fail <= 1'b1;
+                                state    <= FAILED;
+                            end
                         end
                     end else begin
                         ones    <= ones + {3'd0, t8_reg};
