@@ -35,6 +35,9 @@ module bamtiq_model #(
     real   startup_tau_ns;
     real   dropout_v;
     real   ok_level;
+    real   ok_rise_vddio;
+    real   ok_fall_vddio;
+    real   ok_band_v;
     real   track_tau_ns;
     real   pedestal_v;
     real   pedestal_slope;
@@ -43,8 +46,65 @@ module bamtiq_model #(
     real   noise_v;
     real   capture_window_ns;
 
+    // A name missing from the file keeps UNSET, and the run stops, so a
+    // file older than the model cannot pass.
+    localparam real UNSET = -1.0e300;
+
+    task automatic require(input real value, input string name);
+        if (value == UNSET) $fatal(1, "model parameter %s is not set by bamtiq_params.svh", name);
+    endtask
+
     initial begin
+        corner_name       = "";
+        rail_centre       = UNSET;
+        rail_tau_ns       = UNSET;
+        startup_tau_ns    = UNSET;
+        dropout_v         = UNSET;
+        ok_level          = UNSET;
+        ok_rise_vddio     = UNSET;
+        ok_fall_vddio     = UNSET;
+        ok_band_v         = UNSET;
+        track_tau_ns      = UNSET;
+        pedestal_v        = UNSET;
+        pedestal_slope    = UNSET;
+        noise_v           = UNSET;
+        capture_window_ns = UNSET;
+        for (int k = 1; k <= 15; k++) begin
+            transition[k]        = UNSET;
+            slope[k]             = UNSET;
+            curvature[k]         = UNSET;
+            resolution_lsb_ns[k] = UNSET;
+            resolution_tau_ns[k] = UNSET;
+        end
+        for (int code = 0; code < 32; code++) rail_at_code[code] = UNSET;
+
         `include "bamtiq_params.svh"
+
+        if (corner_name == "") $fatal(1, "model parameter corner_name is not set by bamtiq_params.svh");
+        require(rail_centre, "rail_centre");
+        require(rail_tau_ns, "rail_tau_ns");
+        require(startup_tau_ns, "startup_tau_ns");
+        require(dropout_v, "dropout_v");
+        require(ok_level, "ok_level");
+        require(ok_rise_vddio, "ok_rise_vddio");
+        require(ok_fall_vddio, "ok_fall_vddio");
+        require(ok_band_v, "ok_band_v");
+        require(track_tau_ns, "track_tau_ns");
+        require(pedestal_v, "pedestal_v");
+        require(pedestal_slope, "pedestal_slope");
+        require(noise_v, "noise_v");
+        require(capture_window_ns, "capture_window_ns");
+        for (int k = 1; k <= 15; k++) begin
+            require(transition[k], $sformatf("transition[%0d]", k));
+            require(slope[k], $sformatf("slope[%0d]", k));
+            require(curvature[k], $sformatf("curvature[%0d]", k));
+            require(resolution_lsb_ns[k], $sformatf("resolution_lsb_ns[%0d]", k));
+            require(resolution_tau_ns[k], $sformatf("resolution_tau_ns[%0d]", k));
+        end
+        for (int code = 0; code < 32; code++)
+            require(rail_at_code[code], $sformatf("rail_at_code[%0d]", code));
+        if (ok_fall_vddio >= ok_rise_vddio)
+            $fatal(1, "ok_fall_vddio %.3f V is not below ok_rise_vddio %.3f V", ok_fall_vddio, ok_rise_vddio);
     end
 
     // ------------------------------------------------------------------------
@@ -74,27 +134,54 @@ module bamtiq_model #(
     // Rail and track node
     // ------------------------------------------------------------------------
 
-    real track;
-    real rail_goal;
-    real rail_tau;
-    real source;
+    real  track;
+    real  rail_code;
+    real  rail_goal;
+    real  rail_tau;
+    real  source;
+    logic dropout;
+    logic level_ok;
+    logic loop_ok;
 
     initial begin
-        vtiq    = 0.0;
-        track   = 0.0;
-        held    = 0.0;
-        vtiq_ok = 1'b0;
+        vtiq     = 0.0;
+        track    = 0.0;
+        held     = 0.0;
+        level_ok = 1'b0;
+        loop_ok  = 1'b0;
+        vtiq_ok  = 1'b0;
     end
 
     // The pass device saturates below vddio - dropout_v, which gives start-up
     // and a falling vddio the same rule as a code change.
     always #(STEP_NS) begin
-        rail_goal = $isunknown(trim) ? rail_at_code[16] : rail_at_code[trim];
-        if (vddio - dropout_v < rail_goal) rail_goal = vddio - dropout_v;
+        rail_code = $isunknown(trim) ? rail_at_code[16] : rail_at_code[trim];
+
+        // dropout = (vddio - dropout_v < rail_at_code[trim])
+        dropout = (vddio - dropout_v < rail_code);
+
+        // goal = min(rail_at_code[trim], vddio - dropout_v)
+        rail_goal = dropout ? vddio - dropout_v : rail_code;
         if (rail_goal < 0.0) rail_goal = 0.0;
+
+        // first-order rail, start-up tau below ok_level
         rail_tau = (vtiq < ok_level) ? startup_tau_ns : rail_tau_ns;
         vtiq     = vtiq + (rail_goal - vtiq) * (1.0 - $exp(-STEP_NS / rail_tau));
-        vtiq_ok  = (vtiq > ok_level);
+
+        // level flag, hysteresis on vddio
+        if (vddio > ok_rise_vddio)
+            level_ok = 1'b1;
+        else if (vddio < ok_fall_vddio)
+            level_ok = 1'b0;
+
+        // loop flag, cleared in dropout
+        if (dropout)
+            loop_ok = 1'b0;
+        else if (rail_code - vtiq < ok_band_v)
+            loop_ok = 1'b1;
+
+        // vtiq_ok = level flag AND loop flag
+        vtiq_ok = level_ok && loop_ok;
 
         source = (sel_ref === 1'b1) ? vref : vin;
         if (clk === 1'b1)
