@@ -516,13 +516,14 @@ def run_model(binary, folder, name, arguments):
 
 
 def power_up(binary, folder, vref, vddio):
+    """Trim code and start-up time (us), from vddio passing 3.0 V to ready."""
     text = run_model(binary, folder, "model_search", ["mode=search", f"vref={vref}", f"vddio={vddio}"])
     code = int(printed(text, "trim"))
-    release = printed(text, "release_ns")
+    supply = printed(text, "supply_ns")
     ready = printed(text, "ready_ns")
-    if not 0 <= code < CODES or ready <= release:
+    if not 0 <= code < CODES or ready <= supply:
         raise MeasurementError("the power-up run gives no valid code or ready time")
-    return code, 1e-3 * (ready - release)
+    return code, 1e-3 * (ready - supply)
 
 
 # ----------------------------------------------------------------------------
@@ -568,7 +569,7 @@ def search_code(header, netlist, folder, log=print):
     (folder / "bamtiq_params.svh").write_text(text)
     binary = compile_model(folder)
     code, startup = power_up(binary, folder, runs["vref"], runs["vddio"])
-    log(f"model search: code {code}, ready {startup:.2f} us after reset release")
+    log(f"model search: code {code}, ready {startup:.2f} us after vddio passed 3.0 V")
     return code
 
 

@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 // +mode=search: vddio ramps as in the LDO start-up bench, reset releases at
-// the start of the ramp, and the search logic runs to ready.
+// the start of the ramp, and the search logic runs to ready. Start-up counts
+// from vddio passing SUPPLY_V, the lowest vddio of the specification.
 // +mode=sine: trim fixed, sel_ref low, a sine from +mid, +amplitude and
 // +cycles over +samples conversions, whose codes go to +codes.
 module model_bench;
@@ -15,6 +16,7 @@ module model_bench;
     localparam real RAMP_START = 1000.0;
     localparam real RAMP_NS    = 1000.0;
     localparam real LIMIT_NS   = 60000.0;
+    localparam real SUPPLY_V   = 3.0;
     localparam real PI         = 3.141592653589793;
 
     real        vin, vref, vddio, vddio_final;
@@ -24,7 +26,7 @@ module model_bench;
     logic       cal = 1'b0;
     logic [4:0] trim_fixed;
     logic [4:0] trim_search;
-    logic       sel_search, ready;
+    logic       sel_search, ready, cal_fail;
     logic       sine;
     logic [3:0] d;
     logic       t8, vtiq_ok;
@@ -42,7 +44,7 @@ module model_bench;
 
     bamtiq_cal search (
         .clk, .rst_n, .cal, .vtiq_ok, .t8,
-        .trim(trim_search), .sel_ref(sel_search), .ready
+        .trim(trim_search), .sel_ref(sel_search), .ready, .cal_fail
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;
@@ -83,6 +85,15 @@ module model_bench;
             vin = vref;
     end
 
+    // vddio passing SUPPLY_V
+    initial begin
+        #(1);
+        if (!sine) begin
+            wait (vddio >= SUPPLY_V);
+            $display("supply_ns = %0.3f", $realtime);
+        end
+    end
+
     // power-up search
     initial begin
         #(1);
@@ -98,6 +109,10 @@ module model_bench;
                     #(20 * PERIOD_NS);
                     $display("vtiq = %0.6f", vtiq);
                     $finish;
+                end
+                begin
+                    @(posedge cal_fail);
+                    $fatal(1, "the search's check failed at trim %0d, %0.3f ns", trim_search, $realtime);
                 end
                 begin
                     #(LIMIT_NS);
