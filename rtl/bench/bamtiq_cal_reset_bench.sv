@@ -14,6 +14,7 @@ module bamtiq_cal_reset_bench;
     logic [4:0] trim;
     logic       sel_ref;
     logic       ready;
+    logic       cal_fail;
 
     bamtiq_cal dut (
         .clk     (clk),
@@ -23,7 +24,8 @@ module bamtiq_cal_reset_bench;
         .t8      (t8),
         .trim    (trim),
         .sel_ref (sel_ref),
-        .ready   (ready)
+        .ready   (ready),
+        .cal_fail(cal_fail)
     );
 
     int unknown;
@@ -31,17 +33,17 @@ module bamtiq_cal_reset_bench;
 
     // X and Z both count as unknown.
     task automatic look(input string where);
-        logic [6:0] outputs;
+        logic [7:0] outputs;
         int         count;
-        outputs = {trim, sel_ref, ready};
+        outputs = {trim, sel_ref, ready, cal_fail};
         count   = 0;
-        for (int k = 0; k < 7; k++)
+        for (int k = 0; k < 8; k++)
             if ($isunknown(outputs[k])) count++;
         unknown += count;
         looks++;
         if (count != 0)
-            $display("UNKNOWN %0d outputs at %s: trim=%b sel_ref=%b ready=%b",
-                     count, where, trim, sel_ref, ready);
+            $display("UNKNOWN %0d outputs at %s: trim=%b sel_ref=%b ready=%b cal_fail=%b",
+                     count, where, trim, sel_ref, ready, cal_fail);
     endtask
 
     task automatic edges(input int count, input string where);
