@@ -5,17 +5,41 @@
 `timescale 1ns / 1ps
 
 module bamtiq_logic_bench #(
-    parameter int  SEED  = 11,
-    parameter real VDDIO = 3.3,
-    parameter real VREF  = 0.6
+    parameter int  SEED       = 11,
+    parameter real VDDIO      = 3.3,
+    parameter real VREF       = 0.6,
+    parameter real STEP_NS    = 0.05,
+    parameter int  SLOW_RAMPS = 0
 );
 
     localparam real PERIOD_NS = 10.0;
 
     // Shortest whole search in cycles: start wait, five counts of 8, four
-    // step waits and recovery. The MSB is counted straight after the start
-    // wait, which settles the rail at its trial code.
-    localparam int SEARCH_CYCLES = 512 + 5 * 8 + 4 * 160 + 128;
+    // step waits, the check's two step waits and counts, and recovery. The
+    // MSB is counted straight after the start wait, which settles the rail
+    // at its trial code.
+    localparam int START_CYCLES  = 512;
+    localparam int SEARCH_CYCLES = START_CYCLES + 5 * 8 + 4 * 160 + 2 * (160 + 8) + 128;
+
+    // start-up row, from vddio passing the lowest vddio of the specification
+    localparam real STARTUP_NS = 20000.0;
+    localparam real SUPPLY_V   = 3.0;
+    localparam real ERROR_LSB  = 0.5;
+
+    // vref beyond the trim range in the range cases
+    localparam real RANGE_LSB = 3.0;
+
+    // vddio dip below regulation while converting
+    localparam real DIP_V  = 1.5;
+    localparam real DIP_NS = 20000.0;
+
+    // The level flag holds vtiq_ok low below ok_rise_vddio on a rising
+    // vddio, so a slow ramp's clock starts at 2.0 V to save run time. The
+    // bench checks that vtiq_ok stays low until then.
+    localparam real CLOCK_START_V = 2.0;
+
+    // whole run, far beyond its cases
+    localparam real LIMIT_NS = (SLOW_RAMPS != 0) ? 4.0e6 : 1.5e6;
 
     // ------------------------------------------------------------------------
     // Model and search logic
@@ -30,11 +54,12 @@ module bamtiq_logic_bench #(
     logic [4:0] trim;
     logic       sel_ref;
     logic       ready;
+    logic       cal_fail;
     logic [3:0] d;
     logic       t8;
     logic       vtiq_ok;
 
-    bamtiq_model #(.SEED(SEED)) model (
+    bamtiq_model #(.SEED(SEED), .STEP_NS(STEP_NS)) model (
         .vin     (vin),
         .vref    (vref),
         .vddio   (vddio),
@@ -73,11 +98,19 @@ module bamtiq_logic_bench #(
         .t8      (scripted ? t8_script : t8),
         .trim    (trim),
         .sel_ref (sel_ref),
-        .ready   (ready)
+        .ready   (ready),
+        .cal_fail(cal_fail)
     );
 
-    initial clk = 1'b0;
-    always #(PERIOD_NS / 2.0) clk = ~clk;
+    // clock, held low in the slow ramps' early part
+    logic clock_on;
+
+    initial begin
+        clk      = 1'b0;
+        clock_on = 1'b1;
+    end
+
+    always #(PERIOD_NS / 2.0) clk = clock_on ? ~clk : 1'b0;
 
     // ------------------------------------------------------------------------
     // Expected code from the model's parameters
@@ -137,6 +170,14 @@ module bamtiq_logic_bench #(
         return (t8_at_input(31, supply) - t8_at_input(0, supply)) / 31.0;
     endfunction
 
+    // |T8 at the input - vref| in LSB at the code's rail, the calibration row
+    function automatic real error_lsb(input int code, input real reference, input real supply);
+        real error;
+        error = t8_at_input(code, supply) - reference;
+        if (error < 0.0) error = -error;
+        return error / model.lsb_at(rail_at(code, supply));
+    endfunction
+
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
@@ -176,22 +217,55 @@ module bamtiq_logic_bench #(
                   $sformatf("trim %0d", trim));
     endtask
 
+    function automatic string outcome_after(input realtime rose, input bit failed, input realtime since);
+        string name;
+        if (rose < 0.0) return "neither ready nor cal_fail";
+        if (failed) name = "cal_fail";
+        else        name = "ready";
+        return $sformatf("%s %.0f cycles (%.2f us) after it", name,
+                         (rose - since) / PERIOD_NS, (rose - since) / 1000.0);
+    endfunction
+
     function automatic string ready_after(input realtime rose, input realtime since);
         if (rose < 0.0) return "no ready";
+        if (rose < since) return $sformatf("ready %.2f us before it", (since - rose) / 1000.0);
         return $sformatf("ready %.0f cycles (%.2f us) after it", (rose - since) / PERIOD_NS,
                          (rose - since) / 1000.0);
     endfunction
 
-    // Ready settled: sel_ref low, code right, and both still there 2 us later.
+    // Ready settled: sel_ref and cal_fail low, code right and within the
+    // calibration row, and all still there 2 us later. The simulator's
+    // messages are told apart by the word error, which no check prints.
     task automatic check_settled(input real reference, input real supply);
         logic [4:0] kept;
-        check(sel_ref === 1'b0, "sel_ref 0 at ready", $sformatf("sel_ref %b", sel_ref));
+        check(sel_ref === 1'b0 && cal_fail === 1'b0, "sel_ref 0 and cal_fail 0 at ready",
+              $sformatf("sel_ref %b, cal_fail %b", sel_ref, cal_fail));
         check_code(reference, supply);
+        if ($isunknown(trim))
+            check(1'b0, "T8 within the calibration row", "trim unknown");
+        else
+            check(error_lsb(trim, reference, supply) <= ERROR_LSB,
+                  $sformatf("T8 within %.1f LSB of vref", ERROR_LSB),
+                  $sformatf("%.3f LSB off at trim %0d", error_lsb(trim, reference, supply), trim));
         kept = trim;
         wait_ns(2000.0);
-        check(ready === 1'b1 && trim === kept,
-              $sformatf("ready 1 and trim %0d held 2 us later", kept),
-              $sformatf("ready %b, trim %0d", ready, trim));
+        check(ready === 1'b1 && cal_fail === 1'b0 && trim === kept,
+              $sformatf("ready 1, cal_fail 0 and trim %0d held 2 us later", kept),
+              $sformatf("ready %b, cal_fail %b, trim %0d", ready, cal_fail, trim));
+    endtask
+
+    // Failed check: cal_fail high, ready low, sel_ref high and trim at the
+    // code found, all still there 2 us later.
+    task automatic check_failed(input int want);
+        check(cal_fail === 1'b1 && ready === 1'b0 && sel_ref === 1'b1,
+              "cal_fail 1, ready 0 and sel_ref 1",
+              $sformatf("cal_fail %b, ready %b, sel_ref %b", cal_fail, ready, sel_ref));
+        check(trim === 5'(want), $sformatf("trim %0d at the failed check", want),
+              $sformatf("trim %0d", trim));
+        wait_ns(2000.0);
+        check(cal_fail === 1'b1 && ready === 1'b0 && sel_ref === 1'b1 && trim === 5'(want),
+              "the same 2 us later",
+              $sformatf("cal_fail %b, ready %b, sel_ref %b, trim %0d", cal_fail, ready, sel_ref, trim));
     endtask
 
     // ------------------------------------------------------------------------
@@ -237,6 +311,23 @@ module bamtiq_logic_bench #(
             @(posedge clk);
             if (ready === 1'b1) begin
                 rose = $realtime;
+                break;
+            end
+        end
+    endtask
+
+    // Time of ready's or cal_fail's rise, whichever comes first, or -1 after
+    // the time-out.
+    task automatic wait_outcome(input real timeout_ns, output realtime rose, output bit failed);
+        realtime start;
+        start  = $realtime;
+        rose   = -1.0;
+        failed = 1'b0;
+        while ($realtime - start < timeout_ns) begin
+            @(posedge clk);
+            if (ready === 1'b1 || cal_fail === 1'b1) begin
+                rose   = $realtime;
+                failed = (cal_fail === 1'b1);
                 break;
             end
         end
@@ -319,13 +410,14 @@ module bamtiq_logic_bench #(
         int      unknown;
         case_name = {"slow_vddio_", model.corner_name};
         power_down();
+        check(model.ok_rise_vddio < 0.85 * VDDIO, "ok_rise_vddio below 85% of vddio, so the case can be built",
+              $sformatf("ok_rise_vddio %.3f V", model.ok_rise_vddio));
         @(negedge clk) rst_n = 1'b1;
         released = $realtime;
         // A linear ramp whose 90% point falls 70% into the 5.12 us wait,
-        // the rail passing ok_level near vddio = ok_level + dropout_v
-        // about one start-up time constant late.
-        span = (0.7 * 512.0 * PERIOD_NS + model.startup_tau_ns)
-               / (0.9 - (model.ok_level + model.dropout_v) / VDDIO);
+        // counted from vddio passing ok_rise_vddio, where the level flag
+        // sets with the rail already in regulation.
+        span = 0.7 * START_CYCLES * PERIOD_NS / (0.9 - model.ok_rise_vddio / VDDIO);
         fork
             ramp_vddio(VDDIO, span);
             begin
@@ -337,13 +429,13 @@ module bamtiq_logic_bench #(
                 at_ninety = $realtime;
             end
         join
-        check(at_ninety > rail_ok && at_ninety < rail_ok + 512.0 * PERIOD_NS,
+        check(at_ninety > rail_ok && at_ninety < rail_ok + START_CYCLES * PERIOD_NS,
               "vddio at 90% inside the start wait after vtiq_ok",
               $sformatf("vtiq_ok at %.2f us, 90%% at %.2f us",
                         (rail_ok - released) / 1000.0, (at_ninety - released) / 1000.0));
-        wait_ready(20000.0, rose);
-        check(rose > 0.0, "ready within 20 us of the ramp",
-              ready_after(rose, released));
+        wait_ready(STARTUP_NS, rose);
+        check(rose > 0.0, "ready within 20 us of vtiq_ok",
+              ready_after(rose, rail_ok));
         if (rose > 0.0) check_settled(vref, vddio);
     endtask
 
@@ -435,6 +527,7 @@ module bamtiq_logic_bench #(
         realtime rose;
         int      middle;
         int      want;
+        bit      failed;
         case_name = {"trip_noise_", model.corner_name};
         power_down();
         middle = expected_code(VREF, VDDIO);
@@ -447,41 +540,49 @@ module bamtiq_logic_bench #(
         wait_ns(1000.0);
         @(negedge clk) rst_n = 1'b1;
         released = $realtime;
-        wait_ready(20000.0, rose);
-        check(rose > 0.0, "ready", ready_after(rose, released));
+        // The check's counts read noise too, so it may pass or fail.
+        wait_outcome(STARTUP_NS, rose, failed);
+        check(rose > 0.0, "ready or cal_fail", outcome_after(rose, failed, released));
         check(!$isunknown(trim) && (int'(trim) - want <= 1) && (want - int'(trim) <= 1),
               $sformatf("trim %0d +/- 1 (vref %.4f V on the trip of code %0d)", want, vref, middle),
               $sformatf("trim %0d", trim));
+        check((ready === 1'b1) != (cal_fail === 1'b1)
+              && sel_ref === (failed ? 1'b1 : 1'b0),
+              "ready and cal_fail exclusive, sel_ref 0 only at ready",
+              $sformatf("ready %b, cal_fail %b, sel_ref %b", ready, cal_fail, sel_ref));
     endtask
 
-    // vref beyond either end of the trim range.
+    // vref a few LSB beyond either end of the trim range: the search ends
+    // at the end code and its check fails.
     task automatic case_range_end(input bit top);
         realtime released;
         realtime rose;
-        real     guard;
+        real     beyond;
+        bit      failed;
         if (top) case_name = {"range_top_", model.corner_name};
         else     case_name = {"range_bottom_", model.corner_name};
         power_down();
-        guard = unresolved_v(top ? 31 : 0, VDDIO) + trim_step_v(VDDIO);
-        vref  = top ? t8_at_input(31, VDDIO) + guard : t8_at_input(1, VDDIO) - guard;
-        vin   = vref;
-        check(expected_code(vref, VDDIO) == (top ? 31 : 0),
-              $sformatf("vref %.4f V needs code %0d", vref, top ? 31 : 0),
-              $sformatf("code %0d", expected_code(vref, VDDIO)));
+        beyond = RANGE_LSB * model.lsb_at(rail_at(top ? 31 : 0, VDDIO));
+        vref   = top ? t8_at_input(31, VDDIO) + beyond : t8_at_input(0, VDDIO) - beyond;
+        vin    = vref;
         ramp_vddio(VDDIO, 1000.0);
         wait_ns(1000.0);
         @(negedge clk) rst_n = 1'b1;
         released = $realtime;
-        wait_ready(20000.0, rose);
-        check(rose > 0.0, "ready", ready_after(rose, released));
-        if (rose > 0.0) check_settled(vref, VDDIO);
+        wait_outcome(STARTUP_NS, rose, failed);
+        check(rose > 0.0 && failed,
+              $sformatf("cal_fail with vref %.4f V, %.0f LSB %s T8 at code %0d", vref, RANGE_LSB,
+                        top ? "above" : "below", top ? 31 : 0),
+              outcome_after(rose, failed, released));
+        if (rose > 0.0) check_failed(top ? 31 : 0);
     endtask
 
     // t8 as a pattern with a fixed count of ones in every 8 cycles: 4 keeps
-    // every bit, 3 clears every bit.
+    // every bit, 3 clears every bit. Both end codes then fail the check.
     task automatic case_kept_rule(input logic [7:0] ones_pattern, input int want);
         realtime released;
         realtime rose;
+        bit      failed;
         case_name = $sformatf("kept_rule_%0d_of_8_%s", $countones(ones_pattern), model.corner_name);
         power_down();
         pattern  = ones_pattern;
@@ -490,17 +591,183 @@ module bamtiq_logic_bench #(
         wait_ns(1000.0);
         @(negedge clk) rst_n = 1'b1;
         released = $realtime;
-        wait_ready(20000.0, rose);
-        check(rose > 0.0, "ready", ready_after(rose, released));
+        wait_outcome(STARTUP_NS, rose, failed);
+        check(rose > 0.0 && failed, "cal_fail", outcome_after(rose, failed, released));
         check(trim === 5'(want),
               $sformatf("trim %0d with t8 at %0d of every 8 samples", want, $countones(ones_pattern)),
               $sformatf("trim %0d", trim));
         scripted = 1'b0;
     endtask
 
+    // t8 stuck: the search ends at an end code and the check fails. The
+    // fault then clears and cal reruns the search, which passes and clears
+    // cal_fail.
+    task automatic case_stuck(input logic level);
+        realtime released;
+        realtime rose;
+        realtime pulse;
+        bit      failed;
+        int      want;
+        case_name = $sformatf("t8_stuck_%0d_%s", level, model.corner_name);
+        want      = level ? 31 : 0;
+        power_down();
+        pattern  = level ? 8'hff : 8'h00;
+        scripted = 1'b1;
+        ramp_vddio(VDDIO, 1000.0);
+        wait_ns(1000.0);
+        @(negedge clk) rst_n = 1'b1;
+        released = $realtime;
+        wait_outcome(STARTUP_NS, rose, failed);
+        check(rose > 0.0 && failed, "cal_fail within 20 us", outcome_after(rose, failed, released));
+        if (rose > 0.0) check_failed(want);
+        scripted = 1'b0;
+        @(negedge clk) cal = 1'b1;
+        pulse = $realtime;
+        cycles(20);
+        check(cal_fail === 1'b1 && ready === 1'b0 && sel_ref === 1'b1,
+              "cal_fail 1, ready 0 and sel_ref 1 into the rerun",
+              $sformatf("cal_fail %b, ready %b, sel_ref %b", cal_fail, ready, sel_ref));
+        wait_ready(STARTUP_NS, rose);
+        check(rose > 0.0, "ready after the rerun", ready_after(rose, pulse));
+        if (rose > 0.0) check_settled(vref, vddio);
+        cal = 1'b0;
+    endtask
+
+    // vddio ramps from 0 with reset already released, as at power-up. The
+    // search starts on a regulated rail and ends with the right code. On a
+    // slow ramp the clock is held until vddio passes CLOCK_START_V.
+    task automatic case_ramp(input real span, input bit hold_clock);
+        realtime released;
+        realtime rail_ok;
+        realtime supplied;
+        realtime rose;
+        real     start_rail;
+        real     start_supply;
+        int      falls;
+        int      ended;
+        int      early;
+        bit      ramped;
+        case_name = $sformatf("ramp_%0.0fus_%s", span / 1000.0, model.corner_name);
+        power_down();
+        @(negedge clk) rst_n = 1'b1;
+        released = $realtime;
+        clock_on = !hold_clock;
+        early    = 0;
+        rail_ok  = -1.0;
+        supplied = -1.0;
+        rose     = -1.0;
+        falls    = 0;
+        ramped = 1'b0;
+        fork
+            begin
+                ramp_vddio(VDDIO, span);
+                ramped = 1'b1;
+            end
+            begin
+                wait (vddio >= CLOCK_START_V);
+                if (vtiq_ok !== 1'b0) early++;
+                clock_on = 1'b1;
+            end
+            begin
+                wait (vtiq_ok === 1'b1);
+                rail_ok = $realtime;
+                // the MSB's count begins after the synchroniser and the wait
+                repeat (START_CYCLES + 3) @(posedge clk);
+                start_rail   = model.vtiq;
+                start_supply = vddio;
+            end
+            begin
+                wait (vddio >= ((VDDIO < SUPPLY_V) ? VDDIO : SUPPLY_V));
+                supplied = $realtime;
+            end
+            begin
+                wait (ready === 1'b1);
+                rose = $realtime;
+                forever begin
+                    @(negedge ready);
+                    falls++;
+                end
+            end
+        join_none
+        // to the end of the ramp, past its last step's watchers, then ready
+        // within the row
+        wait (ramped === 1'b1);
+        wait_ns(1.0);
+        while (rose < 0.0 && cal_fail !== 1'b1 && $realtime < released + span + STARTUP_NS
+               && (supplied < 0.0 || $realtime < supplied + STARTUP_NS))
+            @(posedge clk);
+        ended = falls;
+        disable fork;
+        clock_on = 1'b1;
+        if (hold_clock)
+            check(early == 0, $sformatf("vtiq_ok low while the clock is held below %.1f V", CLOCK_START_V),
+                  $sformatf("vtiq_ok high early %0d times", early));
+        check(rail_ok >= 0.0 && rose > rail_ok + PERIOD_NS * SEARCH_CYCLES,
+              "ready a whole search after vtiq_ok", ready_after(rose, rail_ok));
+        check(rose > 0.0 && rose <= supplied + STARTUP_NS,
+              $sformatf("ready within 20 us of vddio passing %.1f V", SUPPLY_V),
+              ready_after(rose, supplied));
+        check(rail_ok >= 0.0
+              && start_rail - model.rail_at_code[16] < 0.001 && model.rail_at_code[16] - start_rail < 0.001,
+              "rail within 1 mV of code 16's at the first count",
+              $sformatf("rail %.4f V against %.4f V, vddio %.3f V", start_rail,
+                        model.rail_at_code[16], start_supply));
+        check(ended == 0 && ready === 1'b1, "ready 1 to the end of the ramp, never falling",
+              $sformatf("ready %b, %0d falls", ready, ended));
+        check_settled(vref, vddio);
+    endtask
+
+    // vddio dips below regulation while converting: ready falls, the rail
+    // state holds the search at its start, and the search reruns once
+    // vddio is back.
+    task automatic case_dip();
+        realtime released;
+        realtime fell;
+        realtime back;
+        realtime rose;
+        int      high;
+        int      unknown;
+        int      moved;
+        case_name = {"dip_", model.corner_name};
+        power_up(released);
+        wait_ready(STARTUP_NS, rose);
+        check(rose > 0.0, "ready before the dip", ready_after(rose, released));
+        cycles(100);
+        vddio = DIP_V;
+        wait (vtiq_ok === 1'b0);
+        fell = $realtime;
+        cycles(4);
+        check(ready === 1'b0 && trim === 5'd16 && sel_ref === 1'b1,
+              "ready 0, trim 16 and sel_ref 1 within 4 cycles of vtiq_ok's fall",
+              $sformatf("ready %b, trim %0d, sel_ref %b", ready, trim, sel_ref));
+        moved = 0;
+        high  = 0;
+        while ($realtime - fell < DIP_NS) begin
+            @(posedge clk);
+            if (ready !== 1'b0) high++;
+            if (trim !== 5'd16 || sel_ref !== 1'b1) moved++;
+        end
+        check(high == 0 && moved == 0, "ready 0, trim 16 and sel_ref 1 through the dip",
+              $sformatf("ready high at %0d edges, trim or sel_ref off at %0d", high, moved));
+        vddio = VDDIO;
+        back  = $realtime;
+        watch_low(PERIOD_NS * (SEARCH_CYCLES - 20), high, unknown);
+        check(high == 0 && unknown == 0, "ready 0, trim and sel_ref known through the rerun",
+              $sformatf("ready high at %0d edges, unknown at %0d", high, unknown));
+        wait_ready(STARTUP_NS - ($realtime - back), rose);
+        check(rose > 0.0, "ready within 20 us of vddio's return", ready_after(rose, back));
+        if (rose > 0.0) check_settled(vref, vddio);
+    endtask
+
     // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
+
+    // A case that hangs stops the run, so its summary is never printed.
+    initial begin
+        #(LIMIT_NS);
+        $fatal(1, "the bench ran past %.0f us", LIMIT_NS / 1000.0);
+    end
 
     initial begin
         checks   = 0;
@@ -516,17 +783,29 @@ module bamtiq_logic_bench #(
         $display("vref_v = %.4f", VREF);
         $display("expected_code = %0d", expected_code(VREF, VDDIO));
         $display("trim_step_mv = %.3f", 1.0e3 * trim_step_v(VDDIO));
-        case_power_up();
-        case_rail_late();
-        case_slow_vddio();
-        case_cal_during_search();
-        case_cal_after_ready();
-        case_rail_drop();
-        case_trip_noise();
-        case_range_end(1'b0);
-        case_range_end(1'b1);
-        case_kept_rule(8'b0101_0101, 31);
-        case_kept_rule(8'b0010_0101, 0);
+        $display("step_ns = %.3f", STEP_NS);
+        // Ramps of 200 us and more run alone, on a coarser model step, since
+        // the track node then plays no part.
+        if (SLOW_RAMPS != 0) begin
+            case_ramp(200000.0, 1'b1);
+            case_ramp(2000000.0, 1'b1);
+        end else begin
+            case_power_up();
+            case_ramp(1000.0, 1'b0);
+            case_rail_late();
+            case_slow_vddio();
+            case_cal_during_search();
+            case_cal_after_ready();
+            case_rail_drop();
+            case_dip();
+            case_trip_noise();
+            case_range_end(1'b0);
+            case_range_end(1'b1);
+            case_kept_rule(8'b0101_0101, 31);
+            case_kept_rule(8'b0010_0101, 0);
+            case_stuck(1'b0);
+            case_stuck(1'b1);
+        end
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
