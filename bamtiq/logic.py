@@ -3,12 +3,15 @@
 # ----------------------------------------------------------------------------
 """Command bench logic.
 
-Two Icarus runs of rtl/bamtiq_cal.sv. The reset test holds rst_n low with
-the inputs and clock unknown, releases it with the inputs at each
-combination of levels, and counts trim, sel_ref and ready bits that are X
-or Z. The self-checking bench runs the search against the real-number model
-with the parameters of each sign-off corner, one fixed seed, and counts its
-failed checks. The figures are the sums over the corners.
+Icarus runs of rtl/bamtiq_cal.sv. The reset test holds rst_n low with the
+inputs and clock unknown, releases it with the inputs at each combination of
+levels, and counts trim, sel_ref, ready and cal_fail bits that are X or Z.
+The self-checking bench runs the search against the real-number model with
+the parameters of each sign-off corner, one fixed seed, and counts its
+failed checks, in two runs a corner: every case but the slow vddio ramps on
+the model's 0.05 ns step, and the ramps of 200 us and 2 ms on a 1 ns step.
+The figures are the sums over the corners. BAMTIQ_PARAMS names another
+folder of parameter files, one subfolder a corner.
 """
 import os
 import re
@@ -29,10 +32,15 @@ PARAMETER_FILE = "bamtiq_params.svh"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SEED = 11
 
-# Every case makes its checks, so fewer means a case stopped short.
-LEAST_CHECKS = 50
+# (name, model step in ns, slow ramps, least checks). Every case makes its
+# checks, so fewer means a case stopped short. The slow ramps run on a 1 ns
+# step, where the rail's time constants of 130 to 190 ns and the track
+# node's 0.6 ns are still stepped exactly, to keep the run within minutes.
+SUITES = (("bench", 0.05, 0, 90), ("ramps", 1.0, 1, 16))
 # 8 input levels, each looked at 15 times
 RESET_LOOKS = 120
+# a whole run of one suite at one corner takes under a minute
+RUN_TIMEOUT_S = 600
 
 LINE = re.compile(r"^(\w+) = (-?\d+)\s*$", re.MULTILINE)
 FAIL = re.compile(r"^FAIL ", re.MULTILINE)
@@ -63,11 +71,11 @@ def reset_unknowns(text):
     return found["unknown_outputs"]
 
 
-def bench_failures(text):
-    """Failed checks of one corner's bench, cross-checked against its FAIL lines."""
+def bench_failures(text, least):
+    """Failed checks of one bench run, cross-checked against its FAIL lines."""
     found = counts(text, ("checks", "failures"))
-    if found["checks"] < LEAST_CHECKS:
-        raise MeasurementError(f"only {found['checks']} checks ran, at least {LEAST_CHECKS} expected")
+    if found["checks"] < least:
+        raise MeasurementError(f"only {found['checks']} checks ran, at least {least} expected")
     listed = len(FAIL.findall(text))
     if listed != found["failures"]:
         raise MeasurementError(f"{found['failures']} failures counted, {listed} listed")
@@ -76,7 +84,11 @@ def bench_failures(text):
 
 def run(command, log_path):
     with open(log_path, "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, check=False)
+        try:
+            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, check=False,
+                                    timeout=RUN_TIMEOUT_S)
+        except subprocess.TimeoutExpired as error:
+            raise MeasurementError(f"{command[0]} ran past {RUN_TIMEOUT_S} s, see {log_path}") from error
     text = log_path.read_text()
     if result.returncode != 0:
         raise MeasurementError(f"{command[0]} failed with code {result.returncode}, see {log_path}")
@@ -112,15 +124,18 @@ def main():
     failures = 0
     for corner in CORNERS:
         params = table[corner]["params"]
-        text = simulate([MODEL, LOGIC, LOGIC_BENCH], "bamtiq_logic_bench", work, f"bench_{corner}",
-                        include=parameter_folder(corner),
-                        defines=(("SEED", SEED), ("VDDIO", params["vddio"]), ("VREF", params["vref"])))
-        failed = bench_failures(text)
-        failures += failed
-        print(f"failures_{corner} = {failed}")
-        for line in text.splitlines():
-            if line.startswith("FAIL "):
-                print(line, file=sys.stderr)
+        for suite, step, slow, least in SUITES:
+            text = simulate([MODEL, LOGIC, LOGIC_BENCH], "bamtiq_logic_bench", work, f"{suite}_{corner}",
+                            include=parameter_folder(corner),
+                            defines=(("SEED", SEED), ("VDDIO", params["vddio"]), ("VREF", params["vref"]),
+                                     ("STEP_NS", step), ("SLOW_RAMPS", slow)))
+            failed = bench_failures(text, least)
+            failures += failed
+            print(f"checks_{suite}_{corner} = {counts(text, ('checks',))['checks']}")
+            print(f"failures_{suite}_{corner} = {failed}")
+            for line in text.splitlines():
+                if line.startswith("FAIL "):
+                    print(line, file=sys.stderr)
 
     print(f"unknown_outputs = {unknown}")
     print(f"failures = {failures}")
