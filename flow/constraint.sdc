@@ -31,8 +31,8 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
 set_input_delay -clock clk -max 3.0 {*}$reference [get_ports t8]
 set_input_delay -clock clk -min 0.3 {*}$reference [get_ports t8]
 
-# trim and sel_ref go to the macro, ready to the system
-set outputs [get_ports {trim[*] sel_ref ready}]
+# trim and sel_ref go to the macro, ready and cal_fail to the system
+set outputs [get_ports {trim[*] sel_ref ready cal_fail}]
 set_output_delay -clock clk -max 3.0 {*}$reference $outputs
 set_output_delay -clock clk -min 0.0 {*}$reference $outputs
 
