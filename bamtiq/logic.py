@@ -36,7 +36,7 @@ SEED = 11
 # checks, so fewer means a case stopped short. The slow ramps run on a 1 ns
 # step, where the rail's time constants of 130 to 190 ns and the track
 # node's 0.6 ns are still stepped exactly, to keep the run within minutes.
-SUITES = (("bench", 0.05, 0, 90), ("ramps", 1.0, 1, 16))
+SUITES = (("bench", 0.05, 0, 100), ("ramps", 1.0, 1, 16))
 # 8 input levels, each looked at 15 times
 RESET_LOOKS = 120
 # a whole run of one suite at one corner takes under a minute

@@ -29,6 +29,9 @@ module bamtiq_logic_bench #(
     // vref beyond the trim range in the range cases
     localparam real RANGE_LSB = 3.0;
 
+    // vtiq_ok glitch, long enough to pass the synchroniser
+    localparam int GLITCH_CYCLES = 3;
+
     // vddio dip below regulation while converting
     localparam real DIP_V  = 1.5;
     localparam real DIP_NS = 20000.0;
@@ -79,10 +82,14 @@ module bamtiq_logic_bench #(
     logic       t8_script;
     int         phase;
 
+    // vtiq_ok pulled low for a glitch
+    logic       ok_glitch;
+
     initial begin
-        scripted = 1'b0;
-        pattern  = 8'h00;
-        phase    = 0;
+        scripted  = 1'b0;
+        pattern   = 8'h00;
+        phase     = 0;
+        ok_glitch = 1'b0;
     end
 
     always @(posedge clk) begin
@@ -94,7 +101,7 @@ module bamtiq_logic_bench #(
         .clk     (clk),
         .rst_n   (rst_n),
         .cal     (cal),
-        .vtiq_ok (vtiq_ok),
+        .vtiq_ok (vtiq_ok && !ok_glitch),
         .t8      (scripted ? t8_script : t8),
         .trim    (trim),
         .sel_ref (sel_ref),
@@ -597,6 +604,43 @@ module bamtiq_logic_bench #(
               $sformatf("trim %0d with t8 at %0d of every 8 samples", want, $countones(ones_pattern)),
               $sformatf("trim %0d", trim));
         scripted = 1'b0;
+        @(negedge clk) rst_n = 1'b0;
+        #1;
+        check(cal_fail === 1'b0 && ready === 1'b0 && sel_ref === 1'b1 && trim === 5'd16,
+              "cal_fail 0, ready 0, sel_ref 1 and trim 16 in reset",
+              $sformatf("cal_fail %b, ready %b, sel_ref %b, trim %0d", cal_fail, ready, sel_ref, trim));
+    endtask
+
+    // vtiq_ok glitches low for GLITCH_CYCLES: in the start wait the wait
+    // starts over, and after ready the search reruns.
+    task automatic case_ok_glitch();
+        realtime released;
+        realtime cleared;
+        realtime rose;
+        case_name = {"ok_glitch_", model.corner_name};
+        power_up(released);
+        // halfway through the start wait
+        cycles(START_CYCLES / 2);
+        @(negedge clk) ok_glitch = 1'b1;
+        cycles(GLITCH_CYCLES);
+        @(negedge clk) ok_glitch = 1'b0;
+        cleared = $realtime;
+        wait_ready(STARTUP_NS, rose);
+        check(rose > 0.0 && rose - cleared >= PERIOD_NS * SEARCH_CYCLES,
+              $sformatf("ready at least %0d cycles after a glitch in the start wait", SEARCH_CYCLES),
+              ready_after(rose, cleared));
+        if (rose > 0.0) check_settled(vref, vddio);
+        @(negedge clk) ok_glitch = 1'b1;
+        cycles(GLITCH_CYCLES);
+        @(negedge clk) ok_glitch = 1'b0;
+        cleared = $realtime;
+        check(ready === 1'b0 && trim === 5'd16 && sel_ref === 1'b1,
+              "ready 0, trim 16 and sel_ref 1 after a glitch at ready",
+              $sformatf("ready %b, trim %0d, sel_ref %b", ready, trim, sel_ref));
+        wait_ready(STARTUP_NS, rose);
+        check(rose > 0.0 && rose - cleared >= PERIOD_NS * SEARCH_CYCLES,
+              "ready after a whole new search", ready_after(rose, cleared));
+        if (rose > 0.0) check_settled(vref, vddio);
     endtask
 
     // t8 stuck: the search ends at an end code and the check fails. The
@@ -798,6 +842,7 @@ module bamtiq_logic_bench #(
             case_cal_after_ready();
             case_rail_drop();
             case_dip();
+            case_ok_glitch();
             case_trip_noise();
             case_range_end(1'b0);
             case_range_end(1'b1);
