@@ -406,25 +406,26 @@ module bamtiq_logic_bench #(
         if (rose > 0.0) check_settled(vref, vddio);
     endtask
 
-    // vddio rises slowly and reaches 90% during the MSB's start wait.
+    // vddio rises slowly and reaches 90% during the MSB's start wait, or
+    // its final value where the level flag sets above 85% of it.
     task automatic case_slow_vddio();
         realtime released;
         realtime rail_ok;
-        realtime at_ninety;
+        realtime at_level;
         realtime rose;
         real     span;
-        int      high;
-        int      unknown;
+        real     level;
         case_name = {"slow_vddio_", model.corner_name};
         power_down();
-        check(model.ok_rise_vddio < 0.85 * VDDIO, "ok_rise_vddio below 85% of vddio, so the case can be built",
+        check(model.ok_rise_vddio < 0.97 * VDDIO, "ok_rise_vddio below 97% of vddio, so the case can be built",
               $sformatf("ok_rise_vddio %.3f V", model.ok_rise_vddio));
+        level = (model.ok_rise_vddio < 0.85 * VDDIO) ? 0.9 : 1.0;
         @(negedge clk) rst_n = 1'b1;
         released = $realtime;
-        // A linear ramp whose 90% point falls 70% into the 5.12 us wait,
-        // counted from vddio passing ok_rise_vddio, where the level flag
-        // sets with the rail already in regulation.
-        span = 0.7 * START_CYCLES * PERIOD_NS / (0.9 - model.ok_rise_vddio / VDDIO);
+        // A linear ramp whose point at level falls 70% into the 5.12 us
+        // wait, counted from vddio passing ok_rise_vddio, where the level
+        // flag sets with the rail already in regulation.
+        span = 0.7 * START_CYCLES * PERIOD_NS / (level - model.ok_rise_vddio / VDDIO);
         fork
             ramp_vddio(VDDIO, span);
             begin
@@ -432,14 +433,14 @@ module bamtiq_logic_bench #(
                 rail_ok = $realtime;
             end
             begin
-                wait (vddio >= 0.9 * VDDIO);
-                at_ninety = $realtime;
+                wait (vddio >= level * VDDIO);
+                at_level = $realtime;
             end
         join
-        check(at_ninety > rail_ok && at_ninety < rail_ok + START_CYCLES * PERIOD_NS,
-              "vddio at 90% inside the start wait after vtiq_ok",
-              $sformatf("vtiq_ok at %.2f us, 90%% at %.2f us",
-                        (rail_ok - released) / 1000.0, (at_ninety - released) / 1000.0));
+        check(at_level > rail_ok && at_level < rail_ok + START_CYCLES * PERIOD_NS,
+              $sformatf("vddio at %.0f%% inside the start wait after vtiq_ok", 100.0 * level),
+              $sformatf("vtiq_ok at %.2f us, %.0f%% at %.2f us", (rail_ok - released) / 1000.0,
+                        100.0 * level, (at_level - released) / 1000.0));
         wait_ready(STARTUP_NS, rose);
         check(rose > 0.0, "ready within 20 us of vtiq_ok",
               ready_after(rose, rail_ok));
