@@ -38,7 +38,8 @@ set_output_delay -clock clk -min 0.0 {*}$reference $outputs
 
 # Asynchronous inputs: cal and vtiq_ok pass two-flop synchronisers, and every
 # register that rst_n clears reloads its reset value while the synchronised
-# vtiq_ok is low, so a release at any phase is safe. They keep a bound.
+# vtiq_ok is low, except cal_fail, which holds it until a check ends, so a
+# release at any phase is safe. They keep a bound.
 set asynchronous [get_ports {cal vtiq_ok rst_n}]
 set_input_delay -clock clk 0.0 $asynchronous
 set_max_delay 5.0 -ignore_clock_latency -from $asynchronous
