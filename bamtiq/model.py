@@ -65,6 +65,8 @@ SLOW_LOW = 1.5
 SLOW_TAIL = 5e-6
 OK_BAND_FLOOR = 0.002
 OK_LEVEL_MARGIN = 0.01
+# both conditions of the LDO's regulation flag, ahead of its hold-off
+CONDITION = "xldo.xcore.xok.both"
 
 # track-and-hold run: the level steps in the hold phase of cycle 2, 5 and 8
 TH_STEP = 0.15
@@ -208,7 +210,7 @@ xldo vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo
 xbank in {outputs()} vtiq 0 tiq_bank
 cok vtiq_ok 0 5f
 .option method=gear
-.save v(vtiq) v(vddio) v(vtiq_ok)
+.save v(vtiq) v(vddio) v(vtiq_ok) v({CONDITION})
 .tran 5n {stop:g} 0 10n
 .end
 """
@@ -239,7 +241,7 @@ xldo vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo
 xbank in {outputs()} vtiq 0 tiq_bank
 cok vtiq_ok 0 5f
 .option method=gear
-.save v(vtiq) v(vddio) v(vtiq_ok)
+.save v(vtiq) v(vddio) v(vtiq_ok) v({CONDITION})
 .tran 20n {stop:g} 0 100n
 .end
 """
@@ -255,9 +257,11 @@ def slow_runs(header, netlist, folder, vdd, goal, log):
     rail = numpy.real(data["v(vtiq)"])
     supply = numpy.real(data["v(vddio)"])
     ok = numpy.real(data["v(vtiq_ok)"])
+    condition = numpy.real(data[f"v({CONDITION})"])
     up = time <= points[3][0]
     dropout, spread = fit.dropout_fit(supply[up], rail[up], goal)
-    rise = fit.supply_at_edge(time[up], ok[up], supply[up], 0.5 * vdd, falling=False)
+    # The level trips where both conditions first hold, before the hold-off.
+    rise = fit.supply_at_edge(time[up], condition[up], supply[up], 0.5 * vdd, falling=False)
     fall = fit.supply_at_edge(time[~up], ok[~up], supply[~up], 0.5 * vdd, falling=True)
     log(f"slow ramp: dropout {1e3 * dropout:.1f} mV (spread {1e3 * spread:.1f} mV), "
         f"vtiq_ok rises at vddio {rise:.3f} V and falls at {fall:.3f} V")
@@ -293,6 +297,8 @@ def rail_runs(header, netlist, folder, vdd, log):
     if fit.edge_times(time, ok, 0.5 * vdd, falling=True).size:
         raise MeasurementError("vtiq_ok falls in the fast run, on a code step")
     band, deficit = fit.ok_band(time, ok, rail, rails[START_CODE], 0.5 * vdd, OK_BAND_FLOOR)
+    hold = fit.hold_off(time, numpy.real(data[f"v({CONDITION})"]), ok, 0.5 * vdd)
+    log(f"fast ramp: vtiq_ok rises {1e9 * hold:.0f} ns after both of its conditions hold")
     log(f"fast ramp: vtiq_ok rises with the rail {1e3 * deficit:+.1f} mV below code "
         f"{START_CODE}'s, at {edge_level:.4f} V, ok_level {ok_level:.4f} V")
     slow = slow_runs(header, netlist, folder, vdd, rails[START_CODE], log)
@@ -317,6 +323,7 @@ def rail_runs(header, netlist, folder, vdd, log):
         "ok_rise_vddio": slow["ok_rise_vddio"],
         "ok_fall_vddio": slow["ok_fall_vddio"],
         "ok_band": band,
+        "ok_hold": hold,
     }
 
 
@@ -553,6 +560,8 @@ def params_text(corner, bank, rail, th, resolution, noise, note=""):
                    "V, vddio below which the level flag clears"),
         assignment("ok_band_v", f"{rail['ok_band']:.4f}",
                    "V, rail deficit within which the loop flag sets"),
+        assignment("ok_hold_ns", f"{1e9 * rail['ok_hold']:.1f}",
+                   "both flags held this long before vtiq_ok rises"),
         assignment("track_tau_ns", f"{1e9 * th['track_tau']:.4f}",
                    "T/H tracking time constant with the bank attached"),
         assignment("pedestal_v", f"{th['pedestal']:.6f}", "V, held minus source at vref"),
@@ -597,14 +606,18 @@ def run_model(binary, folder, name, arguments):
     return text
 
 
-def power_up(binary, folder, vref, vddio):
+def power_up(binary, folder, vref, vddio, log=None):
     """Trim code and start-up time (us), from vddio passing 3.0 V to ready."""
     text = run_model(binary, folder, "model_search", ["mode=search", f"vref={vref}", f"vddio={vddio}"])
     code = int(printed(text, "trim"))
+    release = printed(text, "release_ns")
     supply = printed(text, "supply_ns")
     ready = printed(text, "ready_ns")
-    if not 0 <= code < CODES or ready <= supply:
+    if not 0 <= code < CODES or not release <= supply < ready:
         raise MeasurementError("the power-up run gives no valid code or ready time")
+    if log is not None:
+        log(f"power-up: reset released at {release:.0f} ns, vddio passes 3.0 V at {supply:.0f} ns, "
+            f"ready at {ready:.0f} ns, {1e-3 * (ready - release):.3f} us after reset release")
     return code, 1e-3 * (ready - supply)
 
 
@@ -672,7 +685,7 @@ def main():
     text = params_text(corner, runs["bank"], runs["rail"], runs["th"], resolution, runs["noise"])
     (folder / "bamtiq_params.svh").write_text(text)
     binary = compile_model(folder)
-    code, startup_us = power_up(binary, folder, vref, vddio)
+    code, startup_us = power_up(binary, folder, vref, vddio, log)
     rail = float(runs["rail"]["rails"][code])
     model_levels = fit.transition_at(transition, slope, curvature, rail, RAIL_CENTRE)
     lsb = measure.linearity(model_levels)["lsb"]

@@ -259,6 +259,26 @@ def supply_at_edge(time, logic, supply, threshold, falling):
     return float(numpy.interp(edges[0], time, _vector(supply, "supply")))
 
 
+def hold_off(time, condition, logic, threshold):
+    """Time (s) from the last rise of a condition to the first rise of the flag it gates.
+
+    The condition must have risen before the flag and stayed up until it.
+    """
+    time = _vector(time, "time")
+    flag = edge_times(time, _vector(logic, "logic"), threshold, falling=False)
+    if flag.size == 0:
+        raise MeasurementError("the flag never rises")
+    condition = _vector(condition, "condition")
+    rises = edge_times(time, condition, threshold, falling=False)
+    rises = rises[rises <= flag[0]]
+    if rises.size == 0:
+        raise MeasurementError("the condition does not rise before the flag")
+    falls = edge_times(time, condition, threshold, falling=True)
+    if numpy.any((falls > rises[-1]) & (falls < flag[0])):
+        raise MeasurementError("the condition falls between its rise and the flag's")
+    return float(flag[0] - rises[-1])
+
+
 def ok_band(time, logic, rail, goal, threshold, floor):
     """Rail deficit below goal at the first rise of vtiq_ok, at least floor (V)."""
     time = _vector(time, "time")

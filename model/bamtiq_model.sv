@@ -38,6 +38,7 @@ module bamtiq_model #(
     real   ok_rise_vddio;
     real   ok_fall_vddio;
     real   ok_band_v;
+    real   ok_hold_ns;
     real   track_tau_ns;
     real   pedestal_v;
     real   pedestal_slope;
@@ -64,6 +65,7 @@ module bamtiq_model #(
         ok_rise_vddio     = UNSET;
         ok_fall_vddio     = UNSET;
         ok_band_v         = UNSET;
+        ok_hold_ns        = UNSET;
         track_tau_ns      = UNSET;
         pedestal_v        = UNSET;
         pedestal_slope    = UNSET;
@@ -89,6 +91,7 @@ module bamtiq_model #(
         require(ok_rise_vddio, "ok_rise_vddio");
         require(ok_fall_vddio, "ok_fall_vddio");
         require(ok_band_v, "ok_band_v");
+        require(ok_hold_ns, "ok_hold_ns");
         require(track_tau_ns, "track_tau_ns");
         require(pedestal_v, "pedestal_v");
         require(pedestal_slope, "pedestal_slope");
@@ -142,14 +145,16 @@ module bamtiq_model #(
     logic dropout;
     logic level_ok;
     logic loop_ok;
+    real  ok_held_ns;
 
     initial begin
         vtiq     = 0.0;
         track    = 0.0;
         held     = 0.0;
         level_ok = 1'b0;
-        loop_ok  = 1'b0;
-        vtiq_ok  = 1'b0;
+        loop_ok    = 1'b0;
+        ok_held_ns = 0.0;
+        vtiq_ok    = 1'b0;
     end
 
     // The pass device saturates below vddio - dropout_v, which gives start-up
@@ -180,8 +185,9 @@ module bamtiq_model #(
         else if (rail_code - vtiq < ok_band_v)
             loop_ok = 1'b1;
 
-        // vtiq_ok = level flag AND loop flag
-        vtiq_ok = level_ok && loop_ok;
+        // vtiq_ok = level flag AND loop flag, held for ok_hold_ns
+        ok_held_ns = (level_ok && loop_ok) ? ok_held_ns + STEP_NS : 0.0;
+        vtiq_ok    = (ok_held_ns >= ok_hold_ns);
 
         source = (sel_ref === 1'b1) ? vref : vin;
         if (clk === 1'b1)

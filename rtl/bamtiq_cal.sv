@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 module bamtiq_cal #(
-    parameter int START_WAIT = 512,
+    parameter int START_WAIT = 256,  // vtiq_ok's own hold-off has settled the rail
     parameter int STEP_WAIT  = 160,
     parameter int SAMPLES    = 8,
     parameter int KEEP_COUNT = 4,
@@ -39,8 +39,8 @@ module bamtiq_cal #(
     logic [3:0]              ones;
     logic [2:0]              bit_index;
     logic [4:0]              code;
-    logic                    above;
-    logic                    below_one;
+    logic                    upper;
+    logic                    lower_one;
 
     // ------------------------------------------------------------------------
     // Synchronisers
@@ -78,9 +78,12 @@ module bamtiq_cal #(
 
     // The trial bit is already set in trim while it settles and is counted,
     // so trim = code | (1 << bit_index) in SETTLE and COUNT.
-    // The check then counts t8 at the chosen code and at the code above by
-    // the same rule, and passes when t8 reads 1 at the code and 0 above it,
-    // so a stuck t8 or a vref outside the trim range fails it.
+    // The check counts t8 by the same rule one code below the chosen code c
+    // and two above it (at most 31), and passes when t8 reads 1 below and 0
+    // above, so the trip lies within the bracket. A stuck t8, a vref
+    // outside the trim range or an end code fails it. Counted at c and c + 1,
+    // the check read the comparator's noise whenever vref lay near a trip,
+    // and failed a good part in the logic bench's trip case at ff_hot.
     wire said_one = (total >= 4'(KEEP_COUNT));
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -93,8 +96,8 @@ module bamtiq_cal #(
             trim      <= 5'd16;
             sel_ref   <= 1'b1;
             ready     <= 1'b0;
-            above     <= 1'b0;
-            below_one <= 1'b0;
+            upper     <= 1'b0;
+            lower_one <= 1'b0;
             cal_fail  <= 1'b0;
         end else if (!rail_ok || cal_start) begin
             state     <= WAIT_RAIL;
@@ -105,8 +108,8 @@ module bamtiq_cal #(
             trim      <= 5'd16;
             sel_ref   <= 1'b1;
             ready     <= 1'b0;
-            above     <= 1'b0;
-            below_one <= 1'b0;
+            upper     <= 1'b0;
+            lower_one <= 1'b0;
         end else begin
             case (state)
                 WAIT_RAIL: begin
@@ -139,13 +142,14 @@ module bamtiq_cal #(
                         code    <= kept;
                         counter <= '0;
                         if (bit_index == 3'd0) begin
-                            trim  <= kept;
-                            above <= 1'b0;
-                            // code 31 has no code above it
-                            if (kept == 5'd31) begin
+                            upper <= 1'b0;
+                            // end codes have no bracket
+                            if (kept == 5'd0 || kept == 5'd31) begin
+                                trim     <= kept;
                                 cal_fail <= 1'b1;
                                 state    <= FAILED;
                             end else begin
+                                trim  <= kept - 5'd1;
                                 state <= CHECK_SETTLE;
                             end
                         end else begin
@@ -172,14 +176,14 @@ module bamtiq_cal #(
                 CHECK_COUNT: begin
                     if (counter == COUNTER_BITS'(SAMPLES - 1)) begin
                         counter <= '0;
-                        if (!above) begin
-                            below_one <= said_one;
-                            trim      <= code + 5'd1;
-                            above     <= 1'b1;
+                        if (!upper) begin
+                            lower_one <= said_one;
+                            trim      <= (code == 5'd30) ? 5'd31 : code + 5'd2;
+                            upper     <= 1'b1;
                             state     <= CHECK_SETTLE;
                         end else begin
                             trim <= code;
-                            if (below_one && !said_one) begin
+                            if (lower_one && !said_one) begin
                                 sel_ref  <= 1'b0;
                                 cal_fail <= 1'b0;
                                 state    <= RECOVER;

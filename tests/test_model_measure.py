@@ -352,3 +352,36 @@ def test_ok_band_is_the_deficit_or_the_floor(level, band):
     found, deficit = fit.ok_band(time, flag, rail, 1.2, 0.6, 0.002)
     assert found == pytest.approx(band, abs=1e-3)
     assert deficit == pytest.approx(1.2 - level, abs=2e-3)
+
+
+# hold-off of the regulation flag
+
+def hold_case(condition_at, flag_at):
+    time = numpy.linspace(0, 10e-6, 10001)
+    condition = numpy.where(time > condition_at, 1.2, 0.0)
+    flag = numpy.where(time > flag_at, 1.2, 0.0)
+    return time, condition, flag
+
+
+@pytest.mark.parametrize("condition_at,flag_at", [(1e-6, 3e-6), (2e-6, 2.5e-6)])
+def test_hold_off_known_delay(condition_at, flag_at):
+    time, condition, flag = hold_case(condition_at, flag_at)
+    assert fit.hold_off(time, condition, flag, 0.6) == pytest.approx(flag_at - condition_at, abs=2e-9)
+
+
+def test_hold_off_counts_from_the_last_rise():
+    time, condition, flag = hold_case(1e-6, 5e-6)
+    condition[(time > 2e-6) & (time < 3e-6)] = 0.0
+    assert fit.hold_off(time, condition, flag, 0.6) == pytest.approx(2e-6, abs=2e-9)
+
+
+def test_hold_off_condition_after_the_flag_fails():
+    time, condition, flag = hold_case(4e-6, 3e-6)
+    with pytest.raises(MeasurementError):
+        fit.hold_off(time, condition, flag, 0.6)
+
+
+def test_hold_off_flag_that_never_rises_fails():
+    time, condition, _ = hold_case(1e-6, 3e-6)
+    with pytest.raises(MeasurementError):
+        fit.hold_off(time, condition, numpy.zeros_like(time), 0.6)

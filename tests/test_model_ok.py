@@ -12,6 +12,7 @@ from conftest import CASES
 
 RAIL_TAU_NS = 100.0
 BAND_V = 0.02
+HOLD_NS = 2000.0
 # code 31 sits 0.1 V above vddio - dropout_v at vddio 2.6 V, so it drops out
 RAIL_31 = 2.3
 
@@ -27,7 +28,7 @@ def parameter_lines():
         lines.append(f"rail_at_code[{code}] = {rail:.4f};")
     lines += [f"rail_tau_ns = {RAIL_TAU_NS};", "startup_tau_ns = 200.0;", "dropout_v = 0.4;",
               "ok_level = 0.9;", "ok_rise_vddio = 2.5;", "ok_fall_vddio = 2.3;",
-              f"ok_band_v = {BAND_V};", "track_tau_ns = 0.6;", "pedestal_v = -0.004;",
+              f"ok_band_v = {BAND_V};", f"ok_hold_ns = {HOLD_NS};", "track_tau_ns = 0.6;", "pedestal_v = -0.004;",
               "pedestal_slope = -0.006;", "noise_v = 0.00007;", "capture_window_ns = 4.65;"]
     return lines
 
@@ -48,8 +49,9 @@ def test_vtiq_ok_equations(tmp_path):
     result = run(tmp_path, parameter_lines())
     assert result.returncode == 0, result.stdout + result.stderr
     text = result.stdout
-    # level flag: rises at ok_rise_vddio, falls at ok_fall_vddio (33 uV a step)
-    assert value(text, "rise_vddio") == pytest.approx(2.5, abs=1e-3)
+    # level flag: rises at ok_rise_vddio plus the hold-off's 2 us of ramp
+    # (33 uV a ns step, 66 mV), falls at ok_fall_vddio at once
+    assert value(text, "rise_vddio") == pytest.approx(2.5 + 3.3 / 100000.0 * HOLD_NS, abs=1e-3)
     assert value(text, "fall_vddio") == pytest.approx(2.3, abs=1e-3)
     assert value(text, "ok_at_3v3") == 1
     # loop flag holds through a code step and inside the hysteresis
@@ -57,11 +59,13 @@ def test_vtiq_ok_equations(tmp_path):
     assert value(text, "ok_at_2v4") == 1
     # dropout clears it with the level flag set
     assert value(text, "ok_in_dropout") == 0
-    # back from 2.2 V toward 2.3 V: within the band after tau ln(0.1 / band)
-    assert value(text, "band_delay_ns") == pytest.approx(RAIL_TAU_NS * math.log(0.1 / BAND_V), abs=2.0)
+    # back from 2.2 V toward 2.3 V: within the band after tau ln(0.1 / band),
+    # then the hold-off
+    assert value(text, "band_delay_ns") == pytest.approx(RAIL_TAU_NS * math.log(0.1 / BAND_V) + HOLD_NS,
+                                                         abs=2.0)
 
 
-@pytest.mark.parametrize("name", ["ok_band_v", "ok_rise_vddio", "ok_fall_vddio", r"rail_at_code\[7\]",
+@pytest.mark.parametrize("name", ["ok_band_v", "ok_hold_ns", "ok_rise_vddio", "ok_fall_vddio", r"rail_at_code\[7\]",
                                   "corner_name"])
 def test_missing_parameter_stops(tmp_path, name):
     lines = [line for line in parameter_lines() if not re.match(rf"{name}\s*=", line)]

@@ -18,7 +18,7 @@ module bamtiq_logic_bench #(
     // step waits, the check's two step waits and counts, and recovery. The
     // MSB is counted straight after the start wait, which settles the rail
     // at its trial code.
-    localparam int START_CYCLES  = 512;
+    localparam int START_CYCLES  = 256;
     localparam int SEARCH_CYCLES = START_CYCLES + 5 * 8 + 4 * 160 + 2 * (160 + 8) + 128;
 
     // start-up row, from vddio passing the lowest vddio of the specification
@@ -422,7 +422,7 @@ module bamtiq_logic_bench #(
         level = (model.ok_rise_vddio < 0.85 * VDDIO) ? 0.9 : 1.0;
         @(negedge clk) rst_n = 1'b1;
         released = $realtime;
-        // A linear ramp whose point at level falls 70% into the 5.12 us
+        // A linear ramp whose point at level falls 70% into the 2.56 us
         // wait, counted from vddio passing ok_rise_vddio, where the level
         // flag sets with the rail already in regulation.
         span = 0.7 * START_CYCLES * PERIOD_NS / (level - model.ok_rise_vddio / VDDIO);
@@ -455,7 +455,7 @@ module bamtiq_logic_bench #(
         case_name = {"cal_during_search_", model.corner_name};
         power_up(released);
         // third bit's count
-        wait_ns(PERIOD_NS * (512 + 2 * 170 + 100));
+        wait_ns(PERIOD_NS * (START_CYCLES + 2 * 170 + 100));
         @(negedge clk) cal = 1'b1;
         pulse = $realtime;
         wait_ns(200.0);
@@ -548,15 +548,15 @@ module bamtiq_logic_bench #(
         wait_ns(1000.0);
         @(negedge clk) rst_n = 1'b1;
         released = $realtime;
-        // The check's counts read noise too, so it may pass or fail.
+        // The search's own counts read noise here, but the check's bracket
+        // lies a code away from either trip, so it passes.
         wait_outcome(STARTUP_NS, rose, failed);
-        check(rose > 0.0, "ready or cal_fail", outcome_after(rose, failed, released));
+        check(rose > 0.0 && !failed, "ready", outcome_after(rose, failed, released));
         check(!$isunknown(trim) && (int'(trim) - want <= 1) && (want - int'(trim) <= 1),
               $sformatf("trim %0d +/- 1 (vref %.4f V on the trip of code %0d)", want, vref, middle),
               $sformatf("trim %0d", trim));
-        check((ready === 1'b1) != (cal_fail === 1'b1)
-              && sel_ref === (failed ? 1'b1 : 1'b0),
-              "ready and cal_fail exclusive, sel_ref 0 only at ready",
+        check(ready === 1'b1 && cal_fail === 1'b0 && sel_ref === 1'b0,
+              "ready 1, cal_fail 0, sel_ref 0",
               $sformatf("ready %b, cal_fail %b, sel_ref %b", ready, cal_fail, sel_ref));
     endtask
 
