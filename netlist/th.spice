@@ -83,8 +83,14 @@ xdrep  vgc vgc vlow vss sg13_hv_nmos w=64u l=0.45u ng=8
 * returns it.
 xmsink vlow nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ 2x xmbn, as xmrep
-* The clamp's gate and source capacitance kick vgc at every vin edge.
-xcgc   vgc vss cap_cmim w=70u l=70u                            $ 7.4 pF, holds vgc through vin edges
+* The clamp's gate and source capacitance kick vgc at every vin edge, so
+* vgc carries 7.4 pF. With all of it to vss, xmrep charged it at 0.54 V/us
+* at ss_cold, xclamp and xmrep saw 3.6 V while vddio rose, and xmsink
+* alone pulled vlow down until vgc arrived, lifting srail to 3.2 V. Part
+* to vddio starts vgc at 0.55 of vddio, below its final value at every
+* corner, so the replica never pushes vlow up at start.
+xcgc   vgc vss cap_cmim w=47u l=47u                            $ 3.3 pF, holds vgc through vin edges
+xcgio  vgc vddio cap_cmim w=52u l=52u                          $ 4.1 pF, vgc follows a vddio ramp at 0.55
 cw_vgc vgc vss 5f                                              $ wire estimate
 
 * ----------------------------------------------------------------------------
@@ -163,6 +169,10 @@ xwt    track gate pwell pwell sg13_lv_nmos w=1u l=0.13u ng=1
 xwd    pwell gatelow vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vss once the gate is down
 xiso   pwell vddio vss isolbox w=10u l=12u                     $ 86 fF, ring on vddio above the input
+* With vdd absent xwt and xwd are off, and the ring coupled the well up to
+* 1.3 V while vddio rose, forward-biasing xsw into hold and track. In
+* track the leaker draws 2.6 uA at most through xwt, in hold none.
+xwleak pwell vss vss rhigh w=0.5u l=44u b=3                    $ about 500 kohm, well to vss without vdd
 cw_pw  pwell vss 5f                                            $ wire estimate
 cw_hld hold vss 20f                                            $ wire estimate, to the bank
 
@@ -229,10 +239,23 @@ xpgg   passg gate bootb vss sg13_hv_nmos w=2u l=1u ng=1
 * passg with the input at the rail. At 1 by 1 um it still saw 1.69 V at
 * tt and ff_hot with vddio at 3.6 V.
 * Lifts passg at the sampling edge so that the gate pull-down does not
-* drain the bootstrap capacitor through xpass. Its well sits on nwt, since
-* passg follows bootb up to the clamp level in track.
-xpgoff passg ck vdd nwt sg13_hv_pmos w=8u l=0.4u ng=1
+* drain the bootstrap capacitor through xpass. Its well pgwell sits at
+* the higher of vdd and vlow, since passg follows bootb up to the clamp
+* level, about vlow, in track.
+xpgoff passg ck vdd pgwell sg13_hv_pmos w=8u l=0.4u ng=1
 +      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ holds passg at vdd through hold
+* Well switch. On nwt, the well sat at 0 V with vddio absent and xpgoff's
+* terminals on vdd and passg forward-biased it by 0.8 V. A switch between
+* vdd and nwt forward-biased its own nwt terminal by 0.46 V while nwt rose,
+* since an hv device turns on only 0.8 V past its source at ss_cold. vlow
+* and vdd never exceed 1.4 V, so lv devices switch between them. The well
+* carries no capacitor, since one of 38 fF to vdd held it back while vlow
+* rose and forward-biased xpgwn by 0.36 V at ss_cold.
+xpgwd  pgwell vlow vdd pgwell sg13_lv_pmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vdd while vlow is below it
+xpgwn  pgwell vdd vlow pgwell sg13_lv_pmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vlow while vdd is below it
+cw_pgw pgwell vss 3f                                           $ wire estimate
 * With 1.08 V of drive and its well 0.6 V above its source, xpgoff alone
 * lifted passg in 3 ns at ss_cold. A capacitor from kick lifts it within
 * the clock edge. kick falls more slowly than ckb, so the drop of passg at
