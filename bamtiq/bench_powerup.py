@@ -30,19 +30,20 @@ WORKERS = 2
 WINDOW = 0.5e-6
 SETTLE_SHARE = 0.05
 SETTLE_FLOOR = 0.05e-6
-# Every node is shunted by 1 Tohm (1.3 pA at 1.3 V). Without it the
+# Every node of a kit device starts from .ic at 0 V. Without it the
 # operating point with every supply at 0 V left nodes with no DC path, the
-# isolated well among them, at up to -1.1 V, and uic started the kit's MOS
-# models from inconsistent charges that kicked nodes to -1.7 V.
-OPTIONS = ".option method=trap reltol=1e-3 itl1=500 itl2=200 rshunt=1e12"
+# isolated well among them, at up to -1.1 V within the current tolerance,
+# and uic started the kit's MOS models from inconsistent charges that
+# kicked nodes to -1.7 V.
+OPTIONS = ".option method=trap reltol=1e-3 itl1=500 itl2=200"
 START_LIMIT = 0.01
 
 # name, vdd start, vddio start (None: held at 0 V), vin ramps with vddio, stop
 CASES = [
-    ("vdd_first_vin_low", 0.0, LATER, False, 7e-6),
-    ("vdd_first_vin_rail", 0.0, LATER, True, 7e-6),
-    ("vddio_first_vin_low", LATER, 0.0, False, 7e-6),
-    ("vddio_first_vin_rail", LATER, 0.0, True, 7e-6),
+    ("vdd_first_vin_low", 0.0, LATER, False, 6.5e-6),
+    ("vdd_first_vin_rail", 0.0, LATER, True, 6.5e-6),
+    ("vddio_first_vin_low", LATER, 0.0, False, 6e-6),
+    ("vddio_first_vin_rail", LATER, 0.0, True, 6e-6),
     ("vddio_off", 0.0, None, False, 3e-6),
     ("vdd_off", None, 0.0, True, 10e-6),
 ]
@@ -54,6 +55,8 @@ def ramp(start, level):
     """PWL of a supply that rises from 0 over RAMP at start, or stays at 0."""
     if start is None:
         return "0"
+    if start == 0:
+        return f"pwl(0 0 {RAMP:.4g} {level})"
     return f"pwl(0 0 {start:.4g} 0 {start + RAMP:.4g} {level})"
 
 
@@ -105,12 +108,14 @@ cok vtiq_ok 0 5f
 
 
 def deck(header, netlist, case, saves):
+    start = "\n".join(f".ic {name}=0" for name in sorted(saves) if name.startswith("v("))
     return f"""* power-up case {case[0]}
 {header}
 {netlist}
 {stimulus(case)}
 {top_level()}
 {OPTIONS}
+{start}
 .save {' '.join(sorted(saves))}
 .tran 1n {case[4]:g}
 .end

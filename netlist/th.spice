@@ -239,22 +239,22 @@ xpgg   passg gate bootb vss sg13_hv_nmos w=2u l=1u ng=1
 * passg with the input at the rail. At 1 by 1 um it still saw 1.69 V at
 * tt and ff_hot with vddio at 3.6 V.
 * Lifts passg at the sampling edge so that the gate pull-down does not
-* drain the bootstrap capacitor through xpass. Its well pgwell sits at
-* the higher of vdd and vlow, since passg follows bootb up to the clamp
-* level, about vlow, in track.
+* drain the bootstrap capacitor through xpass. Its well pgwell follows
+* nwt while vddio is up, since passg follows bootb up to the clamp level in
+* track.
 xpgoff passg ck vdd pgwell sg13_hv_pmos w=8u l=0.4u ng=1
 +      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ holds passg at vdd through hold
-* Well switch. On nwt, the well sat at 0 V with vddio absent and xpgoff's
-* terminals on vdd and passg forward-biased it by 0.8 V. A switch between
-* vdd and nwt forward-biased its own nwt terminal by 0.46 V while nwt rose,
-* since an hv device turns on only 0.8 V past its source at ss_cold. vlow
-* and vdd never exceed 1.4 V, so lv devices switch between them. The well
-* carries no capacitor, since one of 38 fF to vdd held it back while vlow
-* rose and forward-biased xpgwn by 0.36 V at ss_cold.
-xpgwd  pgwell vlow vdd pgwell sg13_lv_pmos w=1u l=0.13u ng=1
-+      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vdd while vlow is below it
-xpgwn  pgwell vdd vlow pgwell sg13_lv_pmos w=1u l=0.13u ng=1
-+      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vlow while vdd is below it
+* Well switch. On nwt alone, the well sat at 0 V with vddio absent and
+* xpgoff's terminals on vdd and passg forward-biased it by 0.8 V. pgwell
+* takes vdd while nwt is absent and nwt once it is up. nwt leads vdd by
+* less than a threshold, so xpgwn holds the well there below threshold.
+* The capacitor to vdd carries the well up a vdd ramp before xpgwd
+* conducts and damps the kick of passg's edges.
+xpgwd  pgwell nwt vdd pgwell sg13_hv_pmos w=1u l=0.45u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vdd while nwt is absent
+xpgwn  pgwell vdd nwt pgwell sg13_hv_pmos w=1u l=0.45u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to nwt once it is above vdd
+xcpgw  pgwell vdd cap_cmim w=10u l=10u                         $ 150 fF, 8x the well's own capacitance
 cw_pgw pgwell vss 3f                                           $ wire estimate
 * With 1.08 V of drive and its well 0.6 V above its source, xpgoff alone
 * lifted passg in 3 ns at ss_cold. A capacitor from kick lifts it within

@@ -59,7 +59,7 @@ def test_worst_case_without_cases_fails():
 
 def test_stimulus_orders_and_input():
     vdd_first = bench_powerup.stimulus(("a", 0.0, 3e-6, True, 7e-6))
-    assert "vdd vdd 0 pwl(0 0 0 0 1e-06 {vdd})" in vdd_first
+    assert "vdd vdd 0 pwl(0 0 1e-06 {vdd})" in vdd_first
     assert "vddio vddio 0 pwl(0 0 3e-06 0 4e-06 {vddio})" in vdd_first
     assert "vin_source vin_source 0 pwl(0 0 3e-06 0 4e-06 {vddio})" in vdd_first
     # the clock starts once vdd is up
@@ -68,7 +68,7 @@ def test_stimulus_orders_and_input():
     assert "vdd vdd 0 pwl(0 0 3e-06 0 4e-06 {vdd})" in vddio_first
     assert "vin_source vin_source 0 0" in vddio_first
     assert "pulse(0 {vdd} 4e-06 " in vddio_first
-    assert "vref_source vref_source 0 pwl(0 0 0 0 1e-06 {vref})" in vddio_first
+    assert "vref_source vref_source 0 pwl(0 0 1e-06 {vref})" in vddio_first
 
 
 def test_stimulus_absent_supply_and_trim():
