@@ -87,10 +87,10 @@ xmsink vlow nbias vss vss sg13_hv_nmos w=4u l=2u ng=1
 * vgc carries 7.4 pF. With all of it to vss, xmrep charged it at 0.54 V/us
 * at ss_cold, xclamp and xmrep saw 3.6 V while vddio rose, and xmsink
 * alone pulled vlow down until vgc arrived, lifting srail to 3.2 V. Part
-* to vddio starts vgc at 0.55 of vddio, below its final value at every
-* corner, so the replica never pushes vlow up at start.
+* to vddio lifts vgc by about half of a vddio ramp, below its final value
+* at every corner, and the clamp's drain to source stays under 2.9 V.
 xcgc   vgc vss cap_cmim w=47u l=47u                            $ 3.3 pF, holds vgc through vin edges
-xcgio  vgc vddio cap_cmim w=52u l=52u                          $ 4.1 pF, vgc follows a vddio ramp at 0.55
+xcgio  vgc vddio cap_cmim w=52u l=52u                          $ 4.1 pF, vgc follows half a vddio ramp
 cw_vgc vgc vss 5f                                              $ wire estimate
 
 * ----------------------------------------------------------------------------
@@ -254,7 +254,7 @@ xpgwd  pgwell nwt vdd pgwell sg13_hv_pmos w=1u l=0.45u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vdd while nwt is absent
 xpgwn  pgwell vdd nwt pgwell sg13_hv_pmos w=1u l=0.45u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to nwt once it is above vdd
-xcpgw  pgwell vdd cap_cmim w=10u l=10u                         $ 150 fF, 8x the well's own capacitance
+xcpgw  pgwell vdd cap_cmim w=10u l=10u                         $ 150 fF, well follows a vdd ramp
 cw_pgw pgwell vss 3f                                           $ wire estimate
 * With 1.08 V of drive and its well 0.6 V above its source, xpgoff alone
 * lifted passg in 3 ns at ss_cold. A capacitor from kick lifts it within
