@@ -278,3 +278,70 @@ severity, the fix and the bench and row that cover it.
        (doc/failures.rst, sections 1.8 and 1.11). th_track does the same
        (section 1.10).
      - whole at every corner, th_track at the crossings.
+
+5 Findings of the review of the built specification
+===================================================
+
+A review of power-up, calibration and supply states found the faults
+below on the built macro. The table gives each finding with its failing
+case, its severity, the fix and the bench and row that cover it. The
+figures of the failing cases are those of the review, on the blocks as
+they were before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With vdd up and vddio ramping in 200 us, vtiq_ok rose at vddio
+       0.86 to 0.99 V, while the rail still followed vddio. The search
+       ran on an unregulated rail, ended at trim 31 with ready high, and
+       left T8 1.45 to 1.83 LSB from vref.
+     - High
+     - vtiq_ok is the regulation flag of the LDO. A vddio comparator
+       against vref with hysteresis and a replica of the pass device's
+       source-gate voltage must both hold for about 1.6 us before it
+       rises, and either failing clears it at once. The model takes its
+       trips, band and hold-off from a fast and a slow block run, and the
+       search starts 2.56 us after the synchronised flag.
+     - ldo_ramp rows rail_after_ok, ok_rise_vddio and ok_edges at every
+       corner. The logic bench's cases of 1 us, 200 us and 2 ms ramps and
+       of a vddio dip, in search_bench. startup and calibration.
+   * - P2
+     - With vddio up before vdd, the isolbox ring on vddio coupled the
+       switch's isolated p-well up to 1.27 V, and the switch's junctions
+       were forward-biased by up to 0.80 V.
+     - High
+     - FIXP2
+     - powerup rows powerup_forward_bias at every corner and at ss_cold
+       with vddio 3.6 V.
+   * - P3
+     - With vdd up and vddio absent, xpgoff's p+ terminals on vdd sat up
+       to 0.83 V above its well on nwt, and drew up to 9.3 uA from vdd.
+     - Medium
+     - FIXP3
+     - powerup, in its case of vdd up with vddio at 0.
+   * - P4
+     - A stuck t8 or a vref beyond the trim range ended the search at an
+       end code with ready high and no other sign.
+     - Medium
+     - After the last step the logic counts t8 one code below the chosen
+       code and two above it. A new output, cal_fail, rises when t8 does
+       not read 1 below and 0 above, or the code is 0 or 31, and ready
+       stays low until a later search passes.
+     - The logic bench's cases of t8 stuck at 0 and at 1, of vref beyond
+       each end of the trim range and of vref on a trip, in search_bench.
+       cal_fail in search_reset and in the flow rows.
+   * - P5
+     - At ss_cold with vddio 3.6 V, the clamp saw 3.58 V and its replica
+       3.43 V during a 1 us power-up, and the select rail overshot to
+       3.19 V.
+     - Low
+     - FIXP5
+     - powerup rows powerup_hv_stress at every corner and at ss_cold with
+       vddio 3.6 V.

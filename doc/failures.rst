@@ -324,8 +324,8 @@ dnl_mismatch stays a stretch miss in the pending list with three attempts.
 3 LDO
 =====
 
-Benches ldo_dc, ldo_loop and ldo_startup. The fixes came with commit
-d2aa3a4.
+Benches ldo_dc, ldo_loop, ldo_startup and ldo_ramp. The fixes of 3.1 to
+3.4 came with commit d2aa3a4, the others with the commits that they name.
 
 3.1 Rail ran away with vddio up first
 -------------------------------------
@@ -356,6 +356,47 @@ raised it to 1.04 MHz.
 The detector's threshold sat above the lowest rail at ss_cold. Its input
 device was shortened from 4.6 um to 3.5 um, which moved the trip to about
 0.9 V.
+
+3.5 Regulation flag tripped high
+-------------------------------
+
+The first cut of the regulation flag's vddio comparator tripped at
+2.82 V, where 2.5 V was the aim. Its lv keeper sank 1.05 uA against a
+1.8 uA reference and unbalanced the pull-up of ln. An hv keeper of
+0.3 by 20 um, 0.2 uA, and a diode on the other drain, so that both drains
+sit at one voltage, moved the trip to 2.59 V at tt (ldo_ramp, commit
+6f04209).
+
+3.6 Regulation flag's hysteresis small
+--------------------------------------
+
+The falling trip lay only 80 mV below the rising one. The hysteresis
+switch's gate was driven from ln, whose low level of 0.36 V left it half
+on. Driven from the buffered level, the switch gives 200 mV of hysteresis
+(commit 6f04209).
+
+3.7 Regulation flag rose on the start-up overshoot
+--------------------------------------------------
+
+On a 1 us vddio ramp the first cut raised vtiq_ok with the rail at
+1.40 V, 16% above its final value. The Miller-loaded pass gate lags
+vddio, so the pass device kept a normal source-gate voltage while the
+rail overshot, and the replica read a normal current. A flag on the
+pass device's turn-on did not help either. Both conditions must now hold
+for about 2 us before vtiq_ok rises, and on the 1 us ramp it rises with
+the rail within 0.11% of its final value at every corner (commit
+1bbb3e4).
+
+3.8 Hold-off capacitor against a well
+-------------------------------------
+
+When vdd fell, the charged 4.4 pF hold-off capacitor forward-biased the
+drain junction of its charging PMOS by 0.44 V at ff_hot and 0.48 V at
+ss_cold, and 0.315 V remained at ss_cold with vdd at 0. The node now sits
+low while the flag is set, a sink from nbias discharges it and an NMOS
+clamps it to vdd. The worst forward bias while vdd falls in 1 us is then
+0.276 V at ss_cold (scratch runs of both supply orders through stress.py,
+commit f9241e4).
 
 4 Flip-flop row and encoder
 ===========================
