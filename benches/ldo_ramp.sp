@@ -7,7 +7,8 @@ LDO slow ramp
 * Supplies
 * ----------------------------------------------------------------------------
 * vddio rises from 0 in 200 us, holds, then falls at the same slope to
-* 1.5 V, below the flag's falling trip.
+* 1.5 V, below the flag's falling trip. 100 mVpp of 100 kHz ripple at the
+* final vddio, scaled with the ramp, rides on it, as in the ripple row.
 .param ramp_start = 5u
 .param ramp_time = 200u
 .param hold_time = 20u
@@ -16,9 +17,13 @@ LDO slow ramp
 .param fall_time = {ramp_time * (vddio - low_end) / vddio}
 * the flag's falling edge must lie before the end
 .param stop_time = {fall_start + fall_time + 5u}
+.param ripple_share = {0.05 / vddio}
+.param ripple_frequency = 100k
+.csparam hold_end = {fall_start}
 vdd   vdd   0 {vdd}
-vio   vddio 0 pwl(0 0 {ramp_start} 0 {ramp_start + ramp_time} {vddio}
+vramp ramp  0 pwl(0 0 {ramp_start} 0 {ramp_start + ramp_time} {vddio}
 +                 {fall_start} {vddio} {fall_start + fall_time} {low_end})
+bvio  vddio 0 v = v(ramp) * (1 + ripple_share * sin(6.2831853 * ripple_frequency * time))
 vrs   vrs   0 {vref}
 rref  vrs   vref 100
 
@@ -71,10 +76,9 @@ let last = length(time_s) - 1
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
-* final rail at the end of the hold, where vddio starts to fall
-let hold_level = 0.999 * maximum(supply)
-meas tran hold_end when v(vddio)=$&hold_level fall=1
-meas tran rail_final find v(vtiq) at=$&hold_end
+* final rail, the mean over the last two ripple periods of the hold
+let hold_start = hold_end - 20u
+meas tran rail_final avg v(vtiq) from=$&hold_start to=$&hold_end
 
 * flag edges, one rise on the way up and one fall on the way down
 meas tran ok_rise_time when v(ok)=$&half rise=1

@@ -32,7 +32,7 @@ cok   ok    0    5f
 
 .option method=gear reltol=1e-4
 .tran 5n 12u 0 10n
-.save v(vtiq) v(vddio)
+.save v(vtiq) v(vddio) v(ok) v(vdd)
 .control
 run
 let time_s = time
@@ -61,7 +61,18 @@ let settle_us = (time_s[k+1] - t90)*1e6
 
 * overshoot, which the bank's lv devices see
 let vtiq_peak_v = maximum(rail)
-print settle_us vtiq_peak_v
+
+* worst rail distance while vtiq_ok is high, in percent of the final rail
+* The rail overshoots its goal by about 0.24 V on this ramp while the pass
+* device still conducts, which the flag's hold-off must outlast.
+let half = 0.5 * v(vdd)[last]
+let high = v(ok) gt half
+let ok_high_share = mean(high)
+let distance = abs(rail - rail_final) * high
+let worst_after_ok_pct = 100 * maximum(distance) / rail_final
+meas tran ok_rise_time when v(ok)=$&half rise=1
+let ok_rise_us = ok_rise_time * 1e6
+print settle_us vtiq_peak_v worst_after_ok_pct ok_rise_us ok_high_share
 
 * rail and supply for the datasheet plot
 wrdata ldo_startup.csv rail supply
