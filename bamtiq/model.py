@@ -225,6 +225,8 @@ def slow_schedule(vddio):
 
 
 def slow_deck(header, netlist, vddio):
+    # With 100 ns steps the run stopped on a too small step at node vref at
+    # ss_cold where vtiq_ok rose, with the rail-step fault planted.
     points, stop = slow_schedule(vddio)
     ramp = " ".join(f"{t:.6g} {v:.4f}" for t, v in points)
     return f"""* LDO and bank at code {START_CODE} on a slow vddio ramp, up and down
@@ -242,7 +244,7 @@ xbank in {outputs()} vtiq 0 tiq_bank
 cok vtiq_ok 0 5f
 .option method=gear
 .save v(vtiq) v(vddio) v(vtiq_ok) v({CONDITION})
-.tran 20n {stop:g} 0 100n
+.tran 20n {stop:g} 0 50n
 .end
 """
 

@@ -93,7 +93,7 @@ have the pins listed in the table below.
      - macro
      - out
      - vdd
-     - 1 while vtiq is above about 0.9 V
+     - 1 while the LDO regulates (section 7)
    * - rst_n
      - logic
      - in
@@ -108,7 +108,12 @@ have the pins listed in the table below.
      - logic
      - out
      - vdd
-     - 1 once a search has ended and the rail has settled
+     - 1 once a search has passed its check and the rail has settled
+   * - cal_fail
+     - logic
+     - out
+     - vdd
+     - 1 once a search has failed its check, until a later search passes
    * - vdd, vddio, vss
      - both
      - supply
