@@ -225,6 +225,49 @@ and a matched NMOS sink returns the replica's current from the divider
 tap. th_startup now gives 7.2, 3.8 and 2.2 us at ss_cold, tt and ff_hot
 against a 10 us goal (commit 26d1b1a).
 
+1.13 Power-up bench started from a false operating point
+---------------------------------------------------------
+
+Bench powerup. With every supply at 0 V, nodes with no DC path, the
+isolated well and track among them, settled at up to -1.1 V within the
+current tolerance, and a 1 Tohm shunt did not change that. Starting with
+uic instead let the kit's MOS models kick nodes to -1.7 V. Every node of a
+kit device now starts from .ic at 0 V, and the bench fails unless every
+saved node starts within 10 mV of 0 V. A repeated point at 0 s in the
+supply ramps had stopped one run on a too small step and was removed
+(commit 9e2b01d).
+
+1.14 Bootstrap top plate below vdd at power-up
+----------------------------------------------
+
+Bench powerup. As vdd rises, boott and bootb first rise together. Then
+gatelow turns xbdn on, which pulls bootb down and drags boott with it.
+xbup, whose well is boott, conducts only past its threshold, so vdd ends
+0.31 to 0.53 V above boott at tt and up to 0.72 V at ss_cold with vddio
+3.6 V, worst with vddio first (commit 9e2b01d). FIX114
+
+1.15 Well switch of xpgoff charged through its junction
+-------------------------------------------------------
+
+Bench powerup. xpgoff's well takes vdd through xpgwd while nwt is absent
+and nwt through xpgwn once nwt is up. nwt and vdd differ by less than an
+hv threshold, so while nwt rose the well charged through xpgwn's junction
+and was forward-biased by 0.36 to 0.48 V. lv devices cannot take nwt,
+which reaches 1.82 V. Four other well switches were tried. Switching with
+lv devices between vdd and vlow left the well floating in normal
+operation with 0.27 to 0.31 V of forward bias. A vddio detector on
+xpgwn's gate switched too early and gave 0.60 V. Without xcpgw, edge kicks
+pulled the well 0.31 V below vlow at tt (commit 60ffc04). FIX115
+
+1.16 Select rail overshoot at power-up
+--------------------------------------
+
+Bench powerup. At ss_cold with vddio 3.6 V the select rail rose to 3.19 V
+against its 2.64 V design, because xmsink pulls 4 uA out of vlow before the
+clamp replica delivers its current, and the loop lifts srail. A sink gated
+by vgc did not help, because it conducts from vgc at about 1.1 V on
+(commit 60ffc04). FIX116
+
 2 TIQ bank
 ==========
 
@@ -506,8 +549,9 @@ decks' copies differ from it. The fix came with commit cb325c0.
 5 Model and search logic
 ========================
 
-Benches model and logic. The notes below came with the model bench
-(commit 330ab55) and the logic bench (commit 813e99d).
+Benches model and logic. The notes 5.1 to 5.4 came with the model bench
+(commit 330ab55) and the logic bench (commit 813e99d), the others with the
+commits that they name.
 
 5.1 Rail against trim code stalled in DC
 ----------------------------------------
@@ -546,3 +590,35 @@ compile, and where it compiled it failed at run time with a net argument
 error. The logic bench uses if and else instead, and its driver treats any
 such message from the simulator as a failed run.
 
+5.5 Search on an unregulated rail
+--------------------------------
+
+Bench logic. The model raised vtiq_ok once its rail passed ok_level, as the
+LDO's first detector did. On a 200 us vddio ramp the search then ran at
+vddio about 1.46 V and ended at trim 31, 1.45 LSB from vref, as the
+design review's P1 found on the transistors. The model's vtiq_ok now
+follows the LDO's regulation flag (a level flag with hysteresis, a loop
+flag and the hold-off), and on the same ramp the logic bench checks that
+the rail is within 1 mV of code 16's value at the search's first count
+(commits 40a76b9 and 79f0e13).
+
+5.6 False cal_fail near a trip
+------------------------------
+
+Bench logic, case trip_noise. The first check counted t8 at the chosen
+code c and at c + 1. Where vref lies within a noise sigma of either
+trip, one of those counts reads noise, and at ff_hot a good part ended
+with cal_fail. The check now counts one code below c and two above it, a
+code away from either trip, so the noise cannot decide it, and the case
+must end with ready (commit 79f0e13).
+
+5.7 Slow rail run stopped on a too small step
+---------------------------------------------
+
+Bench model with the planted fault rail_step_slipped, at ss_cold. The
+slow-ramp block run stopped with a too small time step at node vref at
+173.8 us, where vtiq_ok rose, and the fault was not caught, since a crash
+is no catch. The same deck ran through with steps of at most 50 ns, with
+trap integration or with a 1 Tohm shunt. The run now takes steps of at
+most 50 ns, and the fault's calibration error is 1.09 LSB at ss_cold
+(commit 4d20ef3).
