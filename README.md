@@ -7,7 +7,10 @@ sets its switching point, so the converter has no resistor ladder. The bank
 runs on its own rail, which an LDO regulates from the 3.0 to 3.6 V I/O
 supply. A successive-approximation search in the companion logic block sets
 the LDO's 5-bit tap at power-up, so that the mid-scale transition lands on
-the system's 0.600 V reference. The input passes an hv clamp, an hv
+the system's 0.600 V reference. The search starts once the LDO's
+regulation flag vtiq_ok has held, checks its result around the chosen
+code, and raises ready only when the check passes, or cal_fail when it
+does not. The input passes an hv clamp, an hv
 transmission-gate mux that selects the signal or the reference, and a
 bootstrapped track-and-hold. A row of flip-flops captures the thermometer
 code, and a bubble-corrected mux tree encodes it. The bank is drawn by
@@ -28,7 +31,7 @@ vin --[hv clamp]--+
 vref -------------+   sel_ref          ck, ckb              |         |            |
   |                                                  1 pF cap_cmim   vtiq          +--> t8 ----+
   +--> RC filter --> LDO (followers, 5T OTA, hv PMOS pass, Miller cap, rppd string, tap tree)  |
-                     ^ trim[4:0]     ^ vddio --> vtiq, vtiq_ok --------------------------------+--> search logic --> trim, sel_ref, ready
+                     ^ trim[4:0]     ^ vddio --> vtiq, vtiq_ok --------------------------------+--> search logic --> trim, sel_ref, ready, cal_fail
 clk --> clock buffer --> ck, ckb                                                 rst_n, cal ---+
 ```
 
@@ -100,7 +103,7 @@ files are listed below.
 | Clamp, mux and track-and-hold | netlist/th.spice |
 | TIQ bank (generated) | netlist/tiq_bank.spice |
 | TIQ bank layout (generated) | layout/tiq_bank.py, layout/tiq_bank.png |
-| LDO with tap tree and vtiq_ok | netlist/ldo.spice |
+| LDO with tap tree and regulation flag vtiq_ok | netlist/ldo.spice |
 | Flip-flop row | netlist/ff_row.spice |
 | Encoder | netlist/encoder.spice |
 | Clock buffer | netlist/clkgen.spice |
