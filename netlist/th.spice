@@ -223,11 +223,28 @@ cw_gp  passg vss 2f                                            $ wire estimate
 * recharge in hold
 xbdn   bootb gatelow vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 +      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ resets bootb, holds it while the boost starts
-xbup   boott gate vdd boott sg13_lv_pmos w=2u l=0.13u ng=1
+xbup   boott gate vdd bootw sg13_lv_pmos w=2u l=0.13u ng=1
 +      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ recharges boott in hold
 
+* Well of xbup and xpass. On boott, vdd led boott by up to 0.72 V at
+* power-up until xbup conducted, since pulling bootb down dragged the
+* uncharged capacitor's top plate with it. Once the capacitor holds vdd,
+* xbwc ties the well to boott in both phases, so normal operation sees the
+* same body bias as before. While it is uncharged, xbwv and xbwt take the
+* higher of vdd and boott, and the two capacitors carry the well through
+* their dead zone of one threshold.
+xbwc   bootw bootb boott bootw sg13_lv_pmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to boott once the capacitor is charged
+xbwv   bootw boott vdd bootw sg13_lv_pmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vdd while boott is below it
+xbwt   bootw vdd boott bootw sg13_lv_pmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to boott while it is above vdd
+xcbwv  bootw vdd cap_cmim w=6u l=6u                            $ 55 fF, well follows a vdd ramp
+xcbwt  bootw boott cap_cmim w=6u l=6u                          $ 55 fF, well follows the boost
+cw_bw  bootw vss 3f                                            $ wire estimate
+
 * boost path in track
-xpass  gate passg boott boott sg13_lv_pmos w=4u l=0.13u ng=1
+xpass  gate passg boott bootw sg13_lv_pmos w=4u l=0.13u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ boott to gate, 8x gate load
 xpgck  passg ck bootb vss sg13_hv_nmos w=3u l=0.45u ng=1
 +      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ starts the boost
@@ -246,14 +263,18 @@ xpgoff passg ck vdd pgwell sg13_hv_pmos w=8u l=0.4u ng=1
 +      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ holds passg at vdd through hold
 * Well switch. On nwt alone, the well sat at 0 V with vddio absent and
 * xpgoff's terminals on vdd and passg forward-biased it by 0.8 V. pgwell
-* takes vdd while nwt is absent and nwt once it is up. nwt leads vdd by
-* less than a threshold, so xpgwn holds the well there below threshold.
-* The capacitor to vdd carries the well up a vdd ramp before xpgwd
-* conducts and damps the kick of passg's edges.
+* takes vdd while nwt is absent and nwt once it is up. A PMOS from nwt
+* conducted only past an hv threshold above vdd, more than nwt ever leads
+* it, and its p+ terminal on nwt led the well by 0.48 V while nwt rose.
+* An NMOS has no junction on nwt, and its gate on srail, a volt above nwt,
+* passes nwt as it rises. Fed from vlow instead, it pulled the well 0.58 V
+* below vdd while vlow lagged the ramp. The capacitor to vdd carries the
+* well up a vdd ramp before xpgwd conducts and damps the kick of passg's
+* edges.
 xpgwd  pgwell nwt vdd pgwell sg13_hv_pmos w=1u l=0.45u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vdd while nwt is absent
-xpgwn  pgwell vdd nwt pgwell sg13_hv_pmos w=1u l=0.45u ng=1
-+      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to nwt once it is above vdd
+xpgwn  pgwell srail nwt vss sg13_hv_nmos w=1u l=0.45u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to nwt while srail is up
 xcpgw  pgwell vdd cap_cmim w=10u l=10u                         $ 150 fF, well follows a vdd ramp
 cw_pgw pgwell vss 3f                                           $ wire estimate
 * With 1.08 V of drive and its well 0.6 V above its source, xpgoff alone
