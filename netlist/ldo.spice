@@ -26,6 +26,18 @@ xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 .ends ldo_inv
 
 * ----------------------------------------------------------------------------
+* Trim inverter
+* ----------------------------------------------------------------------------
+* With vdd absent the output floats, and the tap tree's gates lifted it
+* 0.39 V above vdd while vtiq rose. The leak holds it near vss then and
+* costs its inverter 1.3 uA at most while the output is high.
+.subckt ldo_trim_inv a y vdd vss
+xinv y a vdd vss ldo_inv
+xleak y vss vss rhigh w=0.5u l=46u b=7 $ about 1 Mohm, output to vss without vdd
+cw_y y vss 2f $ wire estimate, leak to the inverter
+.ends ldo_trim_inv
+
+* ----------------------------------------------------------------------------
 * Two-input NOR
 * ----------------------------------------------------------------------------
 .subckt ldo_nor2 a b y vdd vss
@@ -207,11 +219,11 @@ xrs30  tap30  tap31  vss rppd w=2u l=0.970u   $ step
 xrbot  tap31  vss    vss rppd w=1u l=105.255u $ alpha 0.455 at tap31
 
 * trim complements
-xib0 trim0 trimb0 vdd vss ldo_inv
-xib1 trim1 trimb1 vdd vss ldo_inv
-xib2 trim2 trimb2 vdd vss ldo_inv
-xib3 trim3 trimb3 vdd vss ldo_inv
-xib4 trim4 trimb4 vdd vss ldo_inv
+xib0 trim0 trimb0 vdd vss ldo_trim_inv
+xib1 trim1 trimb1 vdd vss ldo_trim_inv
+xib2 trim2 trimb2 vdd vss ldo_trim_inv
+xib3 trim3 trimb3 vdd vss ldo_trim_inv
+xib4 trim4 trimb4 vdd vss ldo_trim_inv
 
 * tap select tree, trim0 at the leaves
 xm1_0  tap0   tap1   l1_0   trim0 trimb0 vtiq vss ldo_mux2
