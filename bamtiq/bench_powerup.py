@@ -7,8 +7,10 @@ The input path, clock buffer, LDO and bank are wired as the top level wires
 them, with the LDO at trim code 16 and the flip-flop row and encoder left
 out. Each case is its own ngspice run from every node at 0 V. Either supply
 comes first and the other follows 3 us later, each over 1 us, with vin at 0
-or ramped with vddio. Two further cases hold one supply at 0 V and read the
-settled current of the other.
+or ramped with vddio. A further case holds vdd at 0 V and reads the settled
+current of vddio. The settled current of vdd with vddio absent is read from
+the first case before vddio starts, since until then that case is the state
+of vddio off.
 """
 import concurrent.futures
 import re
@@ -38,14 +40,23 @@ SETTLE_FLOOR = 0.05e-6
 OPTIONS = ".option method=trap reltol=1e-3 itl1=500 itl2=200"
 START_LIMIT = 0.01
 
-# name, vdd start, vddio start (None: held at 0 V), vin ramps with vddio, stop
+# The clock runs only where a case needs it. The first case starts it as
+# vdd settles and holds the state of vddio off until vddio starts. The
+# second repeats the first until vddio starts, so its clock starts CLOCK_LEAD
+# before vddio, long enough for the bootstrap to reach its cycle. Steps are
+# at most MAX_STEP where no clock edge sets them.
+CLOCK_LEAD = 0.5e-6
+MAX_STEP = 10e-9
+
+# name, vdd start, vddio start (None: held at 0 V), vin ramps with vddio,
+# stop, clock start (None: once vdd is up), end of the window of vdd's
+# settled current (None: the stop), longest first for the two workers
 CASES = [
-    ("vdd_first_vin_low", 0.0, LATER, False, 6.5e-6),
-    ("vdd_first_vin_rail", 0.0, LATER, True, 6.5e-6),
-    ("vddio_first_vin_low", LATER, 0.0, False, 6e-6),
-    ("vddio_first_vin_rail", LATER, 0.0, True, 6e-6),
-    ("vddio_off", 0.0, None, False, 3e-6),
-    ("vdd_off", None, 0.0, True, 10e-6),
+    ("vdd_first_vin_low", 0.0, LATER, False, 6.5e-6, None, LATER),
+    ("vdd_first_vin_rail", 0.0, LATER, True, 6.5e-6, LATER - CLOCK_LEAD, None),
+    ("vddio_first_vin_rail", LATER, 0.0, True, 6e-6, None, None),
+    ("vddio_first_vin_low", LATER, 0.0, False, 6e-6, None, None),
+    ("vdd_off", None, 0.0, True, 10e-6, None, None),
 ]
 TOP_PORTS = {"vin": "vin", "vref": "vref", "clk": "clk", "sel_ref": "sel_ref",
              "vdd": "vdd", "vddio": "vddio", "vss": "0"}
@@ -60,9 +71,14 @@ def ramp(start, level):
     return f"pwl(0 0 {start:.4g} 0 {start + RAMP:.4g} {level})"
 
 
+def option(case, index):
+    """Field index of a case, None where the case is shorter."""
+    return case[index] if len(case) > index else None
+
+
 def stimulus(case):
     """Source lines of one case: supplies, reference, input, clock and trim."""
-    name, vdd_start, vddio_start, vin_rail, _ = case
+    name, vdd_start, vddio_start, vin_rail = case[:4]
     io_ramp = ramp(vddio_start, "{vddio}")
     lines = [
         f"vdd vdd 0 {ramp(vdd_start, '{vdd}')}",
@@ -78,7 +94,11 @@ def stimulus(case):
     if vdd_start is None:
         lines.append("vclk_source clk_source 0 0")
     else:
-        begin = vdd_start + RAMP
+        begin = option(case, 5)
+        if begin is None:
+            begin = vdd_start + RAMP
+        if begin < vdd_start + RAMP:
+            raise MeasurementError(f"{name} starts its clock before vdd is up")
         lines.append(f"vclk_source clk_source 0 pulse(0 {{vdd}} {begin:.4g} {EDGE:g} {EDGE:g} "
                      f"{PERIOD / 2 - EDGE:g} {PERIOD:g})")
     lines.append("rclk clk_source clk 50")
@@ -117,7 +137,7 @@ def deck(header, netlist, case, saves):
 {OPTIONS}
 {start}
 .save {' '.join(sorted(saves))}
-.tran 1n {case[4]:g}
+.tran 1n {case[4]:g} 0 {MAX_STEP:g}
 .end
 """
 
@@ -164,12 +184,13 @@ def check_start(data):
         raise MeasurementError(f"{worst[0]} starts at {worst[1]:.3f} V, not at 0 V")
 
 
-def settled_current(time_axis, current):
-    """Mean current drawn from a source over the last WINDOW, in amperes.
+def settled_current(time_axis, current, stop=None):
+    """Mean current drawn from a source over the WINDOW up to stop, in amperes.
 
-    ngspice gives a source's current into its positive terminal, so a
-    supply that delivers reads negative. The mean of the window before must
-    agree within SETTLE_SHARE or SETTLE_FLOOR.
+    stop defaults to the end of the run. ngspice gives a source's current
+    into its positive terminal, so a supply that delivers reads negative.
+    The mean of the window before must agree within SETTLE_SHARE or
+    SETTLE_FLOOR.
     """
     time_axis = numpy.asarray(time_axis, dtype=float)
     current = numpy.asarray(current, dtype=float)
@@ -177,7 +198,10 @@ def settled_current(time_axis, current):
         raise MeasurementError("time and current differ in length")
     if not numpy.all(numpy.isfinite(current)):
         raise MeasurementError("the current holds a value that is not finite")
-    stop = time_axis[-1]
+    if stop is None:
+        stop = time_axis[-1]
+    elif not time_axis[0] < stop <= time_axis[-1]:
+        raise MeasurementError(f"the window end {stop:g} s lies outside the run")
     if stop - time_axis[0] < 2 * WINDOW:
         raise MeasurementError("the run is shorter than two settling windows")
     means = []
@@ -221,12 +245,23 @@ def figures_of(raw, devices, case):
     stressed = stress.worst(devices, data)
     figures = {"lv": stressed["lv"], "hv": stressed["hv"], "forward": stress.forward(devices, data),
                "vtiq": (float(numpy.max(numpy.real(data["v(vtiq)"]))), "vtiq")}
-    time_axis = numpy.real(data["time"])
-    if case[2] is None:
-        figures["idd"] = settled_current(time_axis, numpy.real(data["i(vdd)"]))
-    if case[1] is None:
-        figures["iddio"] = settled_current(time_axis, numpy.real(data["i(vddio)"]))
+    figures.update(supply_currents(case, numpy.real(data["time"]), numpy.real(data["i(vdd)"]),
+                                   numpy.real(data["i(vddio)"])))
     return figures
+
+
+def supply_currents(case, time_axis, vdd_current, vddio_current):
+    """Settled current of each supply while the other is absent."""
+    found = {}
+    if case[2] is None:
+        found["idd"] = settled_current(time_axis, vdd_current)
+    elif option(case, 6) is not None:
+        if case[2] < option(case, 6):
+            raise MeasurementError(f"{case[0]} reads vdd's current after vddio starts")
+        found["idd"] = settled_current(time_axis, vdd_current, option(case, 6))
+    if case[1] is None:
+        found["iddio"] = settled_current(time_axis, vddio_current)
+    return found
 
 
 def main():

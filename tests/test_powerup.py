@@ -90,3 +90,47 @@ def test_check_start_and_operating_point():
     bench_powerup.check_operating_point("Initial operating point converged\n")
     with pytest.raises(MeasurementError):
         bench_powerup.check_operating_point("Note: Transient op started\n")
+
+
+def test_settled_current_window_before_stop():
+    # 1 uA until 2.5 us, then 8 uA: the window ending at 2.5 us reads 1 uA
+    time, current = current_case(-1e-6, stop=4e-6)
+    current[time > 2.5e-6] = -8e-6
+    assert bench_powerup.settled_current(time, current, 2.5e-6) == pytest.approx(1e-6, rel=1e-3)
+    assert bench_powerup.settled_current(time, current) == pytest.approx(8e-6)
+    with pytest.raises(MeasurementError):
+        bench_powerup.settled_current(time, current, 5e-6)
+    with pytest.raises(MeasurementError):
+        bench_powerup.settled_current(time, current, 0.8e-6)
+
+
+def test_supply_currents_read_before_the_second_supply():
+    time = numpy.linspace(0.0, 6e-6, 6001)
+    vdd_current = numpy.where(time <= 3e-6, -2e-6, -9e-6)
+    vddio_current = numpy.full(time.size, -5e-6)
+    found = bench_powerup.supply_currents(("a", 0.0, 3e-6, False, 6e-6, None, 3e-6),
+                                          time, vdd_current, vddio_current)
+    assert found == {"idd": pytest.approx(2e-6, rel=1e-3)}
+    found = bench_powerup.supply_currents(("b", None, 0.0, True, 6e-6), time, vdd_current,
+                                          vddio_current)
+    assert found == {"iddio": pytest.approx(5e-6)}
+    assert bench_powerup.supply_currents(("c", 3e-6, 0.0, False, 6e-6), time, vdd_current,
+                                         vddio_current) == {}
+    with pytest.raises(MeasurementError):
+        bench_powerup.supply_currents(("d", 0.0, 3e-6, False, 6e-6, None, 4e-6),
+                                      time, vdd_current, vddio_current)
+
+
+def test_stimulus_clock_start():
+    late = bench_powerup.stimulus(("a", 0.0, 3e-6, True, 6.5e-6, 2.5e-6, None))
+    assert "pulse(0 {vdd} 2.5e-06 " in late
+    with pytest.raises(MeasurementError):
+        bench_powerup.stimulus(("b", 3e-6, 0.0, True, 6e-6, 2e-6, None))
+
+
+def test_cases_cover_every_supply_state():
+    cases = bench_powerup.CASES
+    assert sum(1 for case in cases if case[1] is None) == 1
+    assert sum(1 for case in cases if bench_powerup.option(case, 6) is not None) == 1
+    orders = {(case[1] == 0.0, case[2] == 0.0, case[3]) for case in cases if None not in case[1:3]}
+    assert orders == {(True, False, False), (True, False, True), (False, True, False), (False, True, True)}
