@@ -207,6 +207,10 @@ xlb2n  lowd lowb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 +      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ drives xcinj
 xlb2p  lowd lowb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ drives xcinj
+* With vdd absent the hold node's steps reach lowd through xcinj, and
+* lowd stood 0.31 V above vdd before vdd rose. The leak holds it near vss
+* then and costs 1.3 uA at most while lowd is high.
+xldlk  lowd vss vss rhigh w=0.5u l=46u b=7                     $ about 1 Mohm, lowd to vss without vdd
 cw_gl  gatelow vss 3f                                          $ wire estimate
 cw_lb  lowb vss 1f                                             $ wire estimate
 cw_ld  lowd vss 2f                                             $ wire estimate
@@ -259,8 +263,12 @@ xpgg   passg gate bootb vss sg13_hv_nmos w=2u l=1u ng=1
 * drain the bootstrap capacitor through xpass. Its well pgwell follows
 * nwt while vddio is up, since passg follows bootb up to the clamp level in
 * track.
-xpgoff passg ck vdd pgwell sg13_hv_pmos w=8u l=0.4u ng=1
-+      ad=2.72p as=2.72p pd=16.68u ps=16.68u                   $ holds passg at vdd through hold
+* At 8 um, with its well on nwt at 1.6 V and 0.5 V of body bias at
+* ss_cold, it left passg near 0.8 V in hold once nwt had settled. The gate
+* then fell late, boott was recharged to 0.83 V only and vdd led it by
+* 0.3 V.
+xpgoff passg ck vdd pgwell sg13_hv_pmos w=16u l=0.4u ng=2
++      ad=2.72p as=5.44p pd=17.4u ps=34.8u                     $ holds passg at vdd through hold, 2x for the body bias
 * Well switch. On nwt alone, the well sat at 0 V with vddio absent and
 * xpgoff's terminals on vdd and passg forward-biased it by 0.8 V. pgwell
 * takes vdd while nwt is absent and nwt once it is up. A PMOS from nwt
