@@ -32,7 +32,7 @@ xp y a vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 * 0.39 V above vdd while vtiq rose. The leak holds it near vss then and
 * costs its inverter 1.3 uA at most while the output is high.
 .subckt ldo_trim_inv a y vdd vss
-xinv y a vdd vss ldo_inv
+xinv a y vdd vss ldo_inv
 xleak y vss vss rhigh w=0.5u l=46u b=7 $ about 1 Mohm, output to vss without vdd
 cw_y y vss 2f $ wire estimate, leak to the inverter
 .ends ldo_trim_inv
