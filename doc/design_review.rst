@@ -317,14 +317,23 @@ they were before the fix.
        switch's isolated p-well up to 1.27 V, and the switch's junctions
        were forward-biased by up to 0.80 V.
      - High
-     - FIXP2
+     - A 500 kohm rhigh leaker, xwleak, holds the well at vss while vdd is
+       absent and draws at most 2.6 uA from track in the track phase. The
+       well of the bootstrap PMOS pair takes the higher of vdd and boott
+       until the bootstrap capacitor is charged (doc/failures.rst, section
+       1.14).
      - powerup rows powerup_forward_bias at every corner and at ss_cold
        with vddio 3.6 V.
    * - P3
      - With vdd up and vddio absent, xpgoff's p+ terminals on vdd sat up
        to 0.83 V above its well on nwt, and drew up to 9.3 uA from vdd.
      - Medium
-     - FIXP3
+     - xpgoff's well is its own node, pgwell, which a PMOS holds at vdd
+       while nwt is absent and an NMOS with its gate on the select rail
+       passes to nwt once the select rail is up. xpgoff is twice as wide
+       against the body bias. While nwt rises through vdd, the kick of
+       passg still forward-biases xpgoff by up to 0.37 V, which stands in
+       signoff/pending (doc/failures.rst, section 1.15).
      - powerup, in its case of vdd up with vddio at 0.
    * - P4
      - A stuck t8 or a vref beyond the trim range ended the search at an
@@ -342,6 +351,9 @@ they were before the fix.
        3.43 V during a 1 us power-up, and the select rail overshot to
        3.19 V.
      - Low
-     - FIXP5
+     - 4.1 pF of the clamp gate's 7.4 pF go to vddio, so vgc starts at
+       about half of vddio, and the clamp and its replica stay under
+       2.9 V. The select rail still peaks near 3.2 V at ss_cold with vddio
+       3.6 V, within the hv limit (doc/failures.rst, section 1.16).
      - powerup rows powerup_hv_stress at every corner and at ss_cold with
        vddio 3.6 V.

@@ -244,7 +244,13 @@ Bench powerup. As vdd rises, boott and bootb first rise together. Then
 gatelow turns xbdn on, which pulls bootb down and drags boott with it.
 xbup, whose well is boott, conducts only past its threshold, so vdd ends
 0.31 to 0.53 V above boott at tt and up to 0.72 V at ss_cold with vddio
-3.6 V, worst with vddio first (commit 9e2b01d). FIX114
+3.6 V, worst with vddio first (commit 9e2b01d). The well of xbup and xpass is
+now its own node, bootw. While the capacitor is uncharged two PMOS take
+the higher of vdd and boott, and two 55 fF capacitors carry the well
+through their dead zone of one threshold. Once the capacitor holds vdd, a
+third PMOS ties the well to boott, so normal operation sees the body bias
+of before. The worst forward bias of the pair fell to 0.26 V at ss_cold
+with vddio 3.6 V (commit 89614dc).
 
 1.15 Well switch of xpgoff charged through its junction
 -------------------------------------------------------
@@ -257,7 +263,15 @@ which reaches 1.82 V. Four other well switches were tried. Switching with
 lv devices between vdd and vlow left the well floating in normal
 operation with 0.27 to 0.31 V of forward bias. A vddio detector on
 xpgwn's gate switched too early and gave 0.60 V. Without xcpgw, edge kicks
-pulled the well 0.31 V below vlow at tt (commit 60ffc04). FIX115
+pulled the well 0.31 V below vlow at tt (commit 60ffc04). An hv NMOS from
+nwt with its gate on the select rail, which has no junction on nwt,
+replaced the PMOS, and xpgoff was doubled, since with its well at nwt the
+body bias left passg near 0.8 V in hold at ss_cold (commits 89614dc and
+51dc5f8). The NMOS hands the well to nwt before nwt has passed vdd, and
+the kick of passg at the sampling edge then forward-biases xpgoff by
+0.32 V at tt, 0.33 V at ff_hot and 0.37 V at ss_cold with vddio 3.6 V and
+vdd 1.32 V, during vddio's ramp with vdd first. It stands in
+signoff/pending.
 
 1.16 Select rail overshoot at power-up
 --------------------------------------
@@ -266,7 +280,21 @@ Bench powerup. At ss_cold with vddio 3.6 V the select rail rose to 3.19 V
 against its 2.64 V design, because xmsink pulls 4 uA out of vlow before the
 clamp replica delivers its current, and the loop lifts srail. A sink gated
 by vgc did not help, because it conducts from vgc at about 1.1 V on
-(commit 60ffc04). FIX116
+(commit 60ffc04). A sink that followed the replica's own current
+brought the peak to 2.79 V, but the faster select rail lifted the clamp
+to 3.42 V with vddio first and the input at the rail, and let the NMOS
+well switch pull pgwell 0.5 V below vdd. It was not kept. The peak of
+3.21 V stays within the hv limit.
+
+1.17 Trim inverters and lowd above an absent vdd
+------------------------------------------------
+
+Bench powerup. With vdd at 0 and vddio rising, the tap tree's gates
+coupled the LDO's trim complements 0.39 V above vdd at ss_cold, and the
+hold node's steps lifted lowd 0.31 V above vdd through xcinj. A 1 Mohm
+rhigh to vss on each of those outputs holds them near vss while vdd is
+absent. The trim complements then stay 0.10 V above vdd at most
+(commits c90e785 and 51dc5f8).
 
 2 TIQ bank
 ==========
@@ -440,6 +468,16 @@ low while the flag is set, a sink from nbias discharges it and an NMOS
 clamps it to vdd. The worst forward bias while vdd falls in 1 us is then
 0.276 V at ss_cold (scratch runs of both supply orders through stress.py,
 commit f9241e4).
+
+3.9 Stack node of the regulation flag's NOR
+--------------------------------------------
+
+Bench powerup. The node between the NOR's two PMOS floats while both are
+off, and in the power-up with vdd first a falling input kicked it to
+-0.69 V at ff_hot, 1.69 V under the other PMOS's gate, past the lv limit.
+20 fF from the node to vdd hold it, and the worst lv stress at ff_hot fell
+to 1.585 V (bench command on the powerup deck of ff_hot, with the
+capacitor added).
 
 4 Flip-flop row and encoder
 ===========================

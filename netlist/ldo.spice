@@ -45,6 +45,9 @@ xna y  a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=
 xnb y  b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xna
 xpa ya a vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pair, twice ldo_inv's PMOS
 xpb y  b ya  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xpa
+* The stack node floats while both PMOS are off, and at power-up a falling
+* input kicked it to -0.69 V, 1.69 V under the other gate, at ff_hot.
+xcya  ya vdd cap_cmim w=3.6u l=3.6u $ 20 fF, ten times the gate's share of the node
 cw_ya ya vss 1f
 .ends ldo_nor2
 
