@@ -180,9 +180,11 @@ with 50 ps edges, and load every digital output with an sg13g2_inv_1.
 ============================
 
 Every figure of this section was printed by ``signoff``, one bench at one
-corner, on the commit named in the run column. Commit 873bfac is one ``signoff
-run`` of signoff/bamtiq.toml, and commit 8443f3f is ``make model-params`` and
-the logic bench on the model's parameters of that run. Commit cb325c0 is
+corner, on the commit named in the run column. Commits 873bfac and 0c3d070
+are each one ``signoff run`` of signoff/bamtiq.toml on a clean clone, and
+commit 8443f3f is ``make model-params`` and the logic bench on the model's
+parameters of that run. The model's parameters of commit 0c3d070 come from
+``make model-params`` on the blocks of that commit. Commit cb325c0 is
 ``signoff sim`` of ff_meta at the three corners, after its copy of the
 bank's eighth output stage was brought up to the sized bank. The source column
 says whether a figure comes from the extracted bank with the other blocks
@@ -452,44 +454,44 @@ sine just below Nyquist. Its figures are given in the next table.
      - Run
    * - Calibration error after the search
      - at most 0.5
-     - 0.015
-     - 0.089
-     - 0.058
+     - 0.018
+     - 0.081
+     - 0.064
      - LSB
      - model
-     - model, 8443f3f
-   * - Start-up, reset release to ready
+     - model, 0c3d070
+   * - Start-up, vddio passing 3.0 V to ready
      - at most 20
-     - 13.95
-     - 14.10
-     - 13.82
+     - 16.61
+     - 16.92
+     - 16.20
      - us
      - model
-     - model, 8443f3f
+     - model, 0c3d070
    * - Model against transistors, 15 transitions
      - at most 0.25
      - 0.018
-     - 0.027
-     - 0.018
+     - 0.024
+     - 0.017
      - LSB
      - model
-     - model, 8443f3f
+     - model, 0c3d070
    * - SNDR, full scale at 49.78 MHz (stretch)
      - at least 24
-     - 25.01
-     - 21.74
-     - 25.46
+     - 24.99
+     - 22.05
+     - 25.48
      - dB
      - model
-     - model, 8443f3f
+     - model, 0c3d070
    * - Track time constant with the bank
      -
-     - 0.60
-     - 0.65
-     - 0.59
+     - 0.64
+     - 0.75
+     - 0.61
      - ns
      - schematic
-     - model, 8443f3f
+     - model, 0c3d070
 
 4.5 Search logic
 ----------------
@@ -513,31 +515,31 @@ the flow bench times the kit's slow and fast Liberty corners itself.
      - 0
      - checks
      - model
-     - logic, 8443f3f
+     - logic, 0c3d070
    * - Unknown outputs after reset
      - 0
      - 0
      - outputs
      - RTL
-     - logic, 8443f3f
+     - logic, 0c3d070
    * - Router DRC markers
      - 0
      - 0
      - markers
      - routed
-     - flow, 873bfac
+     - flow, 0c3d070
    * - Setup slack at 100 MHz, slow and fast Liberty, 5% derate
      - at least 0
-     - 3.477
+     - 3.499
      - ns
      - routed
-     - flow, 873bfac
+     - flow, 0c3d070
    * - Hold slack, slow and fast Liberty, 5% derate
      - at least 0
      - 0.107
      - ns
      - routed
-     - flow, 873bfac
+     - flow, 0c3d070
 
 4.6 Device stress and junctions
 -------------------------------
@@ -562,52 +564,84 @@ sample. The figures are given in the next table.
      - Run
    * - lv device stress while converting
      - at most 1.65
-     - 1.397
-     - 1.426
-     - 1.575
+     - 1.441
+     - 1.430
+     - 1.564
      - V
      - extracted
-     - whole, 873bfac
+     - whole, 0c3d070
    * - hv device stress while converting
      - at most 3.3
-     - 2.839
-     - 2.781
-     - 3.078
+     - 2.840
+     - 2.782
+     - 3.077
      - V
      - extracted
-     - whole, 873bfac
+     - whole, 0c3d070
    * - Junction forward bias while converting (project row)
      - at most 0.3
-     - 0.196
-     - 0.324
-     - 0.245
+     - 0.195
+     - 0.323
+     - 0.243
      - V
      - extracted
-     - whole, 873bfac
+     - whole, 0c3d070
    * - lv device stress, vin at 0 and vddio
      - at most 1.65
-     - 1.488
-     - 1.435
-     - 1.573
+     - 1.566
+     - 1.425
+     - 1.604
      - V
      - extracted
-     - overrange, 873bfac
+     - overrange, 0c3d070
    * - hv device stress, vin at 0 and vddio
      - at most 3.3
-     - 2.841
-     - 2.750
+     - 2.842
+     - 2.756
      - 3.062
      - V
      - extracted
-     - overrange, 873bfac
+     - overrange, 0c3d070
    * - Junction forward bias, vin at 0 and vddio
      - at most 0.3
-     - 0.208
-     - 0.166
-     - 0.245
+     - 0.204
+     - 0.221
+     - 0.244
      - V
      - extracted
-     - overrange, 873bfac
+     - overrange, 0c3d070
+   * - lv device stress at power-up, both supply orders
+     - at most 1.65
+     - 1.561
+     - 1.292
+     - 1.585
+     - V
+     - extracted
+     - powerup, 0c3d070
+   * - hv device stress at power-up, both supply orders
+     - at most 3.3
+     - 3.061
+     - 2.891
+     - 3.153
+     - V
+     - extracted
+     - powerup, 0c3d070
+   * - Junction forward bias at power-up (project row)
+     - at most 0.3
+     - 0.320
+     - 0.279
+     - 0.330
+     - V
+     - extracted
+     - powerup, 0c3d070
+   * - Rail peak at power-up
+     -
+     - 1.230
+     - 1.220
+     - 1.234
+     - V
+     - extracted
+     - powerup, 0c3d070
 
 At ss, -40 C and vddio 3.6 V, overrange gives 1.502 and 1.550 V on lv
 devices with vdd at 1.08 and 1.32 V, 3.037 V on hv devices and 0.245 V of
@@ -769,16 +803,109 @@ the vdd share. The search logic is not included.
 7 Start-up and calibration
 ==========================
 
+7.1 Regulation flag
+-------------------
+
+vtiq_ok means that the LDO regulates. It is the AND of two conditions. A
+comparator sets the first while a divider of vddio stands above the
+filtered vref, with hysteresis from a switched divider resistor. A replica
+of the pass device's source-gate voltage sets the second while the pass
+device carries no more than regulation ever needs, so it clears in
+dropout and while the loop slews at start-up. Both must hold for about
+1.7 us before vtiq_ok rises, and either one failing clears it at once.
+The hold-off outlasts the rail's overshoot of about 0.24 V after a fast
+vddio ramp. The flag's comparisons run in the vdd domain, so it is low
+whenever vdd or vddio is absent.
+
+The next table gives the flag's trips and the rail while it is high. The
+slow ramp is ldo_ramp, vddio rising from 0 in 200 us and falling at the
+same slope, with 100 mVpp of 100 kHz ripple on it. The fast ramp is
+ldo_startup, vddio rising in 1 us. Both hold the trim at 16 and the
+bank's input at vref (extracted bank, signoff run of commit 0c3d070).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 9 9 9 7 24
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Run
+   * - vddio at which vtiq_ok rises, slow ramp
+     - at most 2.85
+     - 2.645
+     - 2.561
+     - 2.703
+     - V
+     - ldo_ramp
+   * - vddio at which vtiq_ok falls, slow ramp
+     -
+     - 2.389
+     - 2.331
+     - 2.464
+     - V
+     - ldo_ramp
+   * - Edges of vtiq_ok over the slow ramp
+     - at most 2
+     - 2
+     - 2
+     - 2
+     - edges
+     - ldo_ramp
+   * - Rail's worst distance while vtiq_ok is high, slow ramp
+     - at most 1
+     - 0.470
+     - 0.520
+     - 0.483
+     - %
+     - ldo_ramp
+   * - Rail's worst distance while vtiq_ok is high, fast ramp
+     - at most 1
+     - 0.070
+     - 0.109
+     - 0.055
+     - %
+     - ldo_startup
+   * - vtiq_ok after the fast ramp's start
+     -
+     - 2.50
+     - 2.60
+     - 2.25
+     - us
+     - ldo_startup
+
+The replica clears the flag above about 3.3, 2.7 and 3.9 mA of added
+load on the rail at tt, ss_cold and ff_hot and sets it again below about
+2.3, 1.9 and 2.6 mA (DC sweeps of an added load, schematic). The flag
+stays high through 100 mVpp of 100 kHz ripple on vddio at 3.0 V and
+through the search's code steps. The flag draws 1.6 to 4.3 uA from vddio
+and 4 to 12 uA from vdd.
+
+7.2 Search
+----------
+
 The search logic runs on clk. Reset holds trim at 16 and sel_ref at 1, so
 the mux passes vref to the track-and-hold and the bank compares the held
 reference with T8. cal and vtiq_ok pass two-flop synchronisers, and t8 is
 registered once more inside the logic. Once the synchronised vtiq_ok is
-high, the search waits for the rail and then decides the five trim bits
-from the MSB. Each bit is set, the rail settles, and t8 is counted over 8
-samples. The bit is kept when at least 4 of them read 1, since t8 = 1 means
-that vref lies above T8 and the rail must rise. After the LSB the logic
-clears sel_ref and raises ready once the rail has recovered from the
-change of the bank's input.
+high, the search waits 2.56 us and then decides the five trim bits from
+the MSB. Each bit is set, the rail settles, and t8 is counted over 8
+samples. The bit is kept when at least 4 of them read 1, since t8 = 1
+means that vref lies above T8 and the rail must rise.
+
+The search then checks its result. It counts t8 in the same way one code
+below the chosen code c and two codes above it, at most 31. The check
+passes when t8 reads 1 below and 0 above, so the trip lies within the
+bracket. A code of 0 or 31 fails at once. The bracket lies a code away
+from either trip next to c, so the comparator's noise cannot decide it.
+On a pass the logic returns trim to c, clears sel_ref and raises ready
+once the rail has recovered. On a failure it raises cal_fail, leaves
+trim at c and sel_ref at 1 and keeps ready low. cal_fail stays high until
+reset or a later search that passes. A stuck t8, a vref beyond the trim
+range and a rail that never reaches its codes all end in cal_fail.
 
 The phases of one search are given in the next table, in cycles of the
 100 MHz clock.
@@ -800,8 +927,8 @@ The phases of one search are given in the next table, in cycles of the
      - 1
      - 0
    * - Start wait, rail settles at code 16
-     - 512
-     - 5.12
+     - 256
+     - 2.56
      - 16
      - 1
      - 0
@@ -817,39 +944,87 @@ The phases of one search are given in the next table, in cycles of the
      - trial code
      - 1
      - 0
+   * - Check, at c - 1 and at c + 2, 160 cycles and 8 samples each
+     - 336
+     - 3.36
+     - c - 1, c + 2
+     - 1
+     - 0
    * - Recovery after the hand-over
      - 128
      - 1.28
-     - final code
+     - c
      - 0
      - 0
    * - Converting
      -
      -
-     - final code
+     - c
      - 0
      - 1
 
-A search therefore ends about 13.2 us after vtiq_ok rises. In the model
-bench vddio ramps up with reset released at the start of the ramp, and
-ready rises 13.95, 14.10 and 13.82 us after reset release at tt, ss_cold
-and ff_hot (model, make model-params of commit 8443f3f), against the
-specification's 20 us. The search takes 1323 cycles, where the
-architecture counts 1490 (Bamtiq architecture, section 3.5), because the
-MSB's trial code is the reset code and needs no settling wait.
+A search therefore ends about 14.0 us after vtiq_ok rises. In the model
+bench vddio ramps up in 1 us with reset released at the start of the
+ramp, and ready rises 16.61, 16.92 and 16.20 us after vddio
+passes 3.0 V at tt, ss_cold and ff_hot (model, signoff run of commit
+0c3d070), against the specification's 20 us. At ss_cold vddio's final
+value is 3.0 V, reached at the end of the ramp. The start wait is shorter
+than the 5.12 us of earlier versions, since vtiq_ok now rises only after
+its own hold-off with the rail within about 1 mV of its final value.
 
-The input path's clamp bias starts with vddio as well. After a vddio ramp
-of 1 us, a 1.05 V input reaches the clamp's output within 5% after 7.2,
-3.8 and 2.2 us at ss_cold, tt and ff_hot, and after at most 7.3 us at the
-eleven crossings (th_startup, schematic, commits 26d1b1a and 032e4f2), so
-the input passes before ready rises.
+7.3 Supply order and slow ramps
+-------------------------------
 
-A rising edge of cal restarts the search from reset's state, and ready is
-low until it ends. A fall of vtiq_ok, for example when vddio collapses,
-clears ready at once and holds the search until the rail is back. With vdd
-and rst_n up before vddio the logic waits in its first phase, so it never
-reports ready on a dead rail. The logic bench checks these sequences and
-the trim code at both ends of its range (logic.failures 0, section 4.5).
+Either supply may come first. With vdd first, vtiq_ok stays low and the
+logic waits in its first phase until vddio has passed the flag's trip
+and the hold-off has run. With vddio first, the LDO regulates from vddio
+alone, the flag is low while vdd is absent, and the logic starts once
+vdd, rst_n and then vtiq_ok are up. On a slow vddio ramp the flag rises
+only near 2.6 V, with the rail regulated, so the search never runs on a
+rail that follows vddio. The logic bench runs the search against the
+model at each corner's parameters on vddio ramps of 1 us, 200 us and
+2 ms, and each ends with ready high, cal_fail low and the mid-scale
+transition within 0.5 LSB of vref (logic, signoff run of commit 0c3d070).
+
+A fall of vtiq_ok while converting, for example when vddio dips below the
+flag's falling trip, clears ready at once and holds the search until the
+flag is back, after which the search reruns from the start. The logic
+bench dips vddio to 1.5 V for 20 us and checks that the rerun ends within
+the calibration row. A rising edge of cal also restarts the search.
+
+The powerup bench ramps vdd and vddio in 1 us in both orders, 3 us apart,
+with vin at 0 and at vddio, and reads every junction and device of the
+input path, clock buffer, LDO and bank over the run. Its figures are
+given in section 4.6. The currents that each supply draws while the
+other is absent are given in the next table (powerup, settled values,
+signoff run of commit 0c3d070). The vdd current with vddio absent includes
+the clock buffer at 100 MHz, and the vddio current with vdd absent is
+mostly the LDO and the bank, which keep running.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - From vdd, vddio at 0 V, clock running
+     - 54.8
+     - 46.3
+     - 67.5
+     - uA
+   * - From vddio, vdd at 0 V
+     - 630
+     - 326
+     - 1132
+     - uA
+
+The input path's clamp bias starts with vddio. After a vddio ramp of 1 us,
+a 1.05 V input reaches the clamp's output within 5% after 3.84, 2.17 and
+1.30 us at ss_cold, tt and ff_hot (th_startup, schematic, on the input
+path of commit 128c050), so the input passes well before ready rises.
 
 8 Noise
 =======
@@ -980,6 +1155,18 @@ goals, from doc/crossings.rst.
      - at most 6 mV
      - 9.2 mV at ss_cold, 19.2 mV at ff_hot
      - The bank's current swings with the input. conversion is met at every corner.
+   * - powerup_forward_bias (project row)
+     - at most 0.3 V
+     - 0.279 V at ss_cold, 0.330 V at ff_hot
+     - While nwt rises through vdd during vddio's ramp with vdd first, the kick of passg forward-biases xpgoff, whose well switch hands its well to nwt too early.
+   * - powerup_forward_bias_io_high (project row)
+     - at most 0.3 V
+     - 0.371 V at vdd 1.32 V, 0.279 V at vdd 1.08 V
+     - As powerup_forward_bias, at ss_cold with vddio 3.6 V and vdd 1.32 V.
+   * - powerup_lv_stress_io_high (project row)
+     - at most 1.65 V
+     - 1.776 V at vdd 1.32 V, 1.423 V at vdd 1.08 V
+     - xbup at ss_cold with vddio 3.6 V and vdd 1.32 V in the power-up with vddio first. It is met at the sign-off corners.
    * - th_hold_kick (block goal)
      - at most 2.5 mV
      - 0.20 mV at ff_hot, 2.95 mV at ss_cold
@@ -1003,9 +1190,16 @@ The following limitations apply to the figures of this datasheet.
 * The calibration, start-up and spectrum figures come from the model. The
   model agrees with the extracted bank within model.agreement_lsb at the
   chosen trim code.
-* The search takes 1323 cycles, where the architecture counts 1490
-  (Bamtiq architecture, section 3.5), since the MSB's trial code is the
-  reset code and needs no settling wait.
-* The stress rows of whole are read from the hand-over to the sine on, so
-  the power-up transient of the macro is not covered by them. th_startup
-  and ldo_startup cover the clamp bias and the rail at power-up.
+* The search takes 1403 cycles with its check, where the architecture
+  counts 1490 without one (Bamtiq architecture, section 3.5), since the
+  MSB's trial code is the reset code and needs no settling wait, and
+  vtiq_ok's own hold-off allows a start wait of 2.56 us.
+* The stress rows of whole are read from the hand-over to the sine on.
+  The powerup bench covers the power-up of the input path, clock buffer,
+  LDO and bank in both supply orders, without the flip-flop row and
+  encoder.
+* A vddio fall of 1 us with the rail charged is not covered by a bench.
+  Scratch runs showed the rail falling 8 to 19% before vtiq_ok fell, and
+  the pass device's drain junction on vtiq forward-biased by up to 0.74 V
+  while vddio fell below the rail. signoff/pending lists it as
+  vddio_fast_fall.

@@ -296,6 +296,19 @@ rhigh to vss on each of those outputs holds them near vss while vdd is
 absent. The trim complements then stay 0.10 V above vdd at most
 (commits c90e785 and 51dc5f8).
 
+1.18 Bootstrap well behind boott in overrange
+---------------------------------------------
+
+Bench overrange at ss, -40 C, vddio 3.6 V and vdd 1.32 V, in the signoff
+run of commit 0c3d070. With the input at the rail, boott falls from about
+2.5 V to 1.6 V at the start of hold. The bootstrap pair's well, held
+through a 1 um PMOS and 110 fF of capacitors, stayed at 1.85 V while the
+gate was already at 0.07 V, and xbup saw 1.78 V from gate to well, where
+overrange had given 1.55 V with the well on boott. That row had been met
+and failed the run. With the well's PMOS 4, 8 and 16 um wide the same
+deck gave 1.68, 1.64 and 1.60 V. It is now 16 um wide (bench command on
+that corner's deck of the run, commit of this note).
+
 2 TIQ bank
 ==========
 

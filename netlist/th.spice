@@ -237,8 +237,10 @@ xbup   boott gate vdd bootw sg13_lv_pmos w=2u l=0.13u ng=1
 * same body bias as before. While it is uncharged, xbwv and xbwt take the
 * higher of vdd and boott, and the two capacitors carry the well through
 * their dead zone of one threshold.
-xbwc   bootw bootb boott bootw sg13_lv_pmos w=1u l=0.13u ng=1
-+      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to boott once the capacitor is charged
+* At 1 um the well lagged boott's fall into hold by 0.3 V, and xbup saw
+* 1.78 V from gate to well at ss_cold with vddio 3.6 V and vdd 1.32 V.
+xbwc   bootw bootb boott bootw sg13_lv_pmos w=16u l=0.13u ng=2
++      ad=2.72p as=5.44p pd=17.4u ps=34.8u                     $ well to boott once the capacitor is charged, keeps xbup under 1.65 V
 xbwv   bootw boott vdd bootw sg13_lv_pmos w=1u l=0.13u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vdd while boott is below it
 xbwt   bootw vdd boott bootw sg13_lv_pmos w=1u l=0.13u ng=1

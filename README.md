@@ -37,16 +37,18 @@ clk --> clock buffer --> ck, ckb                                                
 
 ## 2 Results
 
-The table below gives every row of the specification at the three
-sign-off corners, tt (typical, 1.20 V, 3.3 V, 27 C), ss_cold (slow, 1.08 V,
-3.0 V, -40 C) and ff_hot (fast, 1.32 V, 3.6 V, 85 C). The figures were
-printed by `signoff run signoff/bamtiq.toml` on commit 873bfac, with 30
-mismatch samples where the row says so, except the model's, which the
-next paragraph names. The source column says whether
-a figure comes from the extracted bank with the other blocks as schematics
-that carry junction areas and estimated wire loads (extracted), from the
-real-number model with parameters from block runs at the same corner
-(model), or from the routed search logic (routed).
+The table below gives every row of the specification and the project rows
+of the rail, start-up and power-up benches at the three sign-off corners,
+tt (typical, 1.20 V, 3.3 V, 27 C), ss_cold (slow, 1.08 V, 3.0 V, -40 C)
+and ff_hot (fast, 1.32 V, 3.6 V, 85 C). The figures were printed by
+`signoff run signoff/bamtiq.toml` on a clean clone of commit 0c3d070,
+with 30 mismatch samples where the row says so. The model's rows use the
+parameters that `make model-params` wrote from the blocks of that commit.
+The source column says whether a figure comes from the extracted bank
+with the other blocks as schematics that carry junction areas and
+estimated wire loads (extracted), from the real-number model with
+parameters from block runs at the same corner (model), or from the routed
+search logic (routed).
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -55,42 +57,47 @@ real-number model with parameters from block runs at the same corner
 | full_scale | at least 0.35 | 0.547 | 0.400 | 0.673 | V | extracted |
 | missing_codes, 30 samples | 0 | 0 | 0 | 0 | codes | extracted |
 | monotonic, 30 samples | 0 | 0 | 0 | 0 | steps | extracted |
-| dnl_mismatch, 30 samples, stretch | at most 0.5 | 0.649 | 0.718 | 0.551 | LSB | extracted |
+| dnl_mismatch, 30 samples, stretch | at most 0.5 | 0.474 | 0.559 | 0.485 | LSB | extracted |
 | conversion_tt | at most 1 | 1 | | | LSB | extracted |
 | conversion | at most 1 | 1 | 1 | 1 | LSB | extracted |
-| power | at most 4 | 2.00 | | | mW | extracted |
+| power | at most 4 | 2.03 | | | mW | extracted |
 | ripple | at most 0.25 | 0.053 | 0.083 | 0.037 | LSB | extracted |
-| ldo_phase_margin, 0 to 1 mA | at least 45 | 82.1 | 73.7 | 77.4 | deg | extracted |
-| ldo_startup | at most 5 | 0.78 | 0.86 | 0.71 | us | extracted |
-| calibration | at most 0.5 | 0.015 | 0.089 | 0.058 | LSB | model |
-| startup | at most 20 | 13.95 | 14.10 | 13.82 | us | model |
-| model_agreement | at most 0.25 | 0.018 | 0.027 | 0.018 | LSB | model |
-| sndr_nyquist, stretch | at least 24 | 25.01 | 21.74 | 25.46 | dB | model |
+| ldo_phase_margin, 0 to 1 mA | at least 45 | 82.0 | 73.6 | 77.4 | deg | extracted |
+| ldo_startup | at most 5 | 0.78 | 0.86 | 0.69 | us | extracted |
+| calibration | at most 0.5 | 0.018 | 0.081 | 0.064 | LSB | model |
+| startup, from vddio passing 3.0 V | at most 20 | 16.61 | 16.92 | 16.20 | us | model |
+| model_agreement | at most 0.25 | 0.018 | 0.024 | 0.017 | LSB | model |
+| sndr_nyquist, stretch | at least 24 | 24.99 | 22.05 | 25.48 | dB | model |
 | search_bench | 0 | 0 | | | checks | model |
 | search_reset | 0 | 0 | | | outputs | RTL |
 | flow_violations | 0 | 0 | | | markers | routed |
-| setup_slack | at least 0 | 3.477 | | | ns | routed |
+| setup_slack | at least 0 | 3.499 | | | ns | routed |
 | hold_slack | at least 0 | 0.107 | | | ns | routed |
-
-The model rows calibration, startup, model_agreement and sndr_nyquist and
-the row search_bench come from `make model-params` of commit 8443f3f and the
-logic bench on its parameters, after the model's rail run was lengthened.
-The same rows in the run of commit 873bfac differ by at most 0.002 LSB and
-0.03 dB.
+| rail_after_ok, 200 us ramp (project) | at most 1 | 0.470 | 0.520 | 0.483 | % | extracted |
+| rail_after_ok_fast, 1 us ramp (project) | at most 1 | 0.070 | 0.109 | 0.055 | % | extracted |
+| ok_rise_vddio (project) | at most 2.85 | 2.645 | 2.561 | 2.703 | V | extracted |
+| ok_edges (project) | at most 2 | 2 | 2 | 2 | edges | extracted |
+| powerup_forward_bias (project) | at most 0.3 | 0.320 | 0.279 | 0.330 | V | extracted |
+| powerup_lv_stress (project) | at most 1.65 | 1.561 | 1.292 | 1.585 | V | extracted |
+| powerup_hv_stress (project) | at most 3.3 | 3.061 | 2.891 | 3.153 | V | extracted |
 
 Rows marked stretch gate nothing. The rows flow_violations, setup_slack
 and hold_slack are given once, since the flow bench times the kit's slow
 and fast Liberty corners itself, and the rows search_bench and
 search_reset run the logic against the model at each corner's parameters
-in one run.
+in one run. The startup row is counted from vddio passing 3.0 V on the
+model bench's 1 us ramp. Counted from reset release at the start of the
+ramp, ready rises 0.9 to 1.0 us later. The power-up rows at ss_cold with
+vddio 3.6 V give 0.279 and 0.371 V of forward bias, 1.423 and 1.776 V of
+lv stress and 3.204 and 3.208 V of hv stress with vdd at 1.08 and 1.32 V.
 
-Every row of the specification is met, except the two stretch rows. Two
-of the project's own rows miss, bank_resolution on comparator 15 and
-whole_forward_bias at ss_cold on a stack node of the encoder, and five
-block goals miss. Each stands in signoff/pending with its best figure.
-The two project rows and both stretch rows stand there with three attempts
-and the analysis that shows them out of reach. doc/datasheet.rst,
-section 11, lists them.
+Every row of the specification is met, except the two stretch rows. The
+project rows that miss are bank_resolution on comparator 15,
+whole_forward_bias at ss_cold on a stack node of the encoder, and the
+power-up rows powerup_forward_bias at tt and ff_hot, and its io_high
+version and powerup_lv_stress_io_high at ss_cold with vddio 3.6 V and vdd
+1.32 V. Five block goals miss. Each stands in signoff/pending with its
+best figure. doc/datasheet.rst, section 11, lists them.
 
 ## 3 Blocks
 
