@@ -307,7 +307,7 @@ gate was already at 0.07 V, and xbup saw 1.78 V from gate to well, where
 overrange had given 1.55 V with the well on boott. That row had been met
 and failed the run. With the well's PMOS 4, 8 and 16 um wide the same
 deck gave 1.68, 1.64 and 1.60 V. It is now 16 um wide (bench command on
-that corner's deck of the run, commit of this note).
+that corner's deck of the run, commit 93d0456).
 
 2 TIQ bank
 ==========
