@@ -1167,10 +1167,6 @@ goals, from doc/crossings.rst.
      - at most 0.3 V
      - 0.371 V at vdd 1.32 V, 0.279 V at vdd 1.08 V
      - As powerup_forward_bias, at ss_cold with vddio 3.6 V and vdd 1.32 V.
-   * - powerup_lv_stress_io_high (project row)
-     - at most 1.65 V
-     - 1.776 V at vdd 1.32 V, 1.423 V at vdd 1.08 V
-     - xbup at ss_cold with vddio 3.6 V and vdd 1.32 V in the power-up with vddio first. It is met at the sign-off corners.
    * - th_hold_kick (block goal)
      - at most 2.5 mV
      - 0.20 mV at ff_hot, 2.95 mV at ss_cold

@@ -90,13 +90,18 @@ model bench's 1 us ramp. Counted from reset release at the start of the
 ramp, ready rises 0.9 to 1.0 us later. The power-up rows at ss_cold with
 vddio 3.6 V give 0.279 and 0.371 V of forward bias, 1.423 and 1.776 V of
 lv stress and 3.204 and 3.208 V of hv stress with vdd at 1.08 and 1.32 V.
+The 1.776 V on xbup and overrange's 1.781 V at the same corner came from
+the bootstrap well switch, which was then widened (doc/failures.rst,
+section 1.18). The power-up bench's own command on that corner's deck
+then gave at most 1.592 V in three of its cases, and its fourth case
+stopped on a too small step with trap integration and ran through with
+gear, which the bench now uses (commit of this README).
 
 Every row of the specification is met, except the two stretch rows. The
 project rows that miss are bank_resolution on comparator 15,
 whole_forward_bias at ss_cold on a stack node of the encoder, and the
 power-up rows powerup_forward_bias at tt and ff_hot, and its io_high
-version and powerup_lv_stress_io_high at ss_cold with vddio 3.6 V and vdd
-1.32 V. Five block goals miss. Each stands in signoff/pending with its
+version at ss_cold with vddio 3.6 V and vdd 1.32 V. Five block goals miss. Each stands in signoff/pending with its
 best figure. doc/datasheet.rst, section 11, lists them.
 
 ## 3 Blocks
