@@ -95,7 +95,7 @@ the bootstrap well switch, which was then widened (doc/failures.rst,
 section 1.18). The power-up bench's own command on that corner's deck
 then gave at most 1.592 V in three of its cases, and its fourth case
 stopped on a too small step with trap integration and ran through with
-gear, which the bench now uses (commit of this README).
+gear, which the bench now uses (commit b173fbb).
 
 Every row of the specification is met, except the two stretch rows. The
 project rows that miss are bank_resolution on comparator 15,
