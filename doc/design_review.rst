@@ -309,8 +309,9 @@ they were before the fix.
        rises, and either failing clears it at once. The model takes its
        trips, band and hold-off from a fast and a slow block run, and the
        search starts 2.56 us after the synchronised flag.
-     - ldo_ramp rows rail_after_ok, ok_rise_vddio and ok_edges at every
-       corner. The logic bench's cases of 1 us, 200 us and 2 ms ramps and
+     - ldo_ramp rows rail_after_ok, ok_rise_vddio and ok_edges and the
+       ldo_startup row rail_after_ok_fast at every corner, the last with
+       the planted fault holdoff_cap_slipped. The logic bench's cases of 1 us, 200 us and 2 ms ramps and
        of a vddio dip, in search_bench. startup and calibration.
    * - P2
      - With vddio up before vdd, the isolbox ring on vddio coupled the
