@@ -37,11 +37,7 @@ SETTLE_FLOOR = 0.05e-6
 # isolated well among them, at up to -1.1 V within the current tolerance,
 # and uic started the kit's MOS models from inconsistent charges that
 # kicked nodes to -1.7 V.
-# With trap integration the case with vddio first and vin at 0 stopped on a
-# too small step at the isolated well's diode at ss, -40 C, vddio 3.6 V and
-# vdd 1.32 V once the bootstrap well switch was widened, and ran through
-# with gear.
-OPTIONS = ".option method=gear reltol=1e-3 itl1=500 itl2=200"
+OPTIONS = ".option method=trap reltol=1e-3 itl1=500 itl2=200"
 START_LIMIT = 0.01
 
 # The clock runs only where a case needs it. The first case starts it as

@@ -646,12 +646,12 @@ sample. The figures are given in the next table.
 At ss, -40 C and vddio 3.6 V, overrange gives 1.491 V on lv devices with
 vdd at 1.08 V, 3.037 V on hv devices and 0.242 V of forward bias (signoff
 run of commit 0c3d070). With vdd at 1.32 V the same run gave 1.781 V on
-xbup, whose well lagged boott (doc/failures.rst, section 1.18). With the
-well's switch widened, the bench's command on that corner's deck gives
-1.605 V (commit 93d0456). The forward bias of whole at ss_cold, 0.323 V,
+xbup, whose well lagged boott (doc/failures.rst, section 1.18). Without
+the well's capacitor to vdd, the bench's command on that corner's deck
+gives 1.542 V. The forward bias of whole at ss_cold, 0.323 V,
 is on a stack node of the encoder and misses the project's 0.3 V row
-(section 11). The figures of section 4.6 were printed before the switch
-was widened.
+(section 11). The figures of section 4.6 were printed before that
+capacitor was removed.
 
 5 Mid-scale transition before and after trim
 =============================================

@@ -306,8 +306,14 @@ through a 1 um PMOS and 110 fF of capacitors, stayed at 1.85 V while the
 gate was already at 0.07 V, and xbup saw 1.78 V from gate to well, where
 overrange had given 1.55 V with the well on boott. That row had been met
 and failed the run. With the well's PMOS 4, 8 and 16 um wide the same
-deck gave 1.68, 1.64 and 1.60 V. It is now 16 um wide (bench command on
-that corner's deck of the run, commit 93d0456).
+deck gave 1.68, 1.64 and 1.60 V, but at 16 um the operating point of
+overrange failed at ss_cold, and the model's track-and-hold run stopped
+on a too small step there (signoff run of commit b173fbb), and at 8 um the
+operating point still failed at ss_cold with vddio 3.6 V and vdd 1.08 V.
+The PMOS stays 1 um wide, and the 55 fF from the well to vdd, which held
+it back, was removed. The same deck then gives 1.542 V, and the power-up bench's deck of
+that corner gives 1.539 V of lv stress and 0.401 V of forward bias on
+xbup (bench commands on those decks, with the change of this note).
 
 2 TIQ bank
 ==========

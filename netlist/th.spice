@@ -235,18 +235,18 @@ xbup   boott gate vdd bootw sg13_lv_pmos w=2u l=0.13u ng=1
 * uncharged capacitor's top plate with it. Once the capacitor holds vdd,
 * xbwc ties the well to boott in both phases, so normal operation sees the
 * same body bias as before. While it is uncharged, xbwv and xbwt take the
-* higher of vdd and boott, and the two capacitors carry the well through
+* higher of vdd and boott, and the capacitor carries the well through
 * their dead zone of one threshold.
-* At 1 um the well lagged boott's fall into hold by 0.3 V, and xbup saw
-* 1.78 V from gate to well at ss_cold with vddio 3.6 V and vdd 1.32 V.
-xbwc   bootw bootb boott bootw sg13_lv_pmos w=16u l=0.13u ng=2
-+      ad=2.72p as=5.44p pd=17.4u ps=34.8u                     $ well to boott once the capacitor is charged, keeps xbup under 1.65 V
+xbwc   bootw bootb boott bootw sg13_lv_pmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to boott once the capacitor is charged
 xbwv   bootw boott vdd bootw sg13_lv_pmos w=1u l=0.13u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vdd while boott is below it
 xbwt   bootw vdd boott bootw sg13_lv_pmos w=1u l=0.13u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to boott while it is above vdd
-xcbwv  bootw vdd cap_cmim w=6u l=6u                            $ 55 fF, well follows a vdd ramp
-xcbwt  bootw boott cap_cmim w=6u l=6u                          $ 55 fF, well follows the boost
+* A second 55 fF to vdd held the well 0.3 V above boott as boott fell into
+* hold, and xbup saw 1.78 V from gate to well at ss_cold with vddio 3.6 V
+* and vdd 1.32 V. Widening xbwc instead broke the operating point there.
+xcbwt  bootw boott cap_cmim w=6u l=6u                          $ 55 fF, well follows the boost and its fall
 cw_bw  bootw vss 3f                                            $ wire estimate
 
 * boost path in track

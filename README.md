@@ -91,11 +91,12 @@ ramp, ready rises 0.9 to 1.0 us later. The power-up rows at ss_cold with
 vddio 3.6 V give 0.279 and 0.371 V of forward bias, 1.423 and 1.776 V of
 lv stress and 3.204 and 3.208 V of hv stress with vdd at 1.08 and 1.32 V.
 The 1.776 V on xbup and overrange's 1.781 V at the same corner came from
-the bootstrap well switch, which was then widened (doc/failures.rst,
-section 1.18). The power-up bench's own command on that corner's deck
-then gave at most 1.592 V in three of its cases, and its fourth case
-stopped on a too small step with trap integration and ran through with
-gear, which the bench now uses (commit b173fbb).
+the bootstrap well's capacitor to vdd, which was then removed
+(doc/failures.rst, section 1.18). overrange's command on that corner's
+deck then gave 1.542 V, and the power-up bench's
+command gave 1.539 V of lv stress and 0.401 V of forward bias, now on
+xbup. Those two commands are the only runs after that change, which the
+sign-off run on a clean clone did not cover.
 
 Every row of the specification is met, except the two stretch rows. The
 project rows that miss are bank_resolution on comparator 15,
