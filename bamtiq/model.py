@@ -193,6 +193,23 @@ def trim_pwl(changes, vdd):
     return "\n".join(lines)
 
 
+def reference_and_input():
+    """vref and the bank's input at vref, each through the source resistance."""
+    return f"""vref_source vref_source 0 {{vref}}
+rref vref_source vref {search.SOURCE_OHMS}
+vin_source vin_source 0 {{vref}}
+rin vin_source in {search.SOURCE_OHMS}"""
+
+
+def ldo_and_bank():
+    """The LDO loaded by the bank and the logic's input, with the rail saves."""
+    return f"""xldo vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo
+xbank in {outputs()} vtiq 0 tiq_bank
+cok vtiq_ok 0 5f
+.option method=gear
+.save v(vtiq) v(vddio) v(vtiq_ok) v({CONDITION})"""
+
+
 def rail_deck(header, netlist, vdd, stop):
     changes, _, _ = code_schedule()
     ramp = f"pwl(0 0 {RAMP_START:g} 0 {RAMP_START + RAMP:g} {{vddio}})"
@@ -201,16 +218,9 @@ def rail_deck(header, netlist, vdd, stop):
 {netlist}
 vdd vdd 0 {{vdd}}
 vddio vddio 0 {ramp}
-vref_source vref_source 0 {{vref}}
-rref vref_source vref {search.SOURCE_OHMS}
-vin_source vin_source 0 {{vref}}
-rin vin_source in {search.SOURCE_OHMS}
+{reference_and_input()}
 {trim_pwl(changes, vdd)}
-xldo vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo
-xbank in {outputs()} vtiq 0 tiq_bank
-cok vtiq_ok 0 5f
-.option method=gear
-.save v(vtiq) v(vddio) v(vtiq_ok) v({CONDITION})
+{ldo_and_bank()}
 .tran 5n {stop:g} 0 10n
 .end
 """
@@ -234,16 +244,9 @@ def slow_deck(header, netlist, vddio):
 {netlist}
 vdd vdd 0 {{vdd}}
 vddio vddio 0 pwl({ramp})
-vref_source vref_source 0 {{vref}}
-rref vref_source vref {search.SOURCE_OHMS}
-vin_source vin_source 0 {{vref}}
-rin vin_source in {search.SOURCE_OHMS}
+{reference_and_input()}
 {search.trim_sources(START_CODE)}
-xldo vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio 0 ldo
-xbank in {outputs()} vtiq 0 tiq_bank
-cok vtiq_ok 0 5f
-.option method=gear
-.save v(vtiq) v(vddio) v(vtiq_ok) v({CONDITION})
+{ldo_and_bank()}
 .tran 20n {stop:g} 0 50n
 .end
 """

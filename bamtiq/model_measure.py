@@ -150,41 +150,6 @@ def model_rail(time, supply, goal, dropout, startup_tau, rail_tau, ok_level, sta
     return out
 
 
-def startup_fit(time, supply, rail, goal, rail_tau, ok_level, dropouts, taus):
-    """dropout_v and startup_tau (s) that best give the rail up to ok_level.
-
-    A grid search over dropouts and taus, with least squares over the start-up
-    from the first rise of the supply to the rail reaching ok_level, where the
-    model's start-up rule holds. The best point must not lie on the grid's edge.
-    """
-    time = _vector(time, "time")
-    supply = _vector(supply, "supply")
-    rail = _vector(rail, "rail")
-    if not time.shape == supply.shape == rail.shape:
-        raise MeasurementError("time, supply and rail differ in length")
-    rising = numpy.nonzero(supply > 0.01 * numpy.max(supply))[0]
-    reached = numpy.nonzero(rail >= ok_level)[0]
-    if rising.size == 0 or reached.size == 0:
-        raise MeasurementError("the supply does not rise or the rail does not reach ok_level")
-    first, last = max(rising[0] - 1, 0), reached[0]
-    if last - first < 10:
-        raise MeasurementError("fewer than ten points of start-up below ok_level")
-    # uniform grid for the recurrence
-    grid = numpy.linspace(time[first], time[last], 400)
-    supply_grid = numpy.interp(grid, time, supply)
-    rail_grid = numpy.interp(grid, time, rail)
-    dropouts = _vector(dropouts, "dropouts")
-    taus = _vector(taus, "taus")
-    drop, tau = numpy.meshgrid(dropouts, taus, indexing="ij")
-    start_rail = rail_grid[0]
-    model = model_rail(grid, supply_grid, goal, drop, tau, rail_tau, ok_level, start_rail)
-    error = numpy.sqrt(numpy.mean((model - rail_grid[:, None, None]) ** 2, axis=0))
-    i, j = numpy.unravel_index(numpy.argmin(error), error.shape)
-    if i in (0, dropouts.size - 1) or j in (0, taus.size - 1):
-        raise MeasurementError("the best start-up fit lies on the edge of the grid")
-    return float(dropouts[i]), float(taus[j]), float(error[i, j])
-
-
 def level_at_edge(time, logic, rail, threshold):
     """Rail at the first rising crossing of a logic output through threshold."""
     time = _vector(time, "time")
@@ -216,10 +181,11 @@ def dropout_fit(supply, rail, goal, low_share=0.5, margin=0.02):
     return float(numpy.median(gap)), float(numpy.ptp(gap))
 
 
-def startup_tau_fit(time, supply, rail, goal, rail_tau, ok_level, dropout, taus):
-    """startup_tau (s) that best gives the rail up to ok_level, at a known dropout.
+def startup_window(time, supply, rail, ok_level, points=400):
+    """Uniform time grid over the start-up, with supply and rail on it.
 
-    As startup_fit, with dropout_v fixed by the slow ramp.
+    From the first rise of the supply to the rail reaching ok_level, where
+    the model's start-up rule holds.
     """
     time = _vector(time, "time")
     supply = _vector(supply, "supply")
@@ -233,9 +199,17 @@ def startup_tau_fit(time, supply, rail, goal, rail_tau, ok_level, dropout, taus)
     first, last = max(rising[0] - 1, 0), reached[0]
     if last - first < 10:
         raise MeasurementError("fewer than ten points of start-up below ok_level")
-    grid = numpy.linspace(time[first], time[last], 400)
-    supply_grid = numpy.interp(grid, time, supply)
-    rail_grid = numpy.interp(grid, time, rail)
+    grid = numpy.linspace(time[first], time[last], points)
+    return grid, numpy.interp(grid, time, supply), numpy.interp(grid, time, rail)
+
+
+def startup_tau_fit(time, supply, rail, goal, rail_tau, ok_level, dropout, taus):
+    """startup_tau (s) that best gives the rail up to ok_level, at a known dropout.
+
+    A search over taus, with least squares over the start-up window. The
+    best point must not lie on the grid's edge.
+    """
+    grid, supply_grid, rail_grid = startup_window(time, supply, rail, ok_level)
     taus = _vector(taus, "taus")
     model = model_rail(grid, supply_grid, goal, dropout, taus, rail_tau, ok_level, rail_grid[0])
     error = numpy.sqrt(numpy.mean((model - rail_grid[:, None]) ** 2, axis=0))

@@ -107,30 +107,6 @@ def ramp_case(dropout, tau):
     return time, supply, rail
 
 
-def test_startup_fit_recovers_model_parameters():
-    time, supply, rail = ramp_case(0.8, 200e-9)
-    dropouts = numpy.arange(0.1, 2.0, 0.01)
-    taus = numpy.geomspace(10e-9, 2e-6, 121)
-    dropout, tau, error = fit.startup_fit(time, supply, rail, 1.2, 150e-9, 0.9, dropouts, taus)
-    assert dropout == pytest.approx(0.8, abs=0.02)
-    assert tau == pytest.approx(200e-9, rel=0.06)
-    assert error < 5e-3
-
-
-def test_startup_fit_on_grid_edge_fails():
-    time, supply, rail = ramp_case(0.8, 200e-9)
-    with pytest.raises(MeasurementError):
-        fit.startup_fit(time, supply, rail, 1.2, 150e-9, 0.9, numpy.arange(0.1, 0.5, 0.01),
-                        numpy.geomspace(10e-9, 2e-6, 61))
-
-
-def test_startup_fit_rail_that_never_rises_fails():
-    time, supply, _ = ramp_case(0.8, 200e-9)
-    with pytest.raises(MeasurementError):
-        fit.startup_fit(time, supply, numpy.zeros_like(time), 1.2, 150e-9, 0.9,
-                        numpy.arange(0.1, 2.0, 0.1), numpy.geomspace(10e-9, 2e-6, 11))
-
-
 def test_level_at_edge():
     time = numpy.linspace(0, 1e-6, 1001)
     rail = 1.2 * time / 1e-6
@@ -305,6 +281,13 @@ def test_startup_tau_fit_at_known_dropout():
                                      numpy.geomspace(10e-9, 2e-6, 121))
     assert tau == pytest.approx(200e-9, rel=0.06)
     assert error < 5e-3
+
+
+def test_startup_tau_fit_rail_that_never_rises_fails():
+    time, supply, _ = ramp_case(0.8, 200e-9)
+    with pytest.raises(MeasurementError):
+        fit.startup_tau_fit(time, supply, numpy.zeros_like(time), 1.2, 150e-9, 0.9, 0.8,
+                            numpy.geomspace(10e-9, 2e-6, 11))
 
 
 def test_startup_tau_fit_on_grid_edge_fails():
