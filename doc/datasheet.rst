@@ -883,10 +883,12 @@ bank's input at vref (extracted bank, signoff run of commit 0c3d070).
 
 The replica clears the flag above about 3.3, 2.7 and 3.9 mA of added
 load on the rail at tt, ss_cold and ff_hot and sets it again below about
-2.3, 1.9 and 2.6 mA (DC sweeps of an added load, schematic). The flag
+2.3, 1.9 and 2.6 mA (DC sweeps of an added load on the LDO of commit
+c6569b3, schematic, scratch decks that are not benches of the project). The flag
 stays high through 100 mVpp of 100 kHz ripple on vddio at 3.0 V and
-through the search's code steps. The flag draws 1.6 to 4.3 uA from vddio
-and 4 to 12 uA from vdd.
+through the search's code steps (ldo_ramp and the model's rail run). The
+flag draws 1.6 to 4.3 uA from vddio and 4 to 12 uA from vdd (operating
+points of the same scratch decks, schematic).
 
 7.2 Search
 ----------

@@ -311,9 +311,11 @@ overrange failed at ss_cold, and the model's track-and-hold run stopped
 on a too small step there (signoff run of commit b173fbb), and at 8 um the
 operating point still failed at ss_cold with vddio 3.6 V and vdd 1.08 V.
 The PMOS stays 1 um wide, and the 55 fF from the well to vdd, which held
-it back, was removed. The same deck then gives 1.542 V, and the power-up bench's deck of
-that corner gives 1.539 V of lv stress and 0.401 V of forward bias on
-xbup (bench commands on those decks, with the change of this note).
+it back, was removed. The same deck then gives 1.542 V, and the power-up
+bench's deck of that corner gives 1.539 V of lv stress and 0.401 V of
+forward bias on xbup (bench commands on those decks, extracted bank,
+commit 0991105). signoff sim of overrange at ss_cold on commit 0991105
+then met every row, with 1.492 and 1.542 V at vddio 3.6 V.
 
 2 TIQ bank
 ==========
@@ -495,8 +497,8 @@ Bench powerup. The node between the NOR's two PMOS floats while both are
 off, and in the power-up with vdd first a falling input kicked it to
 -0.69 V at ff_hot, 1.69 V under the other PMOS's gate, past the lv limit.
 20 fF from the node to vdd hold it, and the worst lv stress at ff_hot fell
-to 1.585 V (bench command on the powerup deck of ff_hot, with the
-capacitor added).
+to 1.585 V (bench command on the powerup deck of ff_hot of commit
+32c4b3d, extracted bank, with the capacitor added).
 
 4 Flip-flop row and encoder
 ===========================
