@@ -49,6 +49,11 @@ def at(t, wave, instants):
 # clock buffer and bank on a rail source are solved first, as overrange
 # does, and their nodes seed the whole macro.
 SEED_OPTIONS = ".option method=gear reltol=1e-3 itl1=500 itl2=200 rshunt={shunt:g}"
+# sel_ref is high in the seed, so the select rail and its latch start in
+# that state. On commit 5c3bf52 the input path's own operating point at
+# ss_cold settled with the select rail at 1.68 V and the select low.
+SELECT_SEEDS = (".nodeset v(xdut.xinput.srail)=2.64 v(xdut.xinput.lsout1)=0 "
+                "v(xdut.xinput.lsout2)=2.64 v(xdut.xinput.selh)=2.64 v(xdut.xinput.selhb)=0")
 SEED_SHUNTS = (1e8, 1e9)
 RAIL_LINE = "xrail vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio vss ldo"
 SELECT_SHARE = 0.8
@@ -178,7 +183,8 @@ def main(argv=None):
     started = time.monotonic()
     seed_analysis = ".control\nop\nwrnodev input_op.ic\n.endc"
     spice.run(transient_deck(header, netlist, input_path_top(top, float(sweep["rail"].mean())), code,
-                             mid, amplitude, seed_analysis, SEED_OPTIONS.format(shunt=SEED_SHUNTS[0])),
+                             mid, amplitude, seed_analysis,
+                             f"{SELECT_SEEDS}\n{SEED_OPTIONS.format(shunt=SEED_SHUNTS[0])}"),
               folder, "input_op", timeout=900)
     try:
         input_seeds = nodesets((folder / "input_op.ic").read_text())

@@ -317,6 +317,18 @@ forward bias on xbup (bench commands on those decks, extracted bank,
 commit 0991105). signoff sim of overrange at ss_cold on commit 0991105
 then met every row, with 1.492 and 1.542 V at vddio 3.6 V.
 
+1.19 Select rail in its second state in whole's seed
+----------------------------------------------------
+
+Bench whole at ss_cold, in the signoff run of commit 5c3bf52. The input
+path's own operating point, which seeds the macro's since 1.8, settled
+with the select rail at 1.68 V, vlow at 0.78 V and the select low under
+sel_ref high, and the bench stopped on its select check. The th.spice
+nodeset of the select rail did not reach the instance's nodes. The seed
+now starts the select rail, the level shifter and the select at their
+states under sel_ref high, and the same deck then settles with the select
+rail at 2.68 V and the select on it (commit of the fix, in the README).
+
 2 TIQ bank
 ==========
 
