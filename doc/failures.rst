@@ -327,7 +327,7 @@ sel_ref high, and the bench stopped on its select check. The th.spice
 nodeset of the select rail did not reach the instance's nodes. The seed
 now starts the select rail, the level shifter and the select at their
 states under sel_ref high, and the same deck then settles with the select
-rail at 2.68 V and the select on it (commit of the fix, in the README).
+rail at 2.68 V and the select on it (commit 84a483e).
 
 2 TIQ bank
 ==========
