@@ -44,9 +44,11 @@ START_LIMIT = 0.01
 # vdd settles and holds the state of vddio off until vddio starts. The
 # second repeats the first until vddio starts, so its clock starts CLOCK_LEAD
 # before vddio, long enough for the bootstrap to reach its cycle. Steps are
-# at most MAX_STEP where no clock edge sets them.
+# at most MAX_STEP where no clock edge sets them. At 10 ns one step of the
+# vdd ramp at ss_cold put the isolated well at -1.05 V for 40 ns, where a
+# run at 1 ns steps kept it within 0.03 V of vss.
 CLOCK_LEAD = 0.5e-6
-MAX_STEP = 10e-9
+MAX_STEP = 2e-9
 
 # name, vdd start, vddio start (None: held at 0 V), vin ramps with vddio,
 # stop, clock start (None: once vdd is up), end of the window of vdd's
@@ -230,7 +232,7 @@ def worst_case(results, key):
 
 def run_case(header, netlist, folder, case, saves):
     name = case[0]
-    raw, log = spice.run(deck(header, netlist, case, saves), folder / name, name, timeout=900)
+    raw, log = spice.run(deck(header, netlist, case, saves), folder / name, name)
     check_operating_point(log)
     return raw
 

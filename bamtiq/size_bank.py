@@ -455,10 +455,11 @@ def candidate(length, bits):
         try:
             bank, _ = size(length, bits, folder, report)
             results = check(bank, folder, report)
-            sigma = float(sigma_vm(bank, corners.corner_table()["tt"], RAIL_CENTRE, folder).max())
+            spreads = sigma_vm(bank, corners.corner_table()["tt"], RAIL_CENTRE, folder)
         except (measure.MeasurementError, spice.SimulationError) as failure:
             report.append(f"L {length:.2f} um: sizing failed, {failure}")
-            return (True, True, math.inf, math.inf), length, None, report
+            return (True, True, math.inf, math.inf), length, None, report, None
+    sigma = float(spreads.max())
     ratio = results["ss_cold"]["full_scale"] / results["tt"]["full_scale"]
     worst = max(max(r["dnl"], r["inl"]) for r in results.values())
     slowest = float(results["ss_cold"]["resolution"].max())
@@ -467,7 +468,7 @@ def candidate(length, bits):
                   f"({MISMATCH_COPIES} copies), resolution at ss_cold {1e9 * slowest:.2f} ns")
     key = (worst > 0.3 or results["ss_cold"]["full_scale"] < 0.38, sigma > 3e-3,
            round(slowest * 1e10), abs(1 - ratio))
-    return key, length, bank, report
+    return key, length, bank, report, (results, spreads)
 
 
 def main(argv=None):
@@ -482,19 +483,19 @@ def main(argv=None):
     lengths = LENGTHS_UM if arguments.sweep else [arguments.length]
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         candidates = list(pool.map(candidate, lengths, [arguments.bits] * len(lengths)))
-    report = [line for *_, lines in candidates for line in lines]
+    report = [line for *_, lines, _ in candidates for line in lines]
     # ranked by linearity and range, mismatch, resolution at ss_cold, then range ratio
     candidates.sort(key=lambda item: item[0])
-    _, length, bank, _ = candidates[0]
+    _, length, bank, _, checked = candidates[0]
     if bank is None:
         print("\n".join(report))
         raise SystemExit("no length could be sized")
     report.append(f"chosen L {length:.2f} um")
     report.append("final bank:")
+    # The candidate's own corner check and mismatch runs stand for the final bank.
+    results, sigma = checked
     with tempfile.TemporaryDirectory(prefix="size_bank_") as folder:
-        results = check(bank, folder, report)
         skewed(bank, folder, report)
-        sigma = sigma_vm(bank, corners.corner_table()["tt"], RAIL_CENTRE, folder)
     for c, spread, taken in zip(bank.comparators, sigma, results["ss_cold"]["resolution"]):
         report.append(f"  comparator {c.index:2d}: wn {c.wn:.2f} wp {c.wp:.2f} um (ratio {c.ratio:.3f}), "
                       f"second stage wn {c.wn2:.2f} wp {c.wp2:.2f} um, sigma(Vm) {1e3 * spread:.2f} mV, "

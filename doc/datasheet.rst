@@ -1161,14 +1161,6 @@ goals, from doc/crossings.rst.
      - at most 6 mV
      - 9.2 mV at ss_cold, 19.2 mV at ff_hot
      - The bank's current swings with the input. conversion is met at every corner.
-   * - powerup_forward_bias (project row)
-     - at most 0.3 V
-     - 0.279 V at ss_cold, 0.330 V at ff_hot
-     - While nwt rises through vdd during vddio's ramp with vdd first, the kick of passg forward-biases xpgoff, whose well switch hands its well to nwt too early.
-   * - powerup_forward_bias_io_high (project row)
-     - at most 0.3 V
-     - 0.371 V at vdd 1.32 V, 0.279 V at vdd 1.08 V
-     - As powerup_forward_bias, at ss_cold with vddio 3.6 V and vdd 1.32 V.
    * - th_hold_kick (block goal)
      - at most 2.5 mV
      - 0.20 mV at ff_hot, 2.95 mV at ss_cold

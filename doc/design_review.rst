@@ -329,12 +329,11 @@ they were before the fix.
      - With vdd up and vddio absent, xpgoff's p+ terminals on vdd sat up
        to 0.83 V above its well on nwt, and drew up to 9.3 uA from vdd.
      - Medium
-     - xpgoff's well is its own node, pgwell, which a PMOS holds at vdd
-       while nwt is absent and an NMOS with its gate on the select rail
-       passes to nwt once the select rail is up. xpgoff is twice as wide
-       against the body bias. While nwt rises through vdd, the kick of
-       passg still forward-biases xpgoff by up to 0.37 V, which stands in
-       signoff/pending (doc/failures.rst, section 1.15).
+     - xpgoff's well is bootw, the bootstrap pair's well, which stands at
+       the higher of vdd and boott and never below vdd once vdd is up. A
+       1 Mohm rhigh carries bootw up a vdd ramp, and another holds the
+       switch gate on the bottom plate while vdd is absent
+       (doc/failures.rst, sections 1.15, 1.20 and 1.21).
      - powerup, in its case of vdd up with vddio at 0.
    * - P4
      - A stuck t8 or a vref beyond the trim range ended the search at an

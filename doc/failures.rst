@@ -270,8 +270,14 @@ body bias left passg near 0.8 V in hold at ss_cold (commits 89614dc and
 51dc5f8). The NMOS hands the well to nwt before nwt has passed vdd, and
 the kick of passg at the sampling edge then forward-biases xpgoff by
 0.32 V at tt, 0.33 V at ff_hot and 0.37 V at ss_cold with vddio 3.6 V and
-vdd 1.32 V, during vddio's ramp with vdd first. It stands in
-signoff/pending.
+vdd 1.32 V, during vddio's ramp with vdd first (signoff run of commit
+5c3bf52). xpgoff's well is now bootw, the well of the bootstrap pair,
+which stands at the higher of vdd and boott. It is above passg in both
+phases and sits on vdd through hold, so xpgoff works without body bias
+there. pgwell and its switches are gone. In scratch runs of the power-up
+cases on the signoff decks of tt and ss_cold, the worst at tt fell to
+0.27 V on xbup, and ss_cold stayed at 0.375 V on xbup for the reason of
+section 1.20. xpgoff keeps its 16 um.
 
 1.16 Select rail overshoot at power-up
 --------------------------------------
@@ -328,6 +334,43 @@ nodeset of the select rail did not reach the instance's nodes. The seed
 now starts the select rail, the level shifter and the select at their
 states under sel_ref high, and the same deck then settles with the select
 rail at 2.68 V and the select on it (commit 84a483e).
+
+1.20 Bootstrap well behind a vdd ramp
+------------------------------------
+
+Bench powerup at ss_cold, in every case with a vdd ramp. Below an lv
+threshold no device of bootw conducts, and its 55 fF to boott, which the
+uncharged bootstrap capacitor holds near vss, held the well back. Half way
+up vdd's 1 us ramp vdd led the well by 0.375 V, also with vddio at 3.6 V.
+Until section 1.18 a 55 fF capacitor to vdd had balanced it, with 0.279 V
+at ss_cold (commit 32c4b3d). A 1 Mohm rhigh from the well to vdd, xbwr,
+now carries the well up the ramp. In track it draws boott less vdd,
+about the input level, over 1 Mohm, at most about 1.3 uA, which lowers
+the boosted gate by at most about 6 mV by the end of track. In scratch
+runs of the five cases on the ss_cold deck the worst fell to 0.27 V.
+
+1.21 Switch gate afloat while vdd is absent
+-------------------------------------------
+
+Bench powerup at ss_cold with vddio 3.6 V and vdd 1.08 V, vddio first
+with the input at the rail. Once xbwr held the bootstrap well at the
+absent vdd, the switch gate, which nothing drives then, was coupled up by
+the clamp's output as vddio rose and stood 0.27 V above the well on
+xpass. A 1 Mohm rhigh from the gate to the bottom plate, xgrb, holds it
+there while vdd is absent. In track it draws vdd over 1 Mohm from the top
+plate to the bottom plate, the same at every input level. The same case
+then gave 0.25 V, on xbup, and the case of vdd at 0 gave 0.22 V on the
+mux PMOS (scratch runs on that corner's deck).
+
+1.22 Power-up bench misled by a long step
+-----------------------------------------
+
+Bench powerup at ss_cold with vddio 3.6 V and vdd 1.08 V, vddio first
+with the input at 0. With steps of up to 10 ns where no clock edge sets
+them, one step of vdd's ramp put the isolated well at -1.05 V for 40 ns,
+which read as 1.05 V of forward bias on xwd. The same deck at steps of
+1 ns kept the well within 0.03 V of vss. The bench's longest step is now
+2 ns.
 
 2 TIQ bank
 ==========

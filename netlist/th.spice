@@ -247,6 +247,11 @@ xbwt   bootw vdd boott bootw sg13_lv_pmos w=1u l=0.13u ng=1
 * hold, and xbup saw 1.78 V from gate to well at ss_cold with vddio 3.6 V
 * and vdd 1.32 V. Widening xbwc instead broke the operating point there.
 xcbwt  bootw boott cap_cmim w=6u l=6u                          $ 55 fF, well follows the boost and its fall
+* Below an lv threshold no device of the well conducts, and at ss_cold a
+* 1 us vdd ramp led the well by 0.37 V while the capacitor to boott held
+* it back. The resistor carries the well up the ramp and costs about
+* 1 uA from boott in track.
+xbwr   bootw vdd vss rhigh w=0.5u l=46u b=7                    $ about 1 Mohm, well follows a vdd ramp
 cw_bw  bootw vss 3f                                            $ wire estimate
 
 * boost path in track
@@ -262,31 +267,11 @@ xpgg   passg gate bootb vss sg13_hv_nmos w=2u l=1u ng=1
 * passg with the input at the rail. At 1 by 1 um it still saw 1.69 V at
 * tt and ff_hot with vddio at 3.6 V.
 * Lifts passg at the sampling edge so that the gate pull-down does not
-* drain the bootstrap capacitor through xpass. Its well pgwell follows
-* nwt while vddio is up, since passg follows bootb up to the clamp level in
-* track.
-* At 8 um, with its well on nwt at 1.6 V and 0.5 V of body bias at
-* ss_cold, it left passg near 0.8 V in hold once nwt had settled. The gate
-* then fell late, boott was recharged to 0.83 V only and vdd led it by
-* 0.3 V.
-xpgoff passg ck vdd pgwell sg13_hv_pmos w=16u l=0.4u ng=2
-+      ad=2.72p as=5.44p pd=17.4u ps=34.8u                     $ holds passg at vdd through hold, 2x for the body bias
-* Well switch. On nwt alone, the well sat at 0 V with vddio absent and
-* xpgoff's terminals on vdd and passg forward-biased it by 0.8 V. pgwell
-* takes vdd while nwt is absent and nwt once it is up. A PMOS from nwt
-* conducted only past an hv threshold above vdd, more than nwt ever leads
-* it, and its p+ terminal on nwt led the well by 0.48 V while nwt rose.
-* An NMOS has no junction on nwt, and its gate on srail, a volt above nwt,
-* passes nwt as it rises. Fed from vlow instead, it pulled the well 0.58 V
-* below vdd while vlow lagged the ramp. The capacitor to vdd carries the
-* well up a vdd ramp before xpgwd conducts and damps the kick of passg's
-* edges.
-xpgwd  pgwell nwt vdd pgwell sg13_hv_pmos w=1u l=0.45u ng=1
-+      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to vdd while nwt is absent
-xpgwn  pgwell srail nwt vss sg13_hv_nmos w=1u l=0.45u ng=1
-+      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to nwt while srail is up
-xcpgw  pgwell vdd cap_cmim w=10u l=10u                         $ 150 fF, well follows a vdd ramp
-cw_pgw pgwell vss 3f                                           $ wire estimate
+* drain the bootstrap capacitor through xpass. Its well is bootw, the
+* higher of vdd and boott, which stands above passg in both phases and
+* sits on vdd through hold, so xpgoff works without body bias there.
+xpgoff passg ck vdd bootw sg13_hv_pmos w=16u l=0.4u ng=2
++      ad=2.72p as=5.44p pd=17.4u ps=34.8u                     $ holds passg at vdd through hold
 * With 1.08 V of drive and its well 0.6 V above its source, xpgoff alone
 * lifted passg in 3 ns at ss_cold. A capacitor from kick lifts it within
 * the clock edge. kick falls more slowly than ckb, so the drop of passg at
@@ -298,6 +283,11 @@ xkn    kick ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ half of xkp, falls before the boost
 xckp   kick passg cap_cmim w=6u l=6u                           $ 55 fF, lifts passg about 0.6 V
 cw_kk  kick vss 2f                                             $ wire estimate
+* With vdd absent nothing drives the gate, and the clamp's output coupled
+* it 0.27 V above the bootstrap well while vddio rose. The leak holds it
+* on the bottom plate then, and in track draws vdd over 1 Mohm from the
+* top plate to the bottom, the same at every input level.
+xgrb   gate bootb vss rhigh w=0.5u l=46u b=7                   $ about 1 Mohm, gate to bootb without vdd
 * The bottom plate follows track through an hv device of modest width, so
 * the gate climbs no faster than hold can follow. At 1 um the boost took
 * 5 ns at ss_cold and 1.05 V was never reached.
