@@ -180,11 +180,12 @@ with 50 ps edges, and load every digital output with an sg13g2_inv_1.
 ============================
 
 Every figure of this section was printed by ``signoff``, one bench at one
-corner, on the commit named in the run column. Commits 873bfac and 0c3d070
-are each one ``signoff run`` of signoff/bamtiq.toml on a clean clone, and
+corner, on the commit named in the run column. Commits 873bfac, 0c3d070
+and 7f41a36 are each one ``signoff run`` of signoff/bamtiq.toml on a clean
+clone, and
 commit 8443f3f is ``make model-params`` and the logic bench on the model's
-parameters of that run. The model's parameters of commit 0c3d070 come from
-``make model-params`` on the blocks of that commit. Commit cb325c0 is
+parameters of that run. The model's parameters of commits 0c3d070 and
+7f41a36 come from ``make model-params`` on the blocks of each commit. Commit cb325c0 is
 ``signoff sim`` of ff_meta at the three corners, after its copy of the
 bank's eighth output stage was brought up to the sized bank. The source column
 says whether a figure comes from the extracted bank with the other blocks
@@ -454,20 +455,20 @@ sine just below Nyquist. Its figures are given in the next table.
      - Run
    * - Calibration error after the search
      - at most 0.5
-     - 0.018
-     - 0.081
-     - 0.064
+     - 0.013
+     - 0.073
+     - 0.063
      - LSB
      - model
-     - model, 0c3d070
+     - model, 7f41a36
    * - Start-up, vddio passing 3.0 V to ready
      - at most 20
      - 16.61
-     - 16.92
+     - 16.91
      - 16.20
      - us
      - model
-     - model, 0c3d070
+     - model, 7f41a36
    * - Model against transistors, 15 transitions
      - at most 0.25
      - 0.018
@@ -475,23 +476,23 @@ sine just below Nyquist. Its figures are given in the next table.
      - 0.017
      - LSB
      - model
-     - model, 0c3d070
+     - model, 7f41a36
    * - SNDR, full scale at 49.78 MHz (stretch)
      - at least 24
-     - 24.99
-     - 22.05
-     - 25.48
+     - 24.89
+     - 22.04
+     - 25.49
      - dB
      - model
-     - model, 0c3d070
+     - model, 7f41a36
    * - Track time constant with the bank
      -
-     - 0.64
-     - 0.75
-     - 0.61
+     - 0.65
+     - 0.79
+     - 0.62
      - ns
      - schematic
-     - model, 0c3d070
+     - model, 7f41a36
 
 4.5 Search logic
 ----------------
@@ -515,31 +516,31 @@ the flow bench times the kit's slow and fast Liberty corners itself.
      - 0
      - checks
      - model
-     - logic, 0c3d070
+     - logic, 7f41a36
    * - Unknown outputs after reset
      - 0
      - 0
      - outputs
      - RTL
-     - logic, 0c3d070
+     - logic, 7f41a36
    * - Router DRC markers
      - 0
      - 0
      - markers
      - routed
-     - flow, 0c3d070
+     - flow, 7f41a36
    * - Setup slack at 100 MHz, slow and fast Liberty, 5% derate
      - at least 0
      - 3.499
      - ns
      - routed
-     - flow, 0c3d070
+     - flow, 7f41a36
    * - Hold slack, slow and fast Liberty, 5% derate
      - at least 0
      - 0.107
      - ns
      - routed
-     - flow, 0c3d070
+     - flow, 7f41a36
 
 4.6 Device stress and junctions
 -------------------------------
@@ -564,76 +565,76 @@ sample. The figures are given in the next table.
      - Run
    * - lv device stress while converting
      - at most 1.65
-     - 1.441
-     - 1.430
-     - 1.564
+     - 1.396
+     - 1.433
+     - 1.562
      - V
      - extracted
-     - whole, 0c3d070
+     - whole, 7f41a36
    * - hv device stress while converting
      - at most 3.3
-     - 2.840
-     - 2.782
-     - 3.077
+     - 2.839
+     - 2.780
+     - 3.078
      - V
      - extracted
-     - whole, 0c3d070
+     - whole, 7f41a36
    * - Junction forward bias while converting (project row)
      - at most 0.3
      - 0.195
-     - 0.323
-     - 0.243
+     - 0.324
+     - 0.242
      - V
      - extracted
-     - whole, 0c3d070
+     - whole, 7f41a36
    * - lv device stress, vin at 0 and vddio
      - at most 1.65
-     - 1.566
-     - 1.425
-     - 1.604
+     - 1.444
+     - 1.392
+     - 1.564
      - V
      - extracted
-     - overrange, 0c3d070
+     - overrange, 7f41a36
    * - hv device stress, vin at 0 and vddio
      - at most 3.3
      - 2.842
-     - 2.756
+     - 2.774
      - 3.062
      - V
      - extracted
-     - overrange, 0c3d070
+     - overrange, 7f41a36
    * - Junction forward bias, vin at 0 and vddio
      - at most 0.3
      - 0.204
-     - 0.221
+     - 0.188
      - 0.244
      - V
      - extracted
-     - overrange, 0c3d070
+     - overrange, 7f41a36
    * - lv device stress at power-up, both supply orders
      - at most 1.65
-     - 1.561
-     - 1.292
-     - 1.585
+     - 1.413
+     - 1.273
+     - 1.576
      - V
      - extracted
-     - powerup, 0c3d070
+     - powerup, 7f41a36
    * - hv device stress at power-up, both supply orders
      - at most 3.3
-     - 3.061
-     - 2.891
+     - 3.060
+     - 2.890
      - 3.153
      - V
      - extracted
-     - powerup, 0c3d070
+     - powerup, 7f41a36
    * - Junction forward bias at power-up (project row)
      - at most 0.3
-     - 0.320
-     - 0.279
-     - 0.330
+     - 0.212
+     - 0.268
+     - 0.256
      - V
      - extracted
-     - powerup, 0c3d070
+     - powerup, 7f41a36
    * - Rail peak at power-up
      -
      - 1.230
@@ -641,17 +642,18 @@ sample. The figures are given in the next table.
      - 1.234
      - V
      - extracted
-     - powerup, 0c3d070
+     - powerup, 7f41a36
 
-At ss, -40 C and vddio 3.6 V, overrange gives 1.491 V on lv devices with
-vdd at 1.08 V, 3.037 V on hv devices and 0.242 V of forward bias (signoff
-run of commit 0c3d070). With vdd at 1.32 V the same run gave 1.781 V on
-xbup, whose well lagged boott (doc/failures.rst, section 1.18). Without
-the well's capacitor to vdd, the bench's command on that corner's deck
-gives 1.542 V. The forward bias of whole at ss_cold, 0.323 V,
-is on a stack node of the encoder and misses the project's 0.3 V row
-(section 11). The figures of section 4.6 were printed before that
-capacitor was removed.
+At ss, -40 C and vddio 3.6 V, overrange gives 1.458 and 1.604 V on lv
+devices with vdd at 1.08 and 1.32 V, 3.037 V on hv devices and 0.188 and
+0.234 V of forward bias (signoff run of commit 7f41a36). The 1.604 V is on
+xbup, whose well follows boott down at the start of hold against the
+junctions of xpgoff, which now sits in that well (doc/failures.rst,
+sections 1.15 and 1.18). The power-up bench at the same corner gives 1.382
+and 1.581 V on lv devices, 3.203 and 3.206 V on hv devices and 0.249 and
+0.268 V of forward bias, and a rail peak of 1.223 and 1.219 V, in the same
+run. The forward bias of whole at ss_cold, 0.324 V, is on a stack node of
+the encoder and misses the project's 0.3 V row (section 11).
 
 5 Mid-scale transition before and after trim
 =============================================
@@ -971,9 +973,9 @@ The phases of one search are given in the next table, in cycles of the
 
 A search therefore ends about 14.0 us after vtiq_ok rises. In the model
 bench vddio ramps up in 1 us with reset released at the start of the
-ramp, and ready rises 16.61, 16.92 and 16.20 us after vddio
+ramp, and ready rises 16.61, 16.91 and 16.20 us after vddio
 passes 3.0 V at tt, ss_cold and ff_hot (model, signoff run of commit
-0c3d070), against the specification's 20 us. At ss_cold vddio's final
+7f41a36), against the specification's 20 us. At ss_cold vddio's final
 value is 3.0 V, reached at the end of the ramp. The start wait is shorter
 than the 5.12 us of earlier versions, since vtiq_ok now rises only after
 its own hold-off with the rail within about 1 mV of its final value.
@@ -990,7 +992,7 @@ only near 2.6 V, with the rail regulated, so the search never runs on a
 rail that follows vddio. The logic bench runs the search against the
 model at each corner's parameters on vddio ramps of 1 us, 200 us and
 2 ms, and each ends with ready high, cal_fail low and the mid-scale
-transition within 0.5 LSB of vref (logic, signoff run of commit 0c3d070).
+transition within 0.5 LSB of vref (logic, signoff run of commit 7f41a36).
 
 A fall of vtiq_ok while converting, for example when vddio dips below the
 flag's falling trip, clears ready at once and holds the search until the
@@ -1003,7 +1005,7 @@ with vin at 0 and at vddio, and reads every junction and device of the
 input path, clock buffer, LDO and bank over the run. Its figures are
 given in section 4.6. The currents that each supply draws while the
 other is absent are given in the next table (powerup, settled values,
-signoff run of commit 0c3d070). The vdd current with vddio absent includes
+signoff run of commit 7f41a36). The vdd current with vddio absent includes
 the clock buffer at 100 MHz, and the vddio current with vdd absent is
 mostly the LDO and the bank, which keep running.
 
@@ -1017,14 +1019,14 @@ mostly the LDO and the bank, which keep running.
      - ff_hot
      - Unit
    * - From vdd, vddio at 0 V, clock running
-     - 54.8
-     - 46.3
-     - 67.5
+     - 57.0
+     - 47.8
+     - 69.9
      - uA
    * - From vddio, vdd at 0 V
      - 630
-     - 326
-     - 1132
+     - 325
+     - 1131
      - uA
 
 The input path's clamp bias starts with vddio. After a vddio ramp of 1 us,

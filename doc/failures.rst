@@ -274,10 +274,16 @@ vdd 1.32 V, during vddio's ramp with vdd first (signoff run of commit
 5c3bf52). xpgoff's well is now bootw, the well of the bootstrap pair,
 which stands at the higher of vdd and boott. It is above passg in both
 phases and sits on vdd through hold, so xpgoff works without body bias
-there. pgwell and its switches are gone. In scratch runs of the power-up
-cases on the signoff decks of tt and ss_cold, the worst at tt fell to
-0.27 V on xbup, and ss_cold stayed at 0.375 V on xbup for the reason of
-section 1.20. xpgoff keeps its 16 um.
+there. pgwell and its switches are gone, and xpgoff keeps its 16 um. In
+scratch runs of the power-up cases on the signoff decks of tt and
+ss_cold, the worst at tt fell to 0.27 V on xbup, and ss_cold stayed at
+0.375 V on xbup for the reason of section 1.20. With the fixes of
+sections 1.20 to 1.22 (commit e8701f7) the bench gives 0.212, 0.268 and
+0.256 V at tt, ss_cold and ff_hot, and 0.249 and 0.268 V at ss_cold with
+vddio 3.6 V and vdd 1.08 and 1.32 V (signoff run of commit 7f41a36). The
+well's new junctions to vdd and passg hold it back as boott falls into
+hold, and overrange's xbup at ss_cold with vddio 3.6 V and vdd 1.32 V rose
+from 1.542 to 1.604 V in the same run, within the 1.65 V row.
 
 1.16 Select rail overshoot at power-up
 --------------------------------------
@@ -347,7 +353,8 @@ at ss_cold (commit 32c4b3d). A 1 Mohm rhigh from the well to vdd, xbwr,
 now carries the well up the ramp. In track it draws boott less vdd,
 about the input level, over 1 Mohm, at most about 1.3 uA, which lowers
 the boosted gate by at most about 6 mV by the end of track. In scratch
-runs of the five cases on the ss_cold deck the worst fell to 0.27 V.
+runs of the five cases on the ss_cold deck the worst fell to 0.27 V
+(commit e8701f7).
 
 1.21 Switch gate afloat while vdd is absent
 -------------------------------------------
@@ -360,7 +367,7 @@ xpass. A 1 Mohm rhigh from the gate to the bottom plate, xgrb, holds it
 there while vdd is absent. In track it draws vdd over 1 Mohm from the top
 plate to the bottom plate, the same at every input level. The same case
 then gave 0.25 V, on xbup, and the case of vdd at 0 gave 0.22 V on the
-mux PMOS (scratch runs on that corner's deck).
+mux PMOS (scratch runs on that corner's deck, commit e8701f7).
 
 1.22 Power-up bench misled by a long step
 -----------------------------------------
@@ -370,7 +377,7 @@ with the input at 0. With steps of up to 10 ns where no clock edge sets
 them, one step of vdd's ramp put the isolated well at -1.05 V for 40 ns,
 which read as 1.05 V of forward bias on xwd. The same deck at steps of
 1 ns kept the well within 0.03 V of vss. The bench's longest step is now
-2 ns.
+2 ns (commit e8701f7).
 
 2 TIQ bank
 ==========

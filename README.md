@@ -41,7 +41,7 @@ The table below gives every row of the specification and the project rows
 of the rail, start-up and power-up benches at the three sign-off corners,
 tt (typical, 1.20 V, 3.3 V, 27 C), ss_cold (slow, 1.08 V, 3.0 V, -40 C)
 and ff_hot (fast, 1.32 V, 3.6 V, 85 C). The figures were printed by
-`signoff run signoff/bamtiq.toml` on a clean clone of commit 0c3d070,
+`signoff run signoff/bamtiq.toml` on a clean clone of commit 7f41a36,
 with 30 mismatch samples where the row says so. The model's rows use the
 parameters that `make model-params` wrote from the blocks of that commit.
 The source column says whether a figure comes from the extracted bank
@@ -64,10 +64,10 @@ search logic (routed).
 | ripple | at most 0.25 | 0.053 | 0.083 | 0.037 | LSB | extracted |
 | ldo_phase_margin, 0 to 1 mA | at least 45 | 82.0 | 73.6 | 77.4 | deg | extracted |
 | ldo_startup | at most 5 | 0.78 | 0.86 | 0.69 | us | extracted |
-| calibration | at most 0.5 | 0.018 | 0.081 | 0.064 | LSB | model |
-| startup, from vddio passing 3.0 V | at most 20 | 16.61 | 16.92 | 16.20 | us | model |
+| calibration | at most 0.5 | 0.013 | 0.073 | 0.063 | LSB | model |
+| startup, from vddio passing 3.0 V | at most 20 | 16.61 | 16.91 | 16.20 | us | model |
 | model_agreement | at most 0.25 | 0.018 | 0.024 | 0.017 | LSB | model |
-| sndr_nyquist, stretch | at least 24 | 24.99 | 22.05 | 25.48 | dB | model |
+| sndr_nyquist, stretch | at least 24 | 24.89 | 22.04 | 25.49 | dB | model |
 | search_bench | 0 | 0 | | | checks | model |
 | search_reset | 0 | 0 | | | outputs | RTL |
 | flow_violations | 0 | 0 | | | markers | routed |
@@ -77,9 +77,9 @@ search logic (routed).
 | rail_after_ok_fast, 1 us ramp (project) | at most 1 | 0.070 | 0.109 | 0.055 | % | extracted |
 | ok_rise_vddio (project) | at most 2.85 | 2.645 | 2.561 | 2.703 | V | extracted |
 | ok_edges (project) | at most 2 | 2 | 2 | 2 | edges | extracted |
-| powerup_forward_bias (project) | at most 0.3 | 0.320 | 0.279 | 0.330 | V | extracted |
-| powerup_lv_stress (project) | at most 1.65 | 1.561 | 1.292 | 1.585 | V | extracted |
-| powerup_hv_stress (project) | at most 3.3 | 3.061 | 2.891 | 3.153 | V | extracted |
+| powerup_forward_bias (project) | at most 0.3 | 0.212 | 0.268 | 0.256 | V | extracted |
+| powerup_lv_stress (project) | at most 1.65 | 1.413 | 1.273 | 1.576 | V | extracted |
+| powerup_hv_stress (project) | at most 3.3 | 3.060 | 2.890 | 3.153 | V | extracted |
 
 Rows marked stretch gate nothing. The rows flow_violations, setup_slack
 and hold_slack are given once, since the flow bench times the kit's slow
@@ -88,22 +88,16 @@ search_reset run the logic against the model at each corner's parameters
 in one run. The startup row is counted from vddio passing 3.0 V on the
 model bench's 1 us ramp. Counted from reset release at the start of the
 ramp, ready rises 0.9 to 1.0 us later. The power-up rows at ss_cold with
-vddio 3.6 V give 0.279 and 0.371 V of forward bias, 1.423 and 1.776 V of
-lv stress and 3.204 and 3.208 V of hv stress with vdd at 1.08 and 1.32 V.
-The 1.776 V on xbup and overrange's 1.781 V at the same corner came from
-the bootstrap well's capacitor to vdd, which was then removed
-(doc/failures.rst, section 1.18). overrange's command on that corner's
-deck then gave 1.542 V, and the power-up bench's
-command gave 1.539 V of lv stress and 0.401 V of forward bias, now on
-xbup. Those two commands are the only runs after that change, which the
-sign-off run on a clean clone did not cover.
+vddio 3.6 V give 0.249 and 0.268 V of forward bias, 1.382 and 1.581 V of
+lv stress and 3.203 and 3.206 V of hv stress with vdd at 1.08 and 1.32 V.
+The overrange rows at the same corner give 1.458 and 1.604 V of lv stress,
+3.037 V of hv stress and 0.188 and 0.234 V of forward bias.
 
 Every row of the specification is met, except the two stretch rows. The
-project rows that miss are bank_resolution on comparator 15,
-whole_forward_bias at ss_cold on a stack node of the encoder, and the
-power-up rows powerup_forward_bias at tt and ff_hot, and its io_high
-version at ss_cold with vddio 3.6 V and vdd 1.32 V. Five block goals miss. Each stands in signoff/pending with its
-best figure. doc/datasheet.rst, section 11, lists them.
+project rows that miss are bank_resolution on comparator 15 and
+whole_forward_bias at ss_cold on a stack node of the encoder. Five block
+goals miss. Each stands in signoff/pending with its best figure.
+doc/datasheet.rst, section 11, lists them.
 
 ## 3 Blocks
 
