@@ -400,6 +400,18 @@ input_settle_us, the time from the start of the vddio ramp until a
 1.05 V input reaches the clamp's output within 5%. It meets its 10 us goal
 at every crossing.
 
+After the set replica the input path changed for its supply states, in
+commits 128c050 to e8701f7. Its isolated well has a leak to vss, the
+clamp gate is partly on vddio, the bootstrap pair and xpgoff share a well
+that takes the higher of vdd and boott, and two 1 Mohm leaks carry that
+well up a vdd ramp and hold the switch gate while vdd is absent
+(doc/failures.rst, sections 1.13 to 1.22). th_track and th_startup were
+not rerun at the crossings after those changes, so the figures of this
+section are those of commit 032e4f2. The model's track time constant at
+tt, ss_cold and ff_hot rose from 0.64, 0.75 and 0.61 ns in the parameters
+of commit 0c3d070 to 0.65, 0.79 and 0.62 ns in those of commit 7f41a36
+(make model-params).
+
 th_track at the sign-off corners gave the figures in the next table, tt
 from the set replica and the other two from the crossings that they
 repeat. th_track reads no trim code, so ss_cold repeats trim31_vdd_low and
