@@ -410,7 +410,7 @@ not rerun at the crossings after those changes, so the figures of this
 section are those of commit 032e4f2. The model's track time constant at
 tt, ss_cold and ff_hot rose from 0.64, 0.75 and 0.61 ns in the parameters
 of commit 0c3d070 to 0.65, 0.79 and 0.62 ns in those of commit 7f41a36
-(make model-params).
+(make model-params, from schematic block runs with the extracted bank).
 
 th_track at the sign-off corners gave the figures in the next table, tt
 from the set replica and the other two from the crossings that they

@@ -646,7 +646,8 @@ sample. The figures are given in the next table.
 
 At ss, -40 C and vddio 3.6 V, overrange gives 1.458 and 1.604 V on lv
 devices with vdd at 1.08 and 1.32 V, 3.037 V on hv devices and 0.188 and
-0.234 V of forward bias (signoff run of commit 7f41a36). The 1.604 V is on
+0.234 V of forward bias (extracted bank, signoff run of commit 7f41a36).
+The 1.604 V is on
 xbup, whose well follows boott down at the start of hold against the
 junctions of xpgoff, which now sits in that well (doc/failures.rst,
 sections 1.15 and 1.18). The power-up bench at the same corner gives 1.382
@@ -1005,7 +1006,7 @@ with vin at 0 and at vddio, and reads every junction and device of the
 input path, clock buffer, LDO and bank over the run. Its figures are
 given in section 4.6. The currents that each supply draws while the
 other is absent are given in the next table (powerup, settled values,
-signoff run of commit 7f41a36). The vdd current with vddio absent includes
+extracted bank, signoff run of commit 7f41a36). The vdd current with vddio absent includes
 the clock buffer at 100 MHz, and the vddio current with vdd absent is
 mostly the LDO and the bank, which keep running.
 

@@ -272,8 +272,8 @@ xpgg   passg gate bootb vss sg13_hv_nmos w=2u l=1u ng=1
 * sits on vdd through hold, so xpgoff works without body bias there.
 xpgoff passg ck vdd bootw sg13_hv_pmos w=16u l=0.4u ng=2
 +      ad=2.72p as=5.44p pd=17.4u ps=34.8u                     $ holds passg at vdd through hold
-* With 1.08 V of drive and its well 0.6 V above its source, xpgoff alone
-* lifted passg in 3 ns at ss_cold. A capacitor from kick lifts it within
+* With 1.08 V of drive and its well then on nwt, 0.6 V above its source,
+* xpgoff alone lifted passg in 3 ns at ss_cold. A capacitor from kick lifts it within
 * the clock edge. kick falls more slowly than ckb, so the drop of passg at
 * the start of track does not pull gatex below vss through xgcas, and
 * before the boost lifts bootb, so passg follows bootb.

@@ -91,7 +91,8 @@ ramp, ready rises 0.9 to 1.0 us later. The power-up rows at ss_cold with
 vddio 3.6 V give 0.249 and 0.268 V of forward bias, 1.382 and 1.581 V of
 lv stress and 3.203 and 3.206 V of hv stress with vdd at 1.08 and 1.32 V.
 The overrange rows at the same corner give 1.458 and 1.604 V of lv stress,
-3.037 V of hv stress and 0.188 and 0.234 V of forward bias.
+3.037 V of hv stress and 0.188 and 0.234 V of forward bias. These figures
+come from the same run, with the extracted bank.
 
 Every row of the specification is met, except the two stretch rows. The
 project rows that miss are bank_resolution on comparator 15 and
