@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all bank bank-sweep bank-install layout layout-png layout-rules test signoff crossings plots model-params clean
+.PHONY: all bank bank-sweep bank-install layout layout-png layout-rules test signoff crossings plots plots-frequency model-params clean
 
 all: bank layout
 
@@ -47,6 +47,15 @@ PLOT_BENCHES = bank_dc ldo_loop ldo_startup model
 plots: layout
 	signoff sim signoff/bamtiq.toml $(PLOT_BENCHES) --corner tt --samples 0 -j 2 --out build/plots
 	$(PYTHON) -m bamtiq.plots --run build/plots --out doc/plots
+
+# SNDR, SFDR and ENOB against input frequency, outside CI
+# The whole macro at three frequencies takes about 40 minutes on three cores.
+# The model's curve comes from the model run of make plots.
+plots-frequency: layout
+	@test -f build/plots/spec/model/tt/model_frequency.csv \
+		|| { echo "no model curve in build/plots: run make plots first"; exit 1; }
+	signoff sim plots/frequency.toml nyquist --corner tt_12mhz,tt_25mhz,tt_50mhz --samples 0 -j 3 --out build/plots-frequency
+	$(PYTHON) -m bamtiq.plots --run build/plots --frequency build/plots-frequency --out doc/plots
 
 # block benches at the crossings, outside CI
 # Every bench at every crossing takes about three hours of one core. The

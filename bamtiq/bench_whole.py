@@ -128,7 +128,7 @@ def check_clamp(data):
     return gate, low
 
 
-def transient_deck(header, netlist, top, code, mid, amplitude, analysis, extra=""):
+def transient_deck(header, netlist, top, code, mid, amplitude, analysis, extra="", frequency=SINE_HZ):
     loads = "\n".join(f"xload_{pin} load_{pin} {pin} vdd 0 sg13g2_inv_1"
                       for pin in ("d0", "d1", "d2", "d3", "t8", "vtiq_ok"))
     return f"""* whole macro at trim {code}
@@ -139,7 +139,7 @@ vdd vdd 0 {{vdd}}
 vddio vddio 0 {{vddio}}
 vref_source vref_source 0 {{vref}}
 rref vref_source vref {search.SOURCE_OHMS}
-vin_source vin_source 0 sin({mid:.6f} {amplitude:.6f} {SINE_HZ:g} {HANDOVER:g})
+vin_source vin_source 0 sin({mid:.6f} {amplitude:.6f} {frequency:.9g} {HANDOVER:g})
 rin vin_source vin {search.SOURCE_OHMS}
 vclk_source clk_source 0 pulse({{vdd}} 0 {PERIOD / 2:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
 rclk clk_source clk 50
@@ -154,37 +154,30 @@ xdut vin vref clk sel_ref trim0 trim1 trim2 trim3 trim4 d0 d1 d2 d3 t8 vtiq_ok v
 """
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--conversions", type=int, default=256)
-    arguments = parser.parse_args(argv)
-    header, netlist, folder = search.signoff_inputs()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    log = lambda text: print(text, file=sys.stderr)
-
+def prepare(header, netlist, folder, vdd, log):
+    """Trim code from the model's search, the bank's DC transitions there, and the sine."""
     code = model.search_code(header, netlist, folder, log=log)
     sweep = search.transfer(header, netlist, folder, code, vdd)
     levels = measure.transitions(sweep["inputs"], sweep["codes"], search.LEVELS)
     linear = measure.linearity(levels)
-    lsb = linear["lsb"]
-    mid = 0.5 * (levels[0] + levels[-1])
-    amplitude = 0.5 * linear["full_scale"]
+    return {
+        "code": code,
+        "levels": levels,
+        "lsb": linear["lsb"],
+        "mid": 0.5 * (levels[0] + levels[-1]),
+        "amplitude": 0.5 * linear["full_scale"],
+        "rail": float(sweep["rail"].mean()),
+        "top": (corners.ROOT / "netlist" / "bamtiq.spice").read_text(),
+    }
 
-    top = (corners.ROOT / "netlist" / "bamtiq.spice").read_text()
-    table = stress.subcircuits(netlist + "\n" + top)
-    devices = list(stress.flatten(table, "bamtiq", "xdut.", {
-        port: port for port in table["bamtiq"][0]} | {"vss": "0"}))
-    saves = {f"v({node})" for *_, nodes in devices for node in nodes if node != "0"}
-    saves |= {"v(xdut.ck)", "v(xdut.hold)", "v(xdut.vtiq)", "v(vin_source)", "v(sel_ref)",
-              "v(xdut.xinput.vgc)", "v(xdut.xinput.vlow)",
-              "v(d0)", "v(d1)", "v(d2)", "v(d3)", "i(vdd)", "i(vddio)"}
-    stop = HANDOVER + (arguments.conversions + 4) * PERIOD
 
-    started = time.monotonic()
+def seeds(header, netlist, folder, setup, log, frequency=SINE_HZ):
+    """Operating point of the input path, then of the macro, as .ic and .nodeset lines."""
+    code, mid, amplitude, top = setup["code"], setup["mid"], setup["amplitude"], setup["top"]
     seed_analysis = ".control\nop\nwrnodev input_op.ic\n.endc"
-    spice.run(transient_deck(header, netlist, input_path_top(top, float(sweep["rail"].mean())), code,
+    spice.run(transient_deck(header, netlist, input_path_top(top, setup["rail"]), code,
                              mid, amplitude, seed_analysis,
-                             f"{SELECT_SEEDS}\n{SEED_OPTIONS.format(shunt=SEED_SHUNTS[0])}"),
+                             f"{SELECT_SEEDS}\n{SEED_OPTIONS.format(shunt=SEED_SHUNTS[0])}", frequency),
               folder, "input_op", timeout=900)
     try:
         input_seeds = nodesets((folder / "input_op.ic").read_text())
@@ -194,7 +187,7 @@ def main(argv=None):
     for attempt, shunt in enumerate(SEED_SHUNTS, start=1):
         try:
             spice.run(transient_deck(header, netlist, top, code, mid, amplitude, seed_analysis,
-                                     f"{input_seeds}\n{SEED_OPTIONS.format(shunt=shunt)}"),
+                                     f"{input_seeds}\n{SEED_OPTIONS.format(shunt=shunt)}", frequency),
                       folder, "whole_op", timeout=900)
             log(f"seed operating point converged with {shunt:g} ohm shunts")
             break
@@ -208,10 +201,62 @@ def main(argv=None):
         raise SystemExit(f"the operating point file cannot be read: {failure}")
     rail, select = check_select(point_text)
     log(f"select {select:.3f} V on a {rail:.3f} V select rail at the operating point")
-    seeds = held_and_seeded(point_text)
+    return held_and_seeded(point_text)
+
+
+def conversion_edges(t, data, vdd, first, conversions):
+    """Sampling edges after first, the capture edge of each, and its read instant."""
+    clock = numpy.real(data["v(xdut.ck)"])
+    falls = measure.edge_times(t, clock, 0.5 * vdd, falling=True)
+    rises = measure.edge_times(t, clock, 0.5 * vdd, falling=False)
+    samples = falls[falls > first][:conversions]
+    if samples.size != conversions:
+        raise SystemExit(f"only {samples.size} sampling edges after {first:g} s")
+    captures = numpy.array([rises[rises > s][0] for s in samples])
+    reads = captures + 1.5 * PERIOD
+    if reads[-1] > t[-1]:
+        raise SystemExit("the run ends before the last code is read")
+    return samples, captures, reads
+
+
+def read_codes(t, data, reads, vdd):
+    bits = [measure.codes_from_levels(at(t, numpy.real(data[f"v(d{n})"]), reads), vdd)
+            for n in range(4)]
+    return measure.code_from_bits(bits)
+
+
+def rail_disturbance(t, rail, window):
+    """Peak distance of the rail from its own mean over the window."""
+    span = t[window]
+    rail = rail[window]
+    return numpy.max(numpy.abs(rail - numpy.trapezoid(rail, span) / (span[-1] - span[0])))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--conversions", type=int, default=256)
+    arguments = parser.parse_args(argv)
+    header, netlist, folder = search.signoff_inputs()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    log = lambda text: print(text, file=sys.stderr)
+
+    setup = prepare(header, netlist, folder, vdd, log)
+    code, levels, lsb, top = setup["code"], setup["levels"], setup["lsb"], setup["top"]
+    mid, amplitude = setup["mid"], setup["amplitude"]
+    table = stress.subcircuits(netlist + "\n" + top)
+    devices = list(stress.flatten(table, "bamtiq", "xdut.", {
+        port: port for port in table["bamtiq"][0]} | {"vss": "0"}))
+    saves = {f"v({node})" for *_, nodes in devices for node in nodes if node != "0"}
+    saves |= {"v(xdut.ck)", "v(xdut.hold)", "v(xdut.vtiq)", "v(vin_source)", "v(sel_ref)",
+              "v(xdut.xinput.vgc)", "v(xdut.xinput.vlow)",
+              "v(d0)", "v(d1)", "v(d2)", "v(d3)", "i(vdd)", "i(vddio)"}
+    stop = HANDOVER + (arguments.conversions + 4) * PERIOD
+
+    started = time.monotonic()
+    initial = seeds(header, netlist, folder, setup, log)
     analysis = f".save {' '.join(sorted(saves))}\n.tran 0.2n {stop:g}"
     raw, _ = spice.run(transient_deck(header, netlist, top, code, mid, amplitude, analysis,
-                                      f"{seeds}\n{RUN_OPTIONS}"),
+                                      f"{initial}\n{RUN_OPTIONS}"),
                        folder, "whole", timeout=3600)
     data = spice.read_raw(raw)
     log(f"transient: {len(data['time'])} points in {time.monotonic() - started:.0f} s of wall time")
@@ -219,23 +264,11 @@ def main(argv=None):
     log(f"clamp gate {gate:.3f} V against vlow {low:.3f} V at the start")
     t = numpy.real(data["time"])
 
-    clock = numpy.real(data["v(xdut.ck)"])
-    falls = measure.edge_times(t, clock, 0.5 * vdd, falling=True)
-    rises = measure.edge_times(t, clock, 0.5 * vdd, falling=False)
-    samples = falls[falls > HANDOVER + PERIOD][:arguments.conversions]
-    if samples.size != arguments.conversions:
-        raise SystemExit(f"only {samples.size} sampling edges after the hand-over")
-    captures = numpy.array([rises[rises > s][0] for s in samples])
-    reads = captures + 1.5 * PERIOD
-    if reads[-1] > t[-1]:
-        raise SystemExit("the run ends before the last code is read")
-
+    samples, captures, reads = conversion_edges(t, data, vdd, HANDOVER + PERIOD, arguments.conversions)
     held = at(t, numpy.real(data["v(xdut.hold)"]), captures - READ_BEFORE_CAPTURE)
     source = at(t, numpy.real(data["v(vin_source)"]), samples)
     expected = numpy.searchsorted(levels, held)
-    bits = [measure.codes_from_levels(at(t, numpy.real(data[f"v(d{n})"]), reads), vdd)
-            for n in range(4)]
-    codes = measure.code_from_bits(bits)
+    codes = read_codes(t, data, reads, vdd)
     error = numpy.abs(codes - expected)
 
     window = (t >= samples[0]) & (t <= reads[-1])
@@ -243,8 +276,7 @@ def main(argv=None):
              * -numpy.real(data["i(vddio)"]))
     span = t[window]
     power_mean = numpy.trapezoid(power[window], span) / (span[-1] - span[0])
-    rail = numpy.real(data["v(xdut.vtiq)"])[window]
-    disturbance = numpy.max(numpy.abs(rail - numpy.trapezoid(rail, span) / (span[-1] - span[0])))
+    disturbance = rail_disturbance(t, numpy.real(data["v(xdut.vtiq)"]), window)
     # Stress is taken from the hand-over on. Before the first clock edges the
     # inner nodes of the flip-flops' clocked stacks, which no device drives
     # at the operating point, hold what it left (2.1 V on one at ff_hot).

@@ -22,16 +22,19 @@ Block runs at the corner give the parameters of the real-number model
 Icarus then runs the model with the search RTL from power-up, and a sine
 just below Nyquist at the code found. A DC sweep of the LDO and bank at
 that code gives the transistors' transitions for the agreement figure.
+The same sine at lower frequencies gives the model's curve against
+frequency, model_frequency.csv, for the datasheet.
 """
 import math
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy
 
-from bamtiq import corners, measure, search, spice
+from bamtiq import corners, measure, search, spectrum, spice
 from bamtiq import model_measure as fit
 from bamtiq.bench_resolution import own_transitions
 from bamtiq.measure import MeasurementError
@@ -88,8 +91,11 @@ RESOLUTION_STEP = 1e-9
 PERIOD_NS = 10.0
 SETUP_NS = 0.35
 
-# sine run
+# sine runs
 SAMPLES = 4096
+# Odd primes of cycles in SAMPLES, 1.0 to 40.7 MHz; 499 and 1009 sit beside
+# the transistor sweep's 12.1 and 24.6 MHz. Each run takes about 4 s.
+SWEEP_CYCLES = (41, 251, 499, 751, 1009, 1327, 1667)
 NOISE_START = 1e3
 NOISE_STOP = 1e10
 
@@ -626,6 +632,40 @@ def power_up(binary, folder, vref, vddio, log=None):
     return code, 1e-3 * (ready - supply)
 
 
+def sine_codes(binary, folder, sine, cycles, suffix=""):
+    """Codes of the model on one sine of cycles over SAMPLES conversions.
+
+    sine holds vref, vddio, trim, mid and amplitude.
+    """
+    codes_path = Path(folder) / f"model_codes{suffix}.txt"
+    run_model(binary, folder, f"model_sine{suffix}", [
+        "mode=sine", f"vref={sine['vref']}", f"vddio={sine['vddio']}", f"trim={sine['trim']}",
+        f"mid={sine['mid']:.6f}", f"amplitude={sine['amplitude']:.6f}", f"cycles={cycles}",
+        f"samples={SAMPLES}", f"codes={codes_path}"])
+    try:
+        codes = numpy.array([int(line) for line in codes_path.read_text().split()])
+    except (OSError, ValueError) as failure:
+        raise MeasurementError(f"the sine run's codes cannot be read: {failure}") from failure
+    if codes.size != SAMPLES:
+        raise MeasurementError(f"the sine run wrote {codes.size} of {SAMPLES} codes")
+    return codes
+
+
+def frequency_table(records, path, log=None):
+    """Rows of frequency_hz, sndr_db, sfdr_db and enob from (cycles, codes) records."""
+    rows = []
+    for cycles, codes in sorted(records, key=lambda record: record[0]):
+        result = spectrum.spectrum(codes, cycles, expected=SAMPLES)
+        frequency = cycles / SAMPLES / (PERIOD_NS * 1e-9)
+        rows.append((frequency, result["sndr_db"], result["sfdr_db"], result["enob"]))
+        if log is not None:
+            log(f"sine at {frequency / 1e6:.3f} MHz: SNDR {result['sndr_db']:.2f} dB, "
+                f"SFDR {result['sfdr_db']:.2f} dB, ENOB {result['enob']:.3f}")
+    numpy.savetxt(path, numpy.array(rows), fmt=["%.6e", "%.3f", "%.3f", "%.4f"], delimiter=",",
+                  header="frequency_hz,sndr_db,sfdr_db,enob", comments="")
+    return rows
+
+
 # ----------------------------------------------------------------------------
 # Parameter runs
 # ----------------------------------------------------------------------------
@@ -719,27 +759,25 @@ def main():
     held_mid = 0.5 * (model_levels[0] + model_levels[-1])
     centre = fit.input_referred(held_mid, th["pedestal"], th["pedestal_slope"], vref)
     amplitude = 0.5 * (LEVELS + 1) * lsb / (1 + th["pedestal_slope"])
-    codes_path = folder / "model_codes.txt"
-    run_model(binary, folder, "model_sine", [
-        "mode=sine", f"vref={vref}", f"vddio={vddio}", f"trim={code}", f"mid={centre:.6f}",
-        f"amplitude={amplitude:.6f}", f"cycles={cycles}", f"samples={SAMPLES}",
-        f"codes={codes_path}"])
-    try:
-        codes = numpy.array([int(line) for line in codes_path.read_text().split()])
-    except (OSError, ValueError) as failure:
-        raise MeasurementError(f"the sine run's codes cannot be read: {failure}") from failure
-    if codes.size != SAMPLES:
-        raise MeasurementError(f"the sine run wrote {codes.size} of {SAMPLES} codes")
-    sndr, spectrum = fit.sndr(codes, cycles)
+    sine = {"vref": vref, "vddio": vddio, "trim": code, "mid": centre, "amplitude": amplitude}
+    codes = sine_codes(binary, folder, sine, cycles)
+    sndr, power_db = fit.sndr(codes, cycles)
     frequency = cycles / SAMPLES / (PERIOD_NS * 1e-9)
     numpy.savetxt(folder / "model_sine_codes.csv", numpy.column_stack([numpy.arange(SAMPLES), codes]),
                   fmt="%d", delimiter=",", header="sample,code", comments="")
-    bins = numpy.arange(spectrum.size)
+    bins = numpy.arange(power_db.size)
     numpy.savetxt(folder / "model_sine_spectrum.csv",
-                  numpy.column_stack([bins / SAMPLES / (PERIOD_NS * 1e-9), spectrum]),
+                  numpy.column_stack([bins / SAMPLES / (PERIOD_NS * 1e-9), power_db]),
                   fmt="%.6g", delimiter=",", header="frequency_hz,power_db", comments="")
     log(f"sine at {frequency / 1e6:.3f} MHz, {cycles} cycles in {SAMPLES} samples, "
         f"codes {codes.min()} to {codes.max()}")
+
+    # same sine at lower frequencies
+    started = time.monotonic()
+    records = [(cycles, codes)] + [(other, sine_codes(binary, folder, sine, other, f"_{other}"))
+                                   for other in SWEEP_CYCLES]
+    log(f"{len(SWEEP_CYCLES)} more sine runs in {time.monotonic() - started:.0f} s")
+    frequency_table(records, folder / "model_frequency.csv", log)
 
     print(f"trim_code = {code}")
     print(f"cal_error_lsb = {cal_error:.4f}")

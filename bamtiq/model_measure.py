@@ -10,6 +10,7 @@ import math
 
 import numpy
 
+from bamtiq import spectrum
 from bamtiq.measure import MeasurementError, _vector, edge_times
 
 QUARTER_CODE = 0.25
@@ -362,30 +363,12 @@ def agreement_lsb(model_levels, transistor_levels, lsb):
 
 
 def sndr(codes, cycles):
-    """SNDR (dB) of a coherently sampled sine and its spectrum (dB of full power).
-
-    The signal is the bin at cycles. Every other bin but DC counts as noise
-    and distortion, with no window, since the record holds whole cycles.
-    """
-    codes = _vector(codes, "codes", minimum=16)
-    count = codes.size
-    if not 0 < cycles < count // 2:
-        raise MeasurementError("the signal bin must lie between DC and Nyquist")
-    if math.gcd(int(cycles), count) != 1:
-        raise MeasurementError("cycles and samples must share no factor for coherent sampling")
-    spectrum = numpy.abs(numpy.fft.rfft(codes - numpy.mean(codes))) ** 2
-    spectrum[1:] *= 2
-    if count % 2 == 0:
-        spectrum[-1] /= 2
-    signal = spectrum[cycles]
-    rest = numpy.sum(spectrum[1:]) - signal
-    if signal <= 0 or rest <= 0:
-        raise MeasurementError("the record holds no signal or no error")
-    if signal < numpy.max(numpy.delete(spectrum, [0, cycles])):
-        raise MeasurementError("the signal bin is not the largest")
-    total = numpy.sum(spectrum[1:])
-    decibels = 10 * numpy.log10(numpy.maximum(spectrum, 1e-30) / total)
-    return float(10 * math.log10(signal / rest)), decibels
+    """SNDR (dB) of a coherently sampled sine and its spectrum (dB of full power)."""
+    result = spectrum.spectrum(codes, cycles)
+    power = result["power"].copy()
+    power[0] = 0
+    decibels = 10 * numpy.log10(numpy.maximum(power, 1e-30) / numpy.sum(power))
+    return result["sndr_db"], decibels
 
 
 def prime_below(limit):

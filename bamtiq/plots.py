@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
 # plots.py : datasheet curves from sign-off runs
 # ----------------------------------------------------------------------------
-"""Reads the run folders that `make plots` leaves and writes small PNGs."""
+"""Reads the run folders that `make plots` and `make plots-frequency` leave and writes small PNGs."""
 import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +21,14 @@ WIDTH_IN = 4.8
 HEIGHT_IN = 3.0
 DPI = 100
 SPECTRUM_FLOOR_DB = -100
+
+# frequency sweep of plots/frequency.toml
+SWEEP_CORNERS = ("tt_12mhz", "tt_25mhz", "tt_50mhz")
+SWEEP_FIGURES = ("frequency_mhz", "sndr_db", "sfdr_db", "enob")
+MODEL_COLUMNS = "frequency_hz,sndr_db,sfdr_db,enob"
+# stretch row sndr_nyquist
+STRETCH_SNDR_DB = 24
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
 
 
 class PlotError(Exception):
@@ -127,14 +137,110 @@ def spectrum_plot(run, out, label):
     save(fig, out / "model_spectrum.png")
 
 
+# ----------------------------------------------------------------------------
+# SNDR, SFDR and ENOB against input frequency
+# ----------------------------------------------------------------------------
+
+def printed_figures(path, names):
+    """Figures that a command bench printed as lines name = value.
+
+    The bench's notes share the log and are passed over; a line name = value
+    whose value is not a number fails, whatever its name.
+    """
+    if not path.is_file():
+        raise PlotError(f"{path} is missing: run the bench first")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.group(1), match.group(2).strip()
+        try:
+            value = float(text)
+        except ValueError:
+            raise PlotError(f"{path}, line {number}: {name} = {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise PlotError(f"{path}, line {number}: {name} is not finite")
+        if name in names:
+            if name in found:
+                raise PlotError(f"{path} prints {name} twice")
+            found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PlotError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
+def sweep_points(sweep):
+    """Figures of the nyquist bench at each corner of the sweep, by frequency."""
+    points = [printed_figures(sweep / "spec" / "nyquist" / corner / "command.log", SWEEP_FIGURES)
+              for corner in SWEEP_CORNERS]
+    return sorted(points, key=lambda point: point["frequency_mhz"])
+
+
+def model_curve(run):
+    """Model's frequency_hz, sndr_db, sfdr_db and enob columns."""
+    path = run / "spec" / "model" / "tt" / "model_frequency.csv"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing: run the model bench first")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].strip() != MODEL_COLUMNS:
+        raise PlotError(f"{path} does not start with the columns {MODEL_COLUMNS}")
+    try:
+        data = table(path, 4, delimiter=",", skip=1)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if not numpy.all(numpy.isfinite(data)):
+        raise PlotError(f"{path} holds a value that is not finite")
+    return data[numpy.argsort(data[:, 0])]
+
+
+def frequency_plot(sweep, run, out, label):
+    points = sweep_points(sweep)
+    model = model_curve(run)
+    frequency = [point["frequency_mhz"] for point in points]
+    fig, axes = figure(f"SNDR and SFDR against input frequency ({label})")
+    axes.plot(model[:, 0] / 1e6, model[:, 2], "C1-", linewidth=0.8, label="SFDR, model")
+    axes.plot(frequency, [point["sfdr_db"] for point in points], "C1s", markersize=4,
+              label="SFDR, transistors")
+    axes.plot(model[:, 0] / 1e6, model[:, 1], "C0-", linewidth=0.8, label="SNDR, model")
+    axes.plot(frequency, [point["sndr_db"] for point in points], "C0o", markersize=4,
+              label="SNDR, transistors")
+    axes.axhline(STRETCH_SNDR_DB, color="0.3", linewidth=0.5, linestyle="--",
+                 label=f"SNDR stretch row, {STRETCH_SNDR_DB} dB")
+    # ENOB beside each transistor point
+    for point in points:
+        axes.annotate(f"{point['enob']:.2f} bits", (point["frequency_mhz"], point["sndr_db"]),
+                      xytext=(0, -10), textcoords="offset points", ha="center", fontsize=6)
+    enob = axes.secondary_yaxis("right", functions=(lambda sndr: (sndr - 1.76) / 6.02,
+                                                    lambda bits: 6.02 * bits + 1.76))
+    enob.tick_params(labelsize=8)
+    enob.set_ylabel("ENOB of SNDR (bits)", fontsize=8)
+    # room below the points for their ENOB and above the curves for the legend
+    values = numpy.concatenate([model[:, 1:3].ravel(),
+                                [point[name] for point in points for name in ("sndr_db", "sfdr_db")]])
+    axes.set_ylim(min(values.min(), STRETCH_SNDR_DB) - 3, values.max() + 7)
+    axes.set_xlim(0, 52)
+    axes.set_xlabel("input frequency (MHz)", fontsize=8)
+    axes.set_ylabel("dB", fontsize=8)
+    axes.legend(fontsize=6, loc="upper center", ncol=3)
+    save(fig, out / "nyquist_frequency.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, default=Path("build/plots"))
+    parser.add_argument("--frequency", type=Path,
+                        help="run folder of plots/frequency.toml: draws its plot alone, "
+                             "with the model's curve from --run")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--label", default="tt")
     arguments = parser.parse_args(argv)
     arguments.out.mkdir(parents=True, exist_ok=True)
     try:
+        if arguments.frequency is not None:
+            frequency_plot(arguments.frequency, arguments.run, arguments.out, arguments.label)
+            return 0
         bank_plots(arguments.run, arguments.out, arguments.label)
         loop_plot(arguments.run, arguments.out, arguments.label)
         startup_plot(arguments.run, arguments.out, arguments.label)

@@ -136,8 +136,11 @@ xdrp2  selhb lsout2 srail srail sg13_hv_pmos w=6u l=0.4u ng=1
 +      ad=2.04p as=2.04p pd=12.7u ps=12.7u                     $ charges 1.5 pF in a few ns
 cw_sh  selh vss 10f                                            $ wire estimate, to the mux
 cw_shb selhb vss 10f                                           $ wire estimate, to the mux
-* The signal NMOS's channel lifts selhb at every input step.
-xcshb  selhb vss cap_cmim w=32u l=32u                          $ 1.5 pF
+* The signal NMOS's channel lifts selhb at every input step. Its capacitor
+* sits on srail, so the hand-over to the signal, which charges selhb, takes
+* no charge from srail. To vss it took 2.2 nC/V of srail's 5.5 pF and
+* srail fell from 2.66 to 1.89 V at ss_cold and took 1.3 us to return.
+xcshb  selhb srail cap_cmim w=32u l=32u                        $ 1.5 pF
 xcsh   selh vss cap_cmim w=32u l=32u                           $ 1.5 pF, as selhb for the signal PMOS
 
 * ----------------------------------------------------------------------------
@@ -259,13 +262,13 @@ xpass  gate passg boott bootw sg13_lv_pmos w=4u l=0.13u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ boott to gate, 8x gate load
 xpgck  passg ck bootb vss sg13_hv_nmos w=3u l=0.45u ng=1
 +      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ starts the boost
-xpgg   passg gate bootb vss sg13_hv_nmos w=2u l=1u ng=1
-+      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ holds passg at bootb in track, 2 um for the boost
-* At L 0.45 um it held passg near 0.8 V at the sampling edge with the
-* input at 0.15 V, and the gate took 2.8 ns to fall at ss_cold. At 0.5 by
-* 2 um passg lagged bootb in track, and xpass saw 1.88 V from boott to
-* passg with the input at the rail. At 1 by 1 um it still saw 1.69 V at
-* tt and ff_hot with vddio at 3.6 V.
+* passg follows bootb in track through an lv device in bootb's well, with
+* the Vgs of the switch. As an hv device on vss its body effect left passg
+* 0.58 V behind bootb at the start of track with the input at the rail,
+* and xpass saw 1.74 V from boott to passg at ss_cold with vdd 1.32 V and
+* vddio 3.6 V once bootb no longer lagged track.
+xpgg   passg gate bootb bootb sg13_lv_nmos w=1u l=0.13u ng=1
++      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ holds passg at bootb in track
 * Lifts passg at the sampling edge so that the gate pull-down does not
 * drain the bootstrap capacitor through xpass. Its well is bootw, the
 * higher of vdd and boott, which stands above passg in both phases and
@@ -273,10 +276,9 @@ xpgg   passg gate bootb vss sg13_hv_nmos w=2u l=1u ng=1
 xpgoff passg ck vdd bootw sg13_hv_pmos w=16u l=0.4u ng=2
 +      ad=2.72p as=5.44p pd=17.4u ps=34.8u                     $ holds passg at vdd through hold
 * With 1.08 V of drive and its well then on nwt, 0.6 V above its source,
-* xpgoff alone lifted passg in 3 ns at ss_cold. A capacitor from kick lifts it within
-* the clock edge. kick falls more slowly than ckb, so the drop of passg at
-* the start of track does not pull gatex below vss through xgcas, and
-* before the boost lifts bootb, so passg follows bootb.
+* xpgoff alone lifted passg in 3 ns at ss_cold. A capacitor from kick lifts
+* it within the clock edge, and kick falls before the boost lifts bootb, so
+* passg follows bootb.
 xkp    kick ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 +      ad=0.68p as=0.68p pd=4.68u ps=4.68u                     $ fast rise at the sampling edge
 xkn    kick ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -288,17 +290,24 @@ cw_kk  kick vss 2f                                             $ wire estimate
 * on the bottom plate then, and in track draws vdd over 1 Mohm from the
 * top plate to the bottom, the same at every input level.
 xgrb   gate bootb vss rhigh w=0.5u l=46u b=7                   $ about 1 Mohm, gate to bootb without vdd
-* The bottom plate follows track through an hv device of modest width, so
-* the gate climbs no faster than hold can follow. At 1 um the boost took
-* 5 ns at ss_cold and 1.05 V was never reached.
-xbin   track gate bootb vss sg13_hv_nmos w=6u l=0.45u ng=1
-+      ad=2.04p as=2.04p pd=12.7u ps=12.7u                     $ boost ramp, about 1 ns at ss_cold
+* The bottom plate follows track through an lv device in an isolated well
+* of its own, tied to bootb, so it keeps the switch's Vgs without body
+* effect. As an hv device on vss it lagged track by 166 mV near Nyquist at
+* ss_cold with the input near 0.79 V, and the switch's drive fell from 0.96
+* to 0.79 V over the range. In the switch's well its bootb junction was
+* forward-biased by 0.82 V at each sampling edge, since boott's recharge
+* through xbup drags bootb down before xwd pulls the well.
+xbin   track gate bootb bootb sg13_lv_nmos w=3u l=0.13u ng=1
++      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ bottom plate within 3 mV of track
+xisob  bootb bootw vss isolbox w=6u l=6u                       $ bootb's own well, ring on bootw
+cw_bbw bootb vss 2f                                            $ wire estimate, well tie
 
-* Gate pull-down, cascoded since the gate reaches 2.8 V. The cascode gate is
-* passg, so with track low the pull-down waits until xpass is off. Pulled
-* down at once, the gate drained boott through xpass and dragged bootb
-* 0.18 V below vss.
-xgcas  gate passg gatex vss sg13_hv_nmos w=12u l=0.45u ng=2
+* Gate pull-down, cascoded since the gate reaches 2.8 V. The cascode gate
+* sits on vdd, so the ckb edge alone sets the sampling instant. With it on
+* passg, which starts each hold phase at the input level, the switch
+* opened 125 ps earlier at the top of the range than at the bottom at
+* ss_cold, and near Nyquist that alone gave -39 dBc of second harmonic.
+xgcas  gate vdd gatex vss sg13_hv_nmos w=12u l=0.45u ng=2
 +      ad=2.16p as=4.32p pd=13.4u ps=26.7u                     $ cascode, 2x for 0.3 ns turn-off at ss_cold
 xgdn   gatex ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 +      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ gate pull-down, sets the sampling edge
