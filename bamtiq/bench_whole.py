@@ -55,8 +55,15 @@ SEED_OPTIONS = ".option method=gear reltol=1e-3 itl1=500 itl2=200 rshunt={shunt:
 SELECT_SEEDS = (".nodeset v(xdut.xinput.srail)=2.64 v(xdut.xinput.lsout1)=0 "
                 "v(xdut.xinput.lsout2)=2.64 v(xdut.xinput.selh)=2.64 v(xdut.xinput.selhb)=0")
 SEED_SHUNTS = (1e8, 1e9)
+# The input path's operating point at ss_cold on commit a25568d settled in
+# the second state with 1e8 and 1e9 ohm shunts and in the first with 1e10,
+# so each shunt is tried in turn until the select checks out.
+INPUT_SHUNTS = (1e8, 1e10, 1e9)
 RAIL_LINE = "xrail vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio vss ldo"
 SELECT_SHARE = 0.8
+# The select rail is 4.4 x vref, 2.64 V. Its second state sits near 1.6 V,
+# where the select can still stand high on it.
+SELECT_RAIL_MIN = 2.2
 
 
 def input_path_top(top, rail):
@@ -87,6 +94,8 @@ def check_select(text):
     if select < SELECT_SHARE * rail:
         raise SystemExit(f"the operating point left the select at {select:.3f} V "
                          f"on a {rail:.3f} V rail under sel_ref high")
+    if rail < SELECT_RAIL_MIN:
+        raise SystemExit(f"the operating point left the select rail at {rail:.3f} V")
     return rail, select
 
 
@@ -175,14 +184,23 @@ def seeds(header, netlist, folder, setup, log, frequency=SINE_HZ):
     """Operating point of the input path, then of the macro, as .ic and .nodeset lines."""
     code, mid, amplitude, top = setup["code"], setup["mid"], setup["amplitude"], setup["top"]
     seed_analysis = ".control\nop\nwrnodev input_op.ic\n.endc"
-    spice.run(transient_deck(header, netlist, input_path_top(top, setup["rail"]), code,
-                             mid, amplitude, seed_analysis,
-                             f"{SELECT_SEEDS}\n{SEED_OPTIONS.format(shunt=SEED_SHUNTS[0])}", frequency),
-              folder, "input_op", timeout=900)
-    try:
-        input_seeds = nodesets((folder / "input_op.ic").read_text())
-    except OSError as failure:
-        raise SystemExit(f"the input path's operating point file cannot be read: {failure}")
+    for attempt, shunt in enumerate(INPUT_SHUNTS, start=1):
+        spice.run(transient_deck(header, netlist, input_path_top(top, setup["rail"]), code,
+                                 mid, amplitude, seed_analysis,
+                                 f"{SELECT_SEEDS}\n{SEED_OPTIONS.format(shunt=shunt)}", frequency),
+                  folder, "input_op", timeout=900)
+        try:
+            input_text = (folder / "input_op.ic").read_text()
+        except OSError as failure:
+            raise SystemExit(f"the input path's operating point file cannot be read: {failure}")
+        try:
+            check_select(input_text)
+            break
+        except SystemExit as refusal:
+            log(f"input path's operating point with {shunt:g} ohm shunts: {refusal}")
+            if attempt == len(INPUT_SHUNTS):
+                raise
+    input_seeds = nodesets(input_text)
     seed_analysis = ".control\nop\nwrnodev whole_op.ic\n.endc"
     for attempt, shunt in enumerate(SEED_SHUNTS, start=1):
         try:

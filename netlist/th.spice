@@ -296,10 +296,13 @@ xgrb   gate bootb vss rhigh w=0.5u l=46u b=7                   $ about 1 Mohm, g
 * ss_cold with the input near 0.79 V, and the switch's drive fell from 0.96
 * to 0.79 V over the range. In the switch's well its bootb junction was
 * forward-biased by 0.82 V at each sampling edge, since boott's recharge
-* through xbup drags bootb down before xwd pulls the well.
+* through xbup drags bootb down before xwd pulls the well. The well's ring
+* sits on boott, a capacitor's charge above bootb. On vddio it coupled
+* bootb up while vddio rose with vdd absent, and on bootw it held the well
+* up as boott fell into hold, each costing xbup its margin.
 xbin   track gate bootb bootb sg13_lv_nmos w=3u l=0.13u ng=1
 +      ad=1.02p as=1.02p pd=6.68u ps=6.68u                     $ bottom plate within 3 mV of track
-xisob  bootb bootw vss isolbox w=6u l=6u                       $ bootb's own well, ring on bootw
+xisob  bootb boott vss isolbox w=6u l=6u                       $ bootb's own well, for xbin and xpgg
 cw_bbw bootb vss 2f                                            $ wire estimate, well tie
 
 * Gate pull-down, cascoded since the gate reaches 2.8 V. The cascode gate

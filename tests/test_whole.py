@@ -75,6 +75,16 @@ def test_select_low_under_sel_ref_fails():
         bench.check_select(select_point(1.67, 0.05))
 
 
+def test_select_high_on_a_fallen_rail_fails():
+    # the input path's operating point with 1e7 ohm shunts at ss_cold
+    with pytest.raises(SystemExit):
+        bench.check_select(select_point(1.59, 1.55))
+
+
+def test_select_rail_just_above_its_floor_passes():
+    assert bench.check_select(select_point(2.21, 2.2)) == pytest.approx((2.21, 2.2))
+
+
 def test_select_just_below_its_share_fails():
     with pytest.raises(SystemExit):
         bench.check_select(select_point(3.3, 0.79 * 3.3))
