@@ -55,10 +55,13 @@ SEED_OPTIONS = ".option method=gear reltol=1e-3 itl1=500 itl2=200 rshunt={shunt:
 SELECT_SEEDS = (".nodeset v(xdut.xinput.srail)=2.64 v(xdut.xinput.lsout1)=0 "
                 "v(xdut.xinput.lsout2)=2.64 v(xdut.xinput.selh)=2.64 v(xdut.xinput.selhb)=0")
 SEED_SHUNTS = (1e8, 1e9)
-# The input path's operating point at ss_cold on commit a25568d settled in
-# the second state with 1e8 and 1e9 ohm shunts and in the first with 1e10,
-# so each shunt is tried in turn until the select checks out.
+# The input path's operating point at ss_cold settled in the select rail's
+# second state with 1e8, 1e9 and 1e10 ohm shunts on commit bb76654. A first
+# operating point holds the rail at its design value of 4.4 x vref through
+# a source on its node, and seeds a second without it, which each shunt
+# then tries in turn until the select checks out.
 INPUT_SHUNTS = (1e8, 1e10, 1e9)
+SELECT_RAIL_RATIO = 4.4
 RAIL_LINE = "xrail vref trim0 trim1 trim2 trim3 trim4 vtiq vtiq_ok vdd vddio vss ldo"
 SELECT_SHARE = 0.8
 # The select rail is 4.4 x vref, 2.64 V. Its second state sits near 1.6 V,
@@ -183,11 +186,21 @@ def prepare(header, netlist, folder, vdd, log):
 def seeds(header, netlist, folder, setup, log, frequency=SINE_HZ):
     """Operating point of the input path, then of the macro, as .ic and .nodeset lines."""
     code, mid, amplitude, top = setup["code"], setup["mid"], setup["amplitude"], setup["top"]
+    input_top = input_path_top(top, setup["rail"])
+    held_rail = f"vselect_seed xdut.xinput.srail 0 {SELECT_RAIL_RATIO * model.header_value(header, 'vref'):.4f}"
+    spice.run(transient_deck(header, netlist, input_top, code, mid, amplitude,
+                             ".control\nop\nwrnodev select_op.ic\n.endc",
+                             f"{SELECT_SEEDS}\n{held_rail}\n{SEED_OPTIONS.format(shunt=INPUT_SHUNTS[0])}",
+                             frequency),
+              folder, "select_op", timeout=900)
+    try:
+        select_seeds = nodesets((folder / "select_op.ic").read_text())
+    except OSError as failure:
+        raise SystemExit(f"the held select rail's operating point file cannot be read: {failure}")
     seed_analysis = ".control\nop\nwrnodev input_op.ic\n.endc"
     for attempt, shunt in enumerate(INPUT_SHUNTS, start=1):
-        spice.run(transient_deck(header, netlist, input_path_top(top, setup["rail"]), code,
-                                 mid, amplitude, seed_analysis,
-                                 f"{SELECT_SEEDS}\n{SEED_OPTIONS.format(shunt=shunt)}", frequency),
+        spice.run(transient_deck(header, netlist, input_top, code, mid, amplitude, seed_analysis,
+                                 f"{select_seeds}\n{SEED_OPTIONS.format(shunt=shunt)}", frequency),
                   folder, "input_op", timeout=900)
         try:
             input_text = (folder / "input_op.ic").read_text()

@@ -379,6 +379,90 @@ which read as 1.05 V of forward bias on xwd. The same deck at steps of
 1 ns kept the well within 0.03 V of vss. The bench's longest step is now
 2 ns (commit e8701f7).
 
+1.23 Sampling instant set by the input level
+--------------------------------------------
+
+A scratch deck of the input path and the schematic bank on a 1.2 V rail,
+sampling a 48.4 MHz sine, the forerunner of th_aperture. The cascode of
+the gate pull-down took passg as its gate, and passg starts each hold
+phase at the input level, so the pull-down began earlier at the top of
+the range. At ss_cold the switch opened 375 ps after the sampling edge at
+the bottom of the range and 250 ps after it at the top, and at tt 263 and
+176 ps. With a linear 1 pF load in place of the bank the held voltage
+carried a second harmonic of -39 dBc. The cascode's gate is now vdd, so
+the ckb edge alone sets the instant. The spread fell to 17 ps and the
+second harmonic with the same load to -46.6 dBc at ss_cold and -46.5 dBc
+at tt. th_aperture's row th_aperture_spread covers it, with the planted
+fault cascode_gate_on_passg (commit a25568d).
+
+1.24 Bottom plate behind track at the top of the range
+------------------------------------------------------
+
+The same deck. The hv device that lifts the bottom plate had its body on
+vss, and its threshold rose with the input. At ss_cold bootb lagged track
+by up to 166 mV with the input near 0.79 V, and the switch's gate-source
+voltage 0.3 ns before the sampling edge fell from 0.96 V at 0.42 V to
+0.79 V at 0.79 V. An lv device with the switch's gate-source voltage keeps
+bootb within 3 mV of track, and the drive between 0.942 and 0.963 V.
+th_aperture's row th_drive_spread covers it (commit a25568d).
+
+1.25 Bottom-plate junction forward-biased at each sampling edge
+---------------------------------------------------------------
+
+The first lv bottom-plate device sat in the switch's isolated well. At each
+sampling edge xbup recharges boott to vdd and drags bootb down with it
+before xwd pulls the well to vss. powerup read 0.82 V of forward bias on
+xbin's bootb junction at ss_cold, and 0.90 V with vddio 3.6 V. xbin now
+sits in an isolated well of its own, tied to bootb (commit a25568d).
+
+1.26 passg behind bootb at the start of track
+---------------------------------------------
+
+Once bootb no longer lagged track, the hv device that holds passg at bootb
+in track, with its body on vss, left passg 0.58 V behind bootb at the start
+of track with the input at the rail. xpass saw 1.74 V from boott to passg
+in powerup at ss_cold with vdd 1.32 V and vddio 3.6 V. xpgg is now an lv
+device in bootb's well, and the same case gives 1.62 V (commit a25568d).
+
+1.27 Ring of bootb's well
+-------------------------
+
+With the ring of bootb's well on vddio, the ring coupled bootb up while
+vddio rose with vdd absent, and powerup read up to 0.38 V of forward bias
+on xbup at ss_cold. With the ring on bootw, its capacitance held the well
+up as boott fell into hold, and overrange read 1.648 V from xbup's gate to
+its well at ss_cold with vdd 1.32 V and vddio 3.6 V, 2 mV inside the limit.
+The ring now sits on boott, which stands a capacitor's charge above bootb,
+and the same cases give 0.253 V and 1.629 V (commit bb76654).
+
+1.28 Select rail fell at the hand-over to the signal
+----------------------------------------------------
+
+selhb's 1.5 pF went to vss, so the hand-over to the signal, which charges
+selhb to the select rail, took its charge from srail's 4 pF. srail fell
+from 2.66 to 1.89 V at ss_cold and took 1.3 us to return, and from 2.71 to
+1.95 V at tt, while the mux's NMOS lost the same drive. th_track starts its
+steps 40 ns after its hand-over, and read the mux at 207 ohm with the input
+at 1.05 V and a track time constant of 1.19 ns at 0.90 V at ss_cold. Its
+1.05 V step did not settle, which is the void run of th_track_ss_cold. The
+slow track of whole at ss_cold in the design review's W1 came from the
+same sag. The capacitor now sits between selhb and srail, so the charge of
+the hand-over circulates inside the driver. th_track then reads the mux at
+33 ohm and a time constant of at most 0.72 ns at ss_cold (commit a25568d).
+A mux NMOS of 200 um with 3 pF on selhb, tried first, took srail down to
+1.5 V and was not kept.
+
+1.29 Select rail in its second state in the near-Nyquist seed
+-------------------------------------------------------------
+
+Bench nyquist at ss_cold on commit a25568d. The input path's operating
+point, with 1e8 ohm shunts, left the select at 0.001 V on a 1.673 V rail
+under sel_ref high, the state of section 1.19, and the bench refused the
+run. The same deck settled there with 1e9 ohm shunts and correctly with
+1e10 ohm, and with 1e7 ohm it put the select high on a 1.59 V rail. The
+seed now tries 1e8, 1e10 and 1e9 ohm in turn until the select stands high
+on a rail of at least 2.2 V, which whole uses too (commit bb76654).
+
 2 TIQ bank
 ==========
 
