@@ -357,3 +357,68 @@ they were before the fix.
        3.6 V, within the hv limit (doc/failures.rst, section 1.16).
      - powerup rows powerup_hv_stress at every corner and at ss_cold with
        vddio 3.6 V.
+
+6 Findings near Nyquist
+=======================
+
+The review of the built specification and the review of the power-up
+changes raised the findings below on the track-and-hold, and the
+near-Nyquist bench of the whole macro and short benches of the input path
+traced each to its devices. The table gives each finding with its failing
+case as the review gave it, its severity, the fix and the bench and row
+that cover it. doc/failures.rst, sections 1.23 to 1.31, holds the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - whole's hold node at ss_cold tracked with a time constant of 1.5
+       to 2 ns against the plan's 0.8 ns, and th_track's step from 0.90
+       to 1.05 V did not settle within its track phase at ss and -40 C.
+     - Medium
+     - The hand-over to the signal charged selhb's 1.5 pF from the select
+       rail, which fell from 2.66 to 1.89 V and took 1.3 us to return,
+       and the mux's NMOS lost that drive. The capacitor now sits between
+       selhb and the select rail. The bottom plate of the bootstrap
+       capacitor lagged track by up to 166 mV through an hv device with
+       its body on vss. It now follows through an lv device in an
+       isolated well of its own, and passg follows it through another.
+     - th_track row th_track_tau at every corner, and th_track at the
+       crossings (doc/crossings.rst).
+   * - W3
+     - The 1 Mohm rhigh leakers on the switch gate and the bootstrap well
+       carried about 35 fF each to the substrate and took up to 0.25 V
+       of the switch's drive at ss_cold.
+     - Medium
+     - No resistor body sits on a boosted node. An hv NMOS holds the
+       switch gate at vss while a sensed vdd-off signal is high, an lv
+       PMOS gated by the switch gate carries the bootstrap well up a vdd
+       ramp, and the well's capacitor to boott is switched in only once
+       the bootstrap capacitor holds a threshold.
+     - th_aperture row th_drive_spread at every corner, and the powerup
+       rows at every corner and at ss_cold with vddio 3.6 V.
+   * - W4
+     - Near Nyquist the held voltage reached only 0.11 LSB above T15 at
+       ss_cold where the source reached 1.00 LSB, and the hold node
+       carried a second harmonic of -30 to -32 dBc.
+     - Medium
+     - The switch opened up to 125 ps earlier at the top of the range
+       than at the bottom, since the gate pull-down's cascode took passg,
+       which starts each hold phase at the input level. The cascode's
+       gate is now vdd. With a linear 1 pF load in place of the bank the
+       hold node's second harmonic is then -46.5 dBc at tt and ss_cold.
+       The rest comes from the bank in the hold phase. Its input
+       capacitance falls from about 1.5 to 0.77 pF above T15 at ss_cold,
+       and the first stages of comparators 13 to 15, the widest of the
+       bank, kick the held node as they settle. That part is left to the
+       bank's first stages.
+     - nyquist rows nyquist_residual, nyquist_hold_h2 and nyquist_hold_h3
+       at every corner, the last two in signoff/pending. th_aperture row
+       th_aperture_spread at every corner, with the planted fault
+       cascode_gate_on_passg.

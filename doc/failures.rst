@@ -463,6 +463,42 @@ run. The same deck settled there with 1e9 ohm shunts and correctly with
 seed now tries 1e8, 1e10 and 1e9 ohm in turn until the select stands high
 on a rail of at least 2.2 V, which whole uses too (commit bb76654).
 
+1.30 Leakers on the boosted nodes
+---------------------------------
+
+The 1 Mohm rhigh leakers xgrb, from the switch gate to bootb, and xbwr,
+from the bootstrap well to vdd, each carry about 35 fF to the substrate,
+and took part of the switch's drive in track (design review, W3). Small
+MOS devices that conduct only while vdd is absent, or only while the
+switch gate is low, replace them. Removing the capacitor from the well to
+boott's path at power-up took its part too. Tied to boott, that capacitor
+dragged the well 0.38 V below a 1 us vdd ramp at ss_cold, since bootb
+first rises with boott and is then pulled down. It now meets boott through
+a switch gated by bootb. At 1 um that switch let ck's falling edge pull
+the well 0.26 V below vdd through xpgoff's gate at ss_cold with vdd
+1.32 V, and at 4 um 0.24 V. The figures are from scratch runs of powerup
+on the earlier input path (commit 707ac7e).
+
+1.31 Hold node's second harmonic near Nyquist
+---------------------------------------------
+
+Bench nyquist on commit bb76654 read the hold node's second harmonic at
+-33.6 dBc at tt and -34.5 dBc at ff_hot, against the plan's -40 dBc. The
+scratch deck of section 1.23 at 48.4 MHz gives -46.5, -46.6 and -44.0 dBc
+at tt, ss_cold and ff_hot with a linear 1 pF load in place of the bank,
+and -34.3, -32.5 and -37.1 dBc with the schematic bank. With the bank, the
+held voltage at the switch's opening carries about -38 dBc, and the rest
+arrives in the hold phase. The first stages of comparators 13 to 15, whose
+PMOS devices are 22, 47 and 114 um wide, settle through the hold phase
+near Nyquist, and their gate-drain charge pulls the held node toward
+their transitions. The bank's input capacitance, 1.2 to 1.5 pF over the
+range at 10 MHz, falls to 0.77 pF above T15 at ss_cold and to 0.65 pF at
+tt, so each charge moves the top of the range further. A larger hold
+capacitor would cost the track time constant, which stands within 3 to
+18% of its 0.8 ns at the sign-off corners. The rows nyquist_hold_h2 and
+nyquist_hold_h3 stay in signoff/pending for a change of the bank's first
+stages.
+
 2 TIQ bank
 ==========
 
