@@ -309,6 +309,10 @@ xsensedown vddoff vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 cw_vddoff vddoff vss 2f                                        $ wire estimate
 xgatehold gate vddoff vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 +      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ gate to vss while vdd is absent
+* bootb's well floats too while vdd is absent, and with vddio first and
+* the input low it stood 0.355 V above track at tt, forward-biasing xbin.
+xplatehold bootb vddoff vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
++      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ bootb to vss while vdd is absent
 * The bottom plate follows track through an lv device in an isolated well
 * of its own, tied to bootb, so it keeps the switch's Vgs without body
 * effect. As an hv device on vss it lagged track by 166 mV near Nyquist at
