@@ -656,6 +656,222 @@ and 1.581 V on lv devices, 3.203 and 3.206 V on hv devices and 0.249 and
 run. The forward bias of whole at ss_cold, 0.324 V, is on a stack node of
 the encoder and misses the project's 0.3 V row (section 11).
 
+4.7 Near Nyquist
+----------------
+
+The whole macro converts 256 samples of a full-scale sine of 127 cycles,
+49.61 MHz, at 100 MS/s, at the trim code of the model's search and with
+the bank's own DC transitions at that code. The record starts 16
+conversions after the hand-over of the mux. An ideal quantizer at the
+same transitions, applied to the held voltage at the read instant and to
+the source at the sampling edge, shows what the track-and-hold and the
+bank each cost. The held voltage's gain and delay come from a sine fit to
+the source, and the residual is the held voltage against its own best-fit
+sine. th_track steps the input path and bank from 0.15 to 1.05 V, and
+th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
+0.3 to 0.9 V. The figures are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 9 9 9 7 11 17
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+     - Run
+   * - SNDR of the codes
+     - at least 24
+     - «tt:nyquist.sndr_db»
+     - «ss_cold:nyquist.sndr_db»
+     - «ff_hot:nyquist.sndr_db»
+     - dB
+     - extracted
+     - nyquist, «commit»
+   * - SFDR of the codes
+     - 
+     - «tt:nyquist.sfdr_db»
+     - «ss_cold:nyquist.sfdr_db»
+     - «ff_hot:nyquist.sfdr_db»
+     - dB
+     - extracted
+     - nyquist, «commit»
+   * - ENOB of the codes
+     - 
+     - «tt:nyquist.enob»
+     - «ss_cold:nyquist.enob»
+     - «ff_hot:nyquist.enob»
+     - bits
+     - extracted
+     - nyquist, «commit»
+   * - SNDR, ideal quantizer on the held voltage
+     - 
+     - «tt:nyquist.held_ideal_sndr_db»
+     - «ss_cold:nyquist.held_ideal_sndr_db»
+     - «ff_hot:nyquist.held_ideal_sndr_db»
+     - dB
+     - extracted
+     - nyquist, «commit»
+   * - SNDR, ideal quantizer on the source
+     - 
+     - «tt:nyquist.source_ideal_sndr_db»
+     - «ss_cold:nyquist.source_ideal_sndr_db»
+     - «ff_hot:nyquist.source_ideal_sndr_db»
+     - dB
+     - extracted
+     - nyquist, «commit»
+   * - Held gain against the source
+     - 
+     - «tt:nyquist.held_gain»
+     - «ss_cold:nyquist.held_gain»
+     - «ff_hot:nyquist.held_gain»
+     - 
+     - extracted
+     - nyquist, «commit»
+   * - Held delay against the source
+     - 
+     - «tt:nyquist.held_delay_ps»
+     - «ss_cold:nyquist.held_delay_ps»
+     - «ff_hot:nyquist.held_delay_ps»
+     - ps
+     - extracted
+     - nyquist, «commit»
+   * - Residual after gain, offset and delay, peak
+     - at most 0.5
+     - «tt:nyquist.held_residual_lsb»
+     - «ss_cold:nyquist.held_residual_lsb»
+     - «ff_hot:nyquist.held_residual_lsb»
+     - LSB
+     - extracted
+     - nyquist, «commit»
+   * - Held error against the source, raw
+     - 
+     - «tt:nyquist.held_error_lsb»
+     - «ss_cold:nyquist.held_error_lsb»
+     - «ff_hot:nyquist.held_error_lsb»
+     - LSB
+     - extracted
+     - nyquist, «commit»
+   * - Hold node second harmonic
+     - at most -40
+     - «tt:nyquist.hold_h2_dbc»
+     - «ss_cold:nyquist.hold_h2_dbc»
+     - «ff_hot:nyquist.hold_h2_dbc»
+     - dBc
+     - extracted
+     - nyquist, «commit»
+   * - Hold node third harmonic
+     - at most -40
+     - «tt:nyquist.hold_h3_dbc»
+     - «ss_cold:nyquist.hold_h3_dbc»
+     - «ff_hot:nyquist.hold_h3_dbc»
+     - dBc
+     - extracted
+     - nyquist, «commit»
+   * - Codes seen
+     - 16
+     - «tt:nyquist.codes_seen»
+     - «ss_cold:nyquist.codes_seen»
+     - «ff_hot:nyquist.codes_seen»
+     - codes
+     - extracted
+     - nyquist, «commit»
+   * - Codes off the held voltage's ideal code, of 256
+     - 
+     - «tt:nyquist.codes_off_held»
+     - «ss_cold:nyquist.codes_off_held»
+     - «ff_hot:nyquist.codes_off_held»
+     - 
+     - extracted
+     - nyquist, «commit»
+   * - Peak rail disturbance
+     - at most 6
+     - «tt:nyquist.vtiq_disturbance_mv»
+     - «ss_cold:nyquist.vtiq_disturbance_mv»
+     - «ff_hot:nyquist.vtiq_disturbance_mv»
+     - mV
+     - extracted
+     - nyquist, «commit»
+   * - Track time constant, 0.15 to 1.05 V
+     - at most 0.8
+     - «tt:th_track.track_tau_ns»
+     - «ss_cold:th_track.track_tau_ns»
+     - «ff_hot:th_track.track_tau_ns»
+     - ns
+     - extracted
+     - th_track, «commit»
+   * - Opening of the switch after the sampling edge
+     - 
+     - «tt:th_aperture.aperture_ps»
+     - «ss_cold:th_aperture.aperture_ps»
+     - «ff_hot:th_aperture.aperture_ps»
+     - ps
+     - extracted
+     - th_aperture, «commit»
+   * - Spread of that opening over 0.3 to 0.9 V
+     - at most 40
+     - «tt:th_aperture.aperture_spread_ps»
+     - «ss_cold:th_aperture.aperture_spread_ps»
+     - «ff_hot:th_aperture.aperture_spread_ps»
+     - ps
+     - extracted
+     - th_aperture, «commit»
+   * - Switch gate-source voltage, lowest
+     - 
+     - «tt:th_aperture.drive_min_v»
+     - «ss_cold:th_aperture.drive_min_v»
+     - «ff_hot:th_aperture.drive_min_v»
+     - V
+     - extracted
+     - th_aperture, «commit»
+   * - Spread of that voltage over 0.3 to 0.9 V
+     - at most 0.08
+     - «tt:th_aperture.drive_spread_v»
+     - «ss_cold:th_aperture.drive_spread_v»
+     - «ff_hot:th_aperture.drive_spread_v»
+     - V
+     - extracted
+     - th_aperture, «commit»
+
+The rows with a limit are the project's own. The hold node's harmonics,
+the rail disturbance and the rows that miss at a corner stand in
+signoff/pending (section 11). The track-and-hold alone, with a linear 1 pF
+load in place of the bank, gives a second harmonic of about -46 dBc on a
+scratch deck of the input path (doc/failures.rst, section 1.31). The rest
+comes from the bank's first stages in the hold phase.
+
+With the power of section 6 and the ENOB near Nyquist above, the Walden
+figure of merit P / (2^ENOB x fs), with vddio's power counted, is given in
+the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Power, mW
+     - ENOB near Nyquist
+     - FoM, pJ per step
+     - Run
+   * - tt
+     - «tt:whole.power_mw»
+     - «tt:nyquist.enob»
+     - «tt:fom»
+     - whole and nyquist, «commit»
+   * - ss_cold
+     - «ss_cold:whole.power_mw»
+     - «ss_cold:nyquist.enob»
+     - «ss_cold:fom»
+     - whole and nyquist, «commit»
+   * - ff_hot
+     - «ff_hot:whole.power_mw»
+     - «ff_hot:nyquist.enob»
+     - «ff_hot:fom»
+     - whole and nyquist, «commit»
+
 5 Mid-scale transition before and after trim
 =============================================
 
@@ -1120,6 +1336,14 @@ shown below (model).
 
 .. image:: plots/model_spectrum.png
 
+SNDR, SFDR and ENOB against input frequency at tt are shown below. The
+points come from the transistor bench nyquist at 12.1, 24.6 and 49.6 MHz
+(``make plots-frequency``, plots/frequency.toml, extracted bank, gear at
+reltol 1e-4, commit 707ac7e), and the lines from the model on the same
+sine at 4096 samples («plotmodel»).
+
+.. image:: plots/nyquist_frequency.png
+
 The drawn bank, 17 slices at a pitch of 12.38 um, is shown below
 (``make layout-png``).
 
@@ -1160,7 +1384,11 @@ goals, from doc/crossings.rst.
      - at least 24 dB
      - 25.46 dB at ff_hot, 21.74 dB at ss_cold
      - Comparator 15 needs more than the 4.65 ns from the sampling edge to the capture at ss_cold for overdrives below about 1.2 LSB.
-   * - vtiq_disturbance (block goal)
+   * - nyquist_hold_h2 and nyquist_hold_h3 (project rows)
+     - at most -40 dBc
+     - «best_h2»
+     - The bank's first stages kick the held node as they settle in the hold phase, and the bank's input capacitance falls above T15. The track-and-hold alone with a linear load gives about -46 dBc (doc/failures.rst, section 1.31).
+«nyquist_extra_rows»   * - nyquist_vtiq_disturbance (project row) and vtiq_disturbance (block goal)
      - at most 6 mV
      - 9.2 mV at ss_cold, 19.2 mV at ff_hot
      - The bank's current swings with the input. conversion is met at every corner.
