@@ -49,7 +49,9 @@ plots: layout
 	$(PYTHON) -m bamtiq.plots --run build/plots --out doc/plots
 
 # SNDR, SFDR and ENOB against input frequency, outside CI
-# The whole macro at three frequencies takes about 40 minutes on three cores.
+# The whole macro at three frequencies took over an hour on three cores of a
+# loaded machine, and the 49.6 MHz point took more than 60 minutes there, so
+# plots/frequency.toml gives each run 90.
 # The model's curve comes from the model run of make plots.
 plots-frequency: layout
 	@test -f build/plots/spec/model/tt/model_frequency.csv \

@@ -350,7 +350,7 @@ def th_levels(vref):
 # Operating point of the block run, which starts in a hold phase with the
 # signal selected. Without guesses Newton, gmin and source stepping and the
 # transient fallback all failed at ss_cold on commit 2e56e25, at the
-# isolated well's diode. hold is set to vref, as in th_track.sp.
+# isolated well's diode, with the leakers tried there. hold is set to vref, as in th_track.sp.
 TH_SEEDS = """.ic v(hold)={vref}
 .nodeset v(xth.nbias)=0.82 v(xth.tail)=0.55 v(xth.pbias)={vddio-1.02}
 .nodeset v(xth.vrs)=1.41 v(xth.fbs)=1.39 v(xth.fb)=0.58 v(xth.nwt)=1.64
@@ -358,9 +358,9 @@ TH_SEEDS = """.ic v(hold)={vref}
 .nodeset v(xth.selb_lv)={vdd} v(xth.lsx1)=0.8 v(xth.lsout1)=2.61 v(xth.lsx2)=0
 .nodeset v(xth.lsout2)=0 v(xth.selh)=0 v(xth.selhb)=2.61
 .nodeset v(xth.vgc)=2.12 v(xth.clamped)=0.6
-.nodeset v(xth.gate)=0 v(xth.gatex)=0 v(xth.pwell)=0 v(xth.bootb)=0 v(xth.vddoff)=0
+.nodeset v(xth.gate)=0 v(xth.gatex)=0 v(xth.pwell)=0 v(xth.bootb)=0
 .nodeset v(xth.lowb)=0 v(xth.boott)={vdd} v(xth.passg)={vdd} v(xth.kick)={vdd}
-.nodeset v(xth.gatelow)={vdd} v(xth.lowd)={vdd} v(xth.bootw)={vdd} v(xth.wellplate)={vdd}"""
+.nodeset v(xth.gatelow)={vdd} v(xth.lowd)={vdd} v(xth.bootw)={vdd}"""
 
 
 def th_deck(header, netlist, vref, rail, stop):

@@ -436,6 +436,49 @@ section 1.9, gave 0.71 to 0.98 ns and 13.2 to 23.6 mV at the seven
 crossings that ran. The whole bench's held_input row, which judges the
 held voltage against the source, is met at the three sign-off corners.
 
+The track-and-hold changed again for its behaviour near Nyquist, in
+commits a25568d and bb76654. The gate pull-down's cascode sits on vdd,
+the bootstrap capacitor's bottom plate and passg follow through lv devices
+in an isolated well of their own, and selhb's capacitor sits on the select
+rail (doc/failures.rst, sections 1.23 to 1.28). th_track and th_hold then
+ran at every crossing and sign-off corner on commit bb76654 (signoff sim of
+crossings/crossings.toml), with the figures in the next table. Switch and
+mux are the worst on-resistance of each over the seven levels, and hold
+kick is th_hold's figure.
+
+==================== ======= ======= ========= =========== ==========
+Crossing or corner   Switch  Mux     Track     Held error, Hold kick,
+                     ohm     ohm     tau, ns   mV          mV
+==================== ======= ======= ========= =========== ==========
+ss_cold_vdd_high     31.3    32.8    0.627     15.9        2.08
+ff_hot_supplies_low  51.1    34.8    0.899     18.0        0.09
+ss_cold_vddio_high   53.3    29.6    0.651     12.3        2.58
+sf_cold              38.2    27.8    0.732     16.9        0.10
+sf_hot               45.1    40.7    0.879     17.3        0.11
+fs_cold              36.1    24.2    0.626     17.4        0.89
+fs_hot               43.1    36.5    0.816     18.8        0.05
+ff_hot_passives_wcs  36.5    32.4    0.789     14.9        0.06
+ss_cold_passives_bcs 57.8    32.3    0.635     14.1        2.52
+trim0_vdd_high       37.8    31.6    0.762     15.6        0.04
+trim31_vdd_low       53.2    32.8    0.662     12.5        2.59
+tt                   39.8    32.4    0.776     18.1        0.08
+ss_cold              53.2    32.8    0.662     12.5        2.59
+ff_hot               37.8    31.6    0.762     15.6        0.04
+==================== ======= ======= ========= =========== ==========
+
+The track time constant meets its 0.8 ns budget at the three sign-off
+corners and at every crossing at -40 C, ss with vdd 1.08 and 1.32 V and
+sf among them, and misses it at ff_hot_supplies_low, sf_hot and fs_hot.
+There its slowest steps are the one from 0.90 to 1.05 V, where the clamp
+reaches 70 to 87 ohm, and the one from 0.75 to 0.90 V, where comparators 13
+to 15 add their gate-drain capacitance near their transitions. Before
+these commits the mux read 207 ohm at 1.05 V at ss_cold, since the select
+rail had not recovered from the hand-over (doc/failures.rst, section 1.28).
+th_startup on the same commit gave 1.87, 3.37 and 1.04 us at tt, ss_cold
+and ff_hot against its 10 us goal. The leakers tried after commit
+bb76654 were not kept (doc/failures.rst, section 1.30), so the input path
+of these runs is the final one.
+
 8 Calibration at the skewed corners
 ===================================
 

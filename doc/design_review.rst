@@ -396,13 +396,14 @@ that cover it. doc/failures.rst, sections 1.23 to 1.31, holds the runs.
        carried about 35 fF each to the substrate and took up to 0.25 V
        of the switch's drive at ss_cold.
      - Medium
-     - No resistor body sits on a boosted node. An hv NMOS holds the
-       switch gate at vss while a sensed vdd-off signal is high, an lv
-       PMOS gated by the switch gate carries the bootstrap well up a vdd
-       ramp, and the well's capacitor to boott is switched in only once
-       the bootstrap capacitor holds a threshold.
-     - th_aperture row th_drive_spread at every corner, and the powerup
-       rows at every corner and at ss_cold with vddio 3.6 V.
+     - Not fixed. Small MOS leakers that conduct only while vdd is
+       absent, or only while the switch gate is low, were tried in place
+       of the two rhigh leakers, and left the bottom plate's well
+       forward-biased by 0.32 V at tt in a power-up with vddio first
+       (doc/failures.rst, section 1.30). The rhigh leakers stay. The
+       switch's drive over the range is held by a row of its own.
+     - signoff/pending, boosted_node_leaks. th_aperture row
+       th_drive_spread at every corner.
    * - W4
      - Near Nyquist the held voltage reached only 0.11 LSB above T15 at
        ss_cold where the source reached 1.00 LSB, and the hold node

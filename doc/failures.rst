@@ -463,21 +463,26 @@ run. The same deck settled there with 1e9 ohm shunts and correctly with
 seed now tries 1e8, 1e10 and 1e9 ohm in turn until the select stands high
 on a rail of at least 2.2 V, which whole uses too (commit bb76654).
 
-1.30 Leakers on the boosted nodes
----------------------------------
+1.30 Leakers on the boosted nodes, tried and not kept
+-----------------------------------------------------
 
 The 1 Mohm rhigh leakers xgrb, from the switch gate to bootb, and xbwr,
-from the bootstrap well to vdd, each carry about 35 fF to the substrate,
-and took part of the switch's drive in track (design review, W3). Small
-MOS devices that conduct only while vdd is absent, or only while the
-switch gate is low, replace them. Removing the capacitor from the well to
-boott's path at power-up took its part too. Tied to boott, that capacitor
-dragged the well 0.38 V below a 1 us vdd ramp at ss_cold, since bootb
-first rises with boott and is then pulled down. It now meets boott through
-a switch gated by bootb. At 1 um that switch let ck's falling edge pull
-the well 0.26 V below vdd through xpgoff's gate at ss_cold with vdd
-1.32 V, and at 4 um 0.24 V. The figures are from scratch runs of powerup
-on the earlier input path (commit 707ac7e).
+from the bootstrap well to vdd, each carry about 35 fF to the substrate
+and take part of the switch's drive in track (design review, W3). Small
+MOS devices replaced them in commits 707ac7e and 2e56e25. An hv NMOS on a
+sensed vdd-off signal held the gate, and later bootb too, at vss while vdd
+was absent. A weak lv PMOS gated by the switch gate carried the well up a
+vdd ramp, and the well's capacitor met boott through a switch gated by
+bootb. In scratch runs of powerup at ss_cold on the input path of commit
+3c5e11b, the capacitor tied to boott dragged the well 0.38 V below a 1 us
+vdd ramp before it was switched. On the input path of commit bb76654, with
+bootb in a well of its own, powerup read 0.355 V of forward bias on
+xbin's junction to track at tt with vddio first and the input low, and
+0.321 V with bootb held as well, since bootb floated in the gap between
+the vdd-off signal's fall and the first clock edges. The model's block run
+of the track-and-hold also lost its operating point at ss_cold with the
+extra devices. The rhigh leakers stay, and signoff/pending lists the item
+as boosted_node_leaks.
 
 1.31 Hold node's second harmonic near Nyquist
 ---------------------------------------------

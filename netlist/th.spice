@@ -238,8 +238,8 @@ xbup   boott gate vdd bootw sg13_lv_pmos w=2u l=0.13u ng=1
 * uncharged capacitor's top plate with it. Once the capacitor holds vdd,
 * xbwc ties the well to boott in both phases, so normal operation sees the
 * same body bias as before. While it is uncharged, xbwv and xbwt take the
-* higher of vdd and boott, and xwellpull carries the well through their
-* dead zone of one threshold.
+* higher of vdd and boott, and the capacitor carries the well through
+* their dead zone of one threshold.
 xbwc   bootw bootb boott bootw sg13_lv_pmos w=1u l=0.13u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ well to boott once the capacitor is charged
 xbwv   bootw boott vdd bootw sg13_lv_pmos w=1u l=0.13u ng=1
@@ -249,24 +249,12 @@ xbwt   bootw vdd boott bootw sg13_lv_pmos w=1u l=0.13u ng=1
 * A second 55 fF to vdd held the well 0.3 V above boott as boott fell into
 * hold, and xbup saw 1.78 V from gate to well at ss_cold with vddio 3.6 V
 * and vdd 1.32 V. Widening xbwc instead broke the operating point there.
-* At power-up bootb first rises with boott and is then pulled down, and
-* the capacitor, tied to boott, dragged the well 0.38 V below a 1 us vdd
-* ramp at ss_cold. It now meets boott through a switch gated by bootb,
-* which conducts only once the bootstrap capacitor holds a threshold.
-* At 1 um the switch let ck's falling edge pull the well 0.26 V below
-* vdd through xpgoff's gate at ss_cold with vdd 1.32 V, at 4 um 0.24 V.
-xcbwt  bootw wellplate cap_cmim w=6u l=6u                      $ 55 fF, well follows the boost and its fall
-xwellswitch wellplate bootb boott bootw sg13_lv_pmos w=4u l=0.13u ng=1
-+      ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ off until the capacitor is charged, 4x xbwc
-cw_wellplate wellplate vss 1f                                  $ wire estimate
-* Below an lv threshold no device of the well conducts. The pull-up takes
-* the well up a vdd ramp while the switch gate is low, and is off in track.
-* At ss and -40 C an lv PMOS of L 0.5 um carries about four times the
-* current of one of 0.13 um just past threshold and a third of it at
-* full drive, so it stays weak beside xbup when the gate falls at the
-* sampling edge with boott still boosted.
-xwellpull bootw gate vdd bootw sg13_lv_pmos w=0.3u l=0.5u ng=1
-+      ad=0.10p as=0.10p pd=1.28u ps=1.28u                     $ well to vdd while the gate is low
+xcbwt  bootw boott cap_cmim w=6u l=6u                          $ 55 fF, well follows the boost and its fall
+* Below an lv threshold no device of the well conducts, and at ss_cold a
+* 1 us vdd ramp led the well by 0.37 V while the capacitor to boott held
+* it back. The resistor carries the well up the ramp and costs about
+* 1 uA from boott in track.
+xbwr   bootw vdd vss rhigh w=0.5u l=46u b=7                    $ about 1 Mohm, well follows a vdd ramp
 cw_bw  bootw vss 3f                                            $ wire estimate
 
 * boost path in track
@@ -297,22 +285,11 @@ xkn    kick ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 +      ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ half of xkp, falls before the boost
 xckp   kick passg cap_cmim w=6u l=6u                           $ 55 fF, lifts passg about 0.6 V
 cw_kk  kick vss 2f                                             $ wire estimate
-* With vdd absent nothing drives the gate, and track, which follows the
-* clamp's output while vddio rises, coupled it up by about 0.27 V. That
-* left xwellpull too little drive on the vdd ramp that followed. vddoff
-* takes nbias while vdd is absent and vss once vdd is past an lv
-* threshold, so the gate is held only then.
-xsenseup vddoff vdd nbias nbias sg13_lv_pmos w=0.5u l=1u ng=1
-+      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ weak, loads the bias diode only on a vdd ramp
-xsensedown vddoff vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-+      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ wins over xsenseup once vdd is up
-cw_vddoff vddoff vss 2f                                        $ wire estimate
-xgatehold gate vddoff vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-+      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ gate to vss while vdd is absent
-* bootb's well floats too while vdd is absent, and with vddio first and
-* the input low it stood 0.355 V above track at tt, forward-biasing xbin.
-xplatehold bootb vddoff vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-+      ad=0.17p as=0.17p pd=1.68u ps=1.68u                     $ bootb to vss while vdd is absent
+* With vdd absent nothing drives the gate, and the clamp's output coupled
+* it 0.27 V above the bootstrap well while vddio rose. The leak holds it
+* on the bottom plate then, and in track draws vdd over 1 Mohm from the
+* top plate to the bottom, the same at every input level.
+xgrb   gate bootb vss rhigh w=0.5u l=46u b=7                   $ about 1 Mohm, gate to bootb without vdd
 * The bottom plate follows track through an lv device in an isolated well
 * of its own, tied to bootb, so it keeps the switch's Vgs without body
 * effect. As an hv device on vss it lagged track by 166 mV near Nyquist at

@@ -108,7 +108,7 @@ files are listed below.
 
 | Block | File |
 |---|---|
-| Clamp, mux and track-and-hold | netlist/th.spice |
+| Clamp, mux and track-and-hold, with the switch and the bootstrap's bottom plate in isolated wells | netlist/th.spice |
 | TIQ bank (generated) | netlist/tiq_bank.spice |
 | TIQ bank layout (generated) | layout/tiq_bank.py, layout/tiq_bank.png |
 | LDO with tap tree and regulation flag vtiq_ok | netlist/ldo.spice |
@@ -147,6 +147,12 @@ model parameters:
 Make the datasheet's curves from runs at tt:
 
     make plots
+
+Run the near-Nyquist bench at tt at 12.1, 24.6 and 49.6 MHz and plot it
+against the model's curve from `make plots` (an hour or more a point on a
+loaded machine):
+
+    make plots-frequency
 
 `make` builds the bank netlist into build/bank/, its sizing report into
 build/bank/report.txt and the bank's GDS into build/layout/. `make
