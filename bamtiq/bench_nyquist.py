@@ -28,11 +28,14 @@ CYCLES = 127
 # The record starts 16 conversions after the hand-over, before the
 # logic's ready, so the rail's response to the hand-over counts in it.
 WARMUP = 16
-# gear: trap at reltol 1e-4 stopped on a time step too small at the
-# isolated well's diode at one of two frequencies on commit 3c5e11b. At
-# reltol 3e-4 the held voltage of 20 conversions at ss_cold stayed within
-# 0.075 mV of a run at 1e-4 with the same codes, in 69% of its time.
-RUN_OPTIONS = ".option method=gear reltol=3e-4 itl1=500 itl2=200 rshunt=1e12"
+# Integration settings, tried in turn on a time step too small. At reltol
+# 3e-4 the held voltage of 20 conversions at ss_cold stayed within
+# 0.075 mV of a run at 1e-4 with the same codes, in 69% of its time. Each
+# method has stopped once at the isolated well's diode near Nyquist: trap
+# at 1e-4 on commit 3c5e11b, and gear at 3e-4 at ss_cold on commit 6bcce4e,
+# where trap at 3e-4 ran through.
+RUN_SETTINGS = (("gear", 3e-4), ("trap", 3e-4), ("gear", 1e-4))
+RUN_OPTIONS = ".option method={method} reltol={tolerance:g} itl1=500 itl2=200 rshunt=1e12"
 
 
 def figures(name, record, cycles, conversions):
@@ -68,10 +71,23 @@ def main(argv=None):
              "v(d0) v(d1) v(d2) v(d3)")
     stop = HANDOVER + (WARMUP + conversions + 4) * PERIOD
     analysis = f".save {saves}\n.tran 0.2n {stop:g}"
-    raw, _ = spice.run(transient_deck(header, netlist, setup["top"], setup["code"], setup["mid"],
-                                      setup["amplitude"], analysis, f"{initial}\n{RUN_OPTIONS}",
-                                      frequency),
-                       folder, "nyquist", timeout=3600)
+    for attempt, (method, tolerance) in enumerate(RUN_SETTINGS, start=1):
+        options = RUN_OPTIONS.format(method=method, tolerance=tolerance)
+        try:
+            raw, _ = spice.run(transient_deck(header, netlist, setup["top"], setup["code"],
+                                              setup["mid"], setup["amplitude"], analysis,
+                                              f"{initial}\n{options}", frequency),
+                               folder, "nyquist", timeout=3600)
+            break
+        except spice.SimulationError as failure:
+            log(f"{method} at reltol {tolerance:g}: {failure}")
+            try:
+                stopped = "timestep too small" in (folder / "nyquist.log").read_text().lower()
+            except OSError:
+                stopped = False
+            if not stopped or attempt == len(RUN_SETTINGS):
+                raise
+    log(f"transient with {method} at reltol {tolerance:g}")
     data = spice.read_raw(raw)
     log(f"sine at {frequency / 1e6:.4f} MHz, {cycles} cycles in {conversions} conversions; "
         f"{len(data['time'])} points in {time.monotonic() - started:.0f} s of wall time")

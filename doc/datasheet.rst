@@ -669,7 +669,11 @@ bank each cost. The held voltage's gain and delay come from a sine fit to
 the source, and the residual is the held voltage against its own best-fit
 sine. th_track steps the input path and bank from 0.15 to 1.05 V, and
 th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
-0.3 to 0.9 V. The figures are given in the next table.
+0.3 to 0.9 V. The nyquist figures at tt and ff_hot come from ``signoff
+sim`` of nyquist on commit bb76654 at reltol 1e-4, and those at ss_cold
+from the same bench on commit 6bcce4e at reltol 3e-4, whose input path is
+that of commit bb76654. th_track ran on commit bb76654 and th_aperture on
+commit 6bcce4e. The figures are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -690,7 +694,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.sndr_db»
      - dB
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - SFDR of the codes
      - 
      - «tt:nyquist.sfdr_db»
@@ -698,7 +702,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.sfdr_db»
      - dB
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - ENOB of the codes
      - 
      - «tt:nyquist.enob»
@@ -706,7 +710,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.enob»
      - bits
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - SNDR, ideal quantizer on the held voltage
      - 
      - «tt:nyquist.held_ideal_sndr_db»
@@ -714,7 +718,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.held_ideal_sndr_db»
      - dB
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - SNDR, ideal quantizer on the source
      - 
      - «tt:nyquist.source_ideal_sndr_db»
@@ -722,7 +726,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.source_ideal_sndr_db»
      - dB
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - Held gain against the source
      - 
      - «tt:nyquist.held_gain»
@@ -730,7 +734,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.held_gain»
      - 
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - Held delay against the source
      - 
      - «tt:nyquist.held_delay_ps»
@@ -738,7 +742,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.held_delay_ps»
      - ps
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - Residual after gain, offset and delay, peak
      - at most 0.5
      - «tt:nyquist.held_residual_lsb»
@@ -746,7 +750,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.held_residual_lsb»
      - LSB
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - Held error against the source, raw
      - 
      - «tt:nyquist.held_error_lsb»
@@ -754,7 +758,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.held_error_lsb»
      - LSB
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - Hold node second harmonic
      - at most -40
      - «tt:nyquist.hold_h2_dbc»
@@ -762,7 +766,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.hold_h2_dbc»
      - dBc
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - Hold node third harmonic
      - at most -40
      - «tt:nyquist.hold_h3_dbc»
@@ -770,7 +774,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.hold_h3_dbc»
      - dBc
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - Codes seen
      - 16
      - «tt:nyquist.codes_seen»
@@ -778,7 +782,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.codes_seen»
      - codes
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - Codes off the held voltage's ideal code, of 256
      - 
      - «tt:nyquist.codes_off_held»
@@ -786,7 +790,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.codes_off_held»
      - 
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - Peak rail disturbance
      - at most 6
      - «tt:nyquist.vtiq_disturbance_mv»
@@ -794,7 +798,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:nyquist.vtiq_disturbance_mv»
      - mV
      - extracted
-     - nyquist, «commit»
+     - nyquist, bb76654 and 6bcce4e
    * - Track time constant, 0.15 to 1.05 V
      - at most 0.8
      - «tt:th_track.track_tau_ns»
@@ -802,7 +806,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:th_track.track_tau_ns»
      - ns
      - extracted
-     - th_track, «commit»
+     - th_track, bb76654
    * - Opening of the switch after the sampling edge
      - 
      - «tt:th_aperture.aperture_ps»
@@ -810,7 +814,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:th_aperture.aperture_ps»
      - ps
      - extracted
-     - th_aperture, «commit»
+     - th_aperture, 6bcce4e
    * - Spread of that opening over 0.3 to 0.9 V
      - at most 40
      - «tt:th_aperture.aperture_spread_ps»
@@ -818,7 +822,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:th_aperture.aperture_spread_ps»
      - ps
      - extracted
-     - th_aperture, «commit»
+     - th_aperture, 6bcce4e
    * - Switch gate-source voltage, lowest
      - 
      - «tt:th_aperture.drive_min_v»
@@ -826,7 +830,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:th_aperture.drive_min_v»
      - V
      - extracted
-     - th_aperture, «commit»
+     - th_aperture, 6bcce4e
    * - Spread of that voltage over 0.3 to 0.9 V
      - at most 0.08
      - «tt:th_aperture.drive_spread_v»
@@ -834,7 +838,7 @@ th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
      - «ff_hot:th_aperture.drive_spread_v»
      - V
      - extracted
-     - th_aperture, «commit»
+     - th_aperture, 6bcce4e
 
 The rows with a limit are the project's own. The hold node's harmonics,
 the rail disturbance and the rows that miss at a corner stand in
@@ -857,20 +861,20 @@ the next table.
      - FoM, pJ per step
      - Run
    * - tt
-     - «tt:whole.power_mw»
+     - 2.00
      - «tt:nyquist.enob»
      - «tt:fom»
-     - whole and nyquist, «commit»
+     - section 6 and nyquist
    * - ss_cold
-     - «ss_cold:whole.power_mw»
+     - 1.23
      - «ss_cold:nyquist.enob»
      - «ss_cold:fom»
-     - whole and nyquist, «commit»
+     - section 6 and nyquist
    * - ff_hot
-     - «ff_hot:whole.power_mw»
+     - 3.28
      - «ff_hot:nyquist.enob»
      - «ff_hot:fom»
-     - whole and nyquist, «commit»
+     - section 6 and nyquist
 
 5 Mid-scale transition before and after trim
 =============================================
@@ -1310,7 +1314,8 @@ MOS capacitor, since cap_cmim is built between Metal5 and TopMetal1.
 
 The curves below are drawn by ``make plots``, which runs bank_dc,
 ldo_loop, ldo_startup and model at tt through ``signoff sim`` and plots
-their output with bamtiq/plots.py. They come from commit 00acaf1.
+their output with bamtiq/plots.py. They come from commit 6bcce4e, except
+the frequency plot, whose runs the text beside it names.
 
 The bank's DC transfer at the trim code of the search is shown below
 (extracted bank, LDO and encoder as schematics).
@@ -1337,10 +1342,14 @@ shown below (model).
 .. image:: plots/model_spectrum.png
 
 SNDR, SFDR and ENOB against input frequency at tt are shown below. The
-points come from the transistor bench nyquist at 12.1, 24.6 and 49.6 MHz
-(``make plots-frequency``, plots/frequency.toml, extracted bank, gear at
-reltol 1e-4, commit 707ac7e), and the lines from the model on the same
-sine at 4096 samples («plotmodel»).
+points come from the transistor bench nyquist, extracted bank, gear at
+reltol 1e-4. Those at 12.1 and 24.6 MHz ran from plots/frequency.toml on
+commit 707ac7e, whose input path differs from the final one only in the
+bootstrap's leakers (doc/failures.rst, section 1.30), and the one at
+49.6 MHz is the run of section 4.7 at tt on commit bb76654. That point
+passed the 60 minutes that plots/frequency.toml then gave a run, on a
+loaded machine. The lines come from the model on the same sine at 4096
+samples (model, ``make plots`` on commit 6bcce4e).
 
 .. image:: plots/nyquist_frequency.png
 
