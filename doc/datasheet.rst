@@ -670,10 +670,12 @@ the source, and the residual is the held voltage against its own best-fit
 sine. th_track steps the input path and bank from 0.15 to 1.05 V, and
 th_aperture reads the switch at 64 sampling edges of a 48.4 MHz sine from
 0.3 to 0.9 V. The nyquist figures at tt and ff_hot come from ``signoff
-sim`` of nyquist on commit bb76654 at reltol 1e-4, and those at ss_cold
-from the same bench on commit 6bcce4e at reltol 3e-4, whose input path is
-that of commit bb76654. th_track ran on commit bb76654 and th_aperture on
-commit 6bcce4e. The figures are given in the next table.
+sim`` of nyquist on commit bb76654 at reltol 1e-4. At ss_cold the bench
+stopped at the isolated well's diode with gear at reltol 3e-4 on commit
+6bcce4e, whose input path is that of commit bb76654, and its run on commit
+c58bcd3, which falls back to trap, ran through with trap at reltol 3e-4.
+th_track ran on commit bb76654 and th_aperture on commit 6bcce4e. The figures are given in the
+next table.
 
 .. list-table::
    :header-rows: 1
@@ -689,153 +691,153 @@ commit 6bcce4e. The figures are given in the next table.
      - Run
    * - SNDR of the codes
      - at least 24
-     - «tt:nyquist.sndr_db»
-     - «ss_cold:nyquist.sndr_db»
-     - «ff_hot:nyquist.sndr_db»
+     - 24.13
+     - 22.59
+     - 24.82
      - dB
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - SFDR of the codes
-     - 
-     - «tt:nyquist.sfdr_db»
-     - «ss_cold:nyquist.sfdr_db»
-     - «ff_hot:nyquist.sfdr_db»
+     -
+     - 32.85
+     - 28.48
+     - 36.11
      - dB
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - ENOB of the codes
-     - 
-     - «tt:nyquist.enob»
-     - «ss_cold:nyquist.enob»
-     - «ff_hot:nyquist.enob»
+     -
+     - 3.716
+     - 3.460
+     - 3.831
      - bits
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - SNDR, ideal quantizer on the held voltage
-     - 
-     - «tt:nyquist.held_ideal_sndr_db»
-     - «ss_cold:nyquist.held_ideal_sndr_db»
-     - «ff_hot:nyquist.held_ideal_sndr_db»
+     -
+     - 25.03
+     - 24.90
+     - 24.96
      - dB
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - SNDR, ideal quantizer on the source
-     - 
-     - «tt:nyquist.source_ideal_sndr_db»
-     - «ss_cold:nyquist.source_ideal_sndr_db»
-     - «ff_hot:nyquist.source_ideal_sndr_db»
+     -
+     - 25.54
+     - 25.64
+     - 25.33
      - dB
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - Held gain against the source
-     - 
-     - «tt:nyquist.held_gain»
-     - «ss_cold:nyquist.held_gain»
-     - «ff_hot:nyquist.held_gain»
-     - 
+     -
+     - 0.9674
+     - 0.9591
+     - 0.9702
+     -
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - Held delay against the source
-     - 
-     - «tt:nyquist.held_delay_ps»
-     - «ss_cold:nyquist.held_delay_ps»
-     - «ff_hot:nyquist.held_delay_ps»
+     -
+     - 528.4
+     - 527.1
+     - 526.3
      - ps
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - Residual after gain, offset and delay, peak
      - at most 0.5
-     - «tt:nyquist.held_residual_lsb»
-     - «ss_cold:nyquist.held_residual_lsb»
-     - «ff_hot:nyquist.held_residual_lsb»
+     - 0.330
+     - 0.336
+     - 0.314
      - LSB
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - Held error against the source, raw
-     - 
-     - «tt:nyquist.held_error_lsb»
-     - «ss_cold:nyquist.held_error_lsb»
-     - «ff_hot:nyquist.held_error_lsb»
+     -
+     - 1.415
+     - 1.411
+     - 1.417
      - LSB
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - Hold node second harmonic
      - at most -40
-     - «tt:nyquist.hold_h2_dbc»
-     - «ss_cold:nyquist.hold_h2_dbc»
-     - «ff_hot:nyquist.hold_h2_dbc»
+     - -33.6
+     - -32.2
+     - -34.5
      - dBc
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - Hold node third harmonic
      - at most -40
-     - «tt:nyquist.hold_h3_dbc»
-     - «ss_cold:nyquist.hold_h3_dbc»
-     - «ff_hot:nyquist.hold_h3_dbc»
+     - -38.2
+     - -37.9
+     - -39.1
      - dBc
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - Codes seen
      - 16
-     - «tt:nyquist.codes_seen»
-     - «ss_cold:nyquist.codes_seen»
-     - «ff_hot:nyquist.codes_seen»
+     - 16
+     - 15
+     - 16
      - codes
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - Codes off the held voltage's ideal code, of 256
-     - 
-     - «tt:nyquist.codes_off_held»
-     - «ss_cold:nyquist.codes_off_held»
-     - «ff_hot:nyquist.codes_off_held»
-     - 
+     -
+     - 23
+     - 41
+     - 16
+     -
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - Peak rail disturbance
      - at most 6
-     - «tt:nyquist.vtiq_disturbance_mv»
-     - «ss_cold:nyquist.vtiq_disturbance_mv»
-     - «ff_hot:nyquist.vtiq_disturbance_mv»
+     - 8.35
+     - 7.72
+     - 8.65
      - mV
      - extracted
-     - nyquist, bb76654 and 6bcce4e
+     - nyquist, bb76654 and c58bcd3
    * - Track time constant, 0.15 to 1.05 V
      - at most 0.8
-     - «tt:th_track.track_tau_ns»
-     - «ss_cold:th_track.track_tau_ns»
-     - «ff_hot:th_track.track_tau_ns»
+     - 0.776
+     - 0.662
+     - 0.762
      - ns
      - extracted
      - th_track, bb76654
    * - Opening of the switch after the sampling edge
-     - 
-     - «tt:th_aperture.aperture_ps»
-     - «ss_cold:th_aperture.aperture_ps»
-     - «ff_hot:th_aperture.aperture_ps»
+     -
+     - 147.5
+     - 221.4
+     - 121.2
      - ps
      - extracted
      - th_aperture, 6bcce4e
    * - Spread of that opening over 0.3 to 0.9 V
      - at most 40
-     - «tt:th_aperture.aperture_spread_ps»
-     - «ss_cold:th_aperture.aperture_spread_ps»
-     - «ff_hot:th_aperture.aperture_spread_ps»
+     - 8.7
+     - 27.8
+     - 3.2
      - ps
      - extracted
      - th_aperture, 6bcce4e
    * - Switch gate-source voltage, lowest
-     - 
-     - «tt:th_aperture.drive_min_v»
-     - «ss_cold:th_aperture.drive_min_v»
-     - «ff_hot:th_aperture.drive_min_v»
+     -
+     - 1.037
+     - 0.938
+     - 1.128
      - V
      - extracted
      - th_aperture, 6bcce4e
    * - Spread of that voltage over 0.3 to 0.9 V
      - at most 0.08
-     - «tt:th_aperture.drive_spread_v»
-     - «ss_cold:th_aperture.drive_spread_v»
-     - «ff_hot:th_aperture.drive_spread_v»
+     - 0.040
+     - 0.034
+     - 0.045
      - V
      - extracted
      - th_aperture, 6bcce4e
@@ -862,18 +864,18 @@ the next table.
      - Run
    * - tt
      - 2.00
-     - «tt:nyquist.enob»
-     - «tt:fom»
+     - 3.716
+     - 1.52
      - section 6 and nyquist
    * - ss_cold
      - 1.23
-     - «ss_cold:nyquist.enob»
-     - «ss_cold:fom»
+     - 3.460
+     - 1.12
      - section 6 and nyquist
    * - ff_hot
      - 3.28
-     - «ff_hot:nyquist.enob»
-     - «ff_hot:fom»
+     - 3.831
+     - 2.30
      - section 6 and nyquist
 
 5 Mid-scale transition before and after trim
@@ -1395,19 +1397,31 @@ goals, from doc/crossings.rst.
      - Comparator 15 needs more than the 4.65 ns from the sampling edge to the capture at ss_cold for overdrives below about 1.2 LSB.
    * - nyquist_hold_h2 and nyquist_hold_h3 (project rows)
      - at most -40 dBc
-     - «best_h2»
+     - -34.5 dBc at ff_hot, -32.2 dBc at ss_cold (second harmonic)
      - The bank's first stages kick the held node as they settle in the hold phase, and the bank's input capacitance falls above T15. The track-and-hold alone with a linear load gives about -46 dBc (doc/failures.rst, section 1.31).
-«nyquist_extra_rows»   * - nyquist_vtiq_disturbance (project row) and vtiq_disturbance (block goal)
+   * - nyquist_sndr and nyquist_codes_seen (project rows)
+     - at least 24 dB, 16 codes
+     - 22.59 dB and 15 codes at ss_cold
+     - Comparator 15 resolves one LSB in 9.2 ns at ss_cold, beyond the hold phase, and the hold node's distortion takes the rest.
+   * - nyquist_vtiq_disturbance (project row) and vtiq_disturbance (block goal)
      - at most 6 mV
-     - 9.2 mV at ss_cold, 19.2 mV at ff_hot
+     - 8.35 mV at tt near Nyquist, 9.2 mV at ss_cold and 19.2 mV at ff_hot at 2 MHz
      - The bank's current swings with the input. conversion is met at every corner.
    * - th_hold_kick (block goal)
      - at most 2.5 mV
-     - 0.20 mV at ff_hot, 2.95 mV at ss_cold
-     - Comparator 14 settling pulls the held node in the still case against which the steps are read.
+     - 0.04 mV at ff_hot, 2.59 mV at ss_cold
+     - Comparator 14 settling pulls the held node in the still case against which the steps are read (crossings, commit bb76654).
+   * - th_track_hot (block goal at crossings)
+     - at most 0.8 ns
+     - 0.762 ns at ff_hot, 0.899 ns at ff_hot_supplies_low
+     - The clamp at 1.05 V and the top comparators' capacitance near their transitions slow the top steps at three hot crossings. The sign-off corners and every cold crossing meet it (crossings, commit bb76654).
+   * - boosted_node_leaks (design review W3)
+     - no resistor body on a boosted node
+     - two rhigh leakers remain
+     - MOS leakers that conduct only while vdd is absent left the bottom plate's well forward-biased by 0.32 V at tt in a power-up with vddio first, and were not kept (doc/failures.rst, section 1.30).
    * - th_held_error (block goal)
      - at most 2.5 mV
-     - 11.5 mV, at every crossing above it
+     - 12.3 mV at ss_cold_vddio_high, at every crossing above it (crossings, commit bb76654)
      - The switch's charge and the pedestal cancellation leave 6 to 12 mV that varies with the level. held_input is met at every corner.
    * - ff_row_setup (block goal)
      - at most 0.3 ns

@@ -37,11 +37,12 @@ clk --> clock buffer --> ck, ckb                                                
 
 ## 2 Results
 
-The table below gives every row of the specification and the project rows
-of the rail, start-up and power-up benches at the three sign-off corners,
-tt (typical, 1.20 V, 3.3 V, 27 C), ss_cold (slow, 1.08 V, 3.0 V, -40 C)
-and ff_hot (fast, 1.32 V, 3.6 V, 85 C). The figures were printed by
-`signoff run signoff/bamtiq.toml` on a clean clone of commit 7f41a36,
+The first table below gives every row of the specification and the
+project rows of the rail, start-up and power-up benches at the three
+sign-off corners, tt (typical, 1.20 V, 3.3 V, 27 C), ss_cold (slow,
+1.08 V, 3.0 V, -40 C) and ff_hot (fast, 1.32 V, 3.6 V, 85 C). The figures
+were printed by `signoff run signoff/bamtiq.toml` on a clean clone of
+commit 7f41a36,
 with 30 mismatch samples where the row says so. The model's rows use the
 parameters that `make model-params` wrote from the blocks of that commit.
 The source column says whether a figure comes from the extracted bank
@@ -94,11 +95,45 @@ The overrange rows at the same corner give 1.458 and 1.604 V of lv stress,
 3.037 V of hv stress and 0.188 and 0.234 V of forward bias. These figures
 come from the same run, with the extracted bank.
 
-Every row of the specification is met, except the two stretch rows. The
-project rows that miss are bank_resolution on comparator 15 and
-whole_forward_bias at ss_cold on a stack node of the encoder. Five block
-goals miss. Each stands in signoff/pending with its best figure.
+In that run every row of the specification is met, except the two
+stretch rows. The project rows that miss are bank_resolution on
+comparator 15 and whole_forward_bias at ss_cold on a stack node of the
+encoder, and since then the near-Nyquist rows of the second table that
+the bank's first stages and comparator 15 hold back. Block goals miss as
+well, among them the rhigh leakers that still sit on the bootstrap's
+boosted nodes. Each stands in signoff/pending with its best figure, and
 doc/datasheet.rst, section 11, lists them.
+
+The track-and-hold changed after commit 7f41a36 for its behaviour near
+Nyquist (doc/failures.rst, sections 1.23 to 1.29), so the rows of the
+first table that involve the input path describe the earlier circuit
+until the next full sign-off run. The rows added with that work are given
+in the second table, each from `signoff sim` of its bench on the commit
+named. nyquist ran on commit bb76654 at tt and ff_hot, at reltol 1e-4, and
+on commit c58bcd3 at ss_cold, whose input path is that of bb76654.
+th_track ran on commit bb76654 and th_aperture on commit 6bcce4e. Every
+figure of the second table is extracted in the sense above.
+
+| Row | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| nyquist_sndr (project) | at least 24 | 24.13 | 22.59 | 24.82 | dB |
+| nyquist_residual (project) | at most 0.5 | 0.330 | 0.336 | 0.314 | LSB |
+| nyquist_hold_h2 (project) | at most -40 | -33.6 | -32.2 | -34.5 | dBc |
+| nyquist_hold_h3 (project) | at most -40 | -38.2 | -37.9 | -39.1 | dBc |
+| nyquist_codes_seen (project) | 16 | 16 | 15 | 16 | codes |
+| nyquist_vtiq_disturbance (project) | at most 6 | 8.35 | 7.72 | 8.65 | mV |
+| th_track_tau (project) | at most 0.8 | 0.776 | 0.662 | 0.762 | ns |
+| th_aperture_spread (project) | at most 40 | 8.7 | 27.8 | 3.2 | ps |
+| th_drive_spread (project) | at most 0.08 | 0.040 | 0.034 | 0.045 | V |
+
+The power-up rows on the input path of commit bb76654 give 0.211, 0.268
+and 0.253 V of forward bias, 1.457, 1.346 and 1.629 V of lv stress and
+3.109, 2.920 and 3.210 V of hv stress at tt, ss_cold and ff_hot, and at
+ss_cold with vddio 3.6 V at most 0.253 V, 1.621 V and 3.275 V. The
+overrange rows at ss_cold give at most 0.265 V, 1.629 V and 3.037 V, with
+vddio 3.6 V included (`signoff sim` of powerup and overrange on that
+input path). The near-Nyquist rows that miss stand in signoff/pending
+with the track-and-hold's part and the bank's part apart.
 
 ## 3 Blocks
 
