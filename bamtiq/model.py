@@ -349,8 +349,10 @@ def th_levels(vref):
 
 # Operating point of the block run, which starts in a hold phase with the
 # signal selected. Without guesses Newton, gmin and source stepping and the
-# transient fallback all failed at ss_cold on commit 2e56e25, at the
-# isolated well's diode, with the leakers tried there. hold is set to vref, as in th_track.sp.
+# transient fallback all failed at ss_cold on commit 2e56e25, with the
+# leakers tried there, at the isolated well's diode. The guesses are
+# th_track.sp's with the select latch in its other state, and hold is set
+# to vref as there.
 TH_SEEDS = """.ic v(hold)={vref}
 .nodeset v(xth.nbias)=0.82 v(xth.tail)=0.55 v(xth.pbias)={vddio-1.02}
 .nodeset v(xth.vrs)=1.41 v(xth.fbs)=1.39 v(xth.fb)=0.58 v(xth.nwt)=1.64
