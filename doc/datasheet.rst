@@ -386,7 +386,7 @@ next table.
      - LSB
      - extracted
      - ripple, 873bfac
-   * - Phase margin, 0 to 1 mA added load
+   * - Phase margin, trim 16, bank input at vref, 0 to 1 mA added load
      - at least 45
      - 82.1
      - 73.7
@@ -434,6 +434,9 @@ next table.
      - ns
      - extracted
      - model, 8443f3f
+
+The margin is lower with the bank's input at the ends of its range, where
+the bank draws least.
 
 4.4 Calibration and dynamic figures
 -----------------------------------
@@ -1042,9 +1045,13 @@ of the pass device's source-gate voltage sets the second while the pass
 device carries no more than regulation ever needs, so it clears in
 dropout and while the loop slews at start-up. Both must hold for about
 1.7 us before vtiq_ok rises, and either one failing clears it at once.
-The hold-off outlasts the rail's overshoot of about 0.24 V after a fast
-vddio ramp. The flag's comparisons run in the vdd domain, so it is low
-whenever vdd or vddio is absent.
+With vddio first, the hold-off runs out while vdd is absent, so vtiq_ok
+rises as soon as vdd arrives, before the rail has settled at the reset
+code. The search's start wait covers that settling. The hold-off
+outlasts the rail's overshoot of about 0.24 V after a vddio ramp of
+1 us. The flag's comparisons run in the vdd domain. While vdd ramps with
+vddio absent, vtiq_ok can follow vdd for a time, so it must not be read
+as a sign that vddio is present.
 
 The next table gives the flag's trips and the rail while it is high. The
 slow ramp is ldo_ramp, vddio rising from 0 in 200 us and falling at the
@@ -1201,27 +1208,34 @@ passes 3.0 V at tt, ss_cold and ff_hot (model, signoff run of commit
 7f41a36), against the specification's 20 us. At ss_cold vddio's final
 value is 3.0 V, reached at the end of the ramp. The start wait is shorter
 than the 5.12 us of earlier versions, since vtiq_ok now rises only after
-its own hold-off with the rail within about 1 mV of its final value.
+its own hold-off with the rail within about 1 mV of its final value when
+vdd is up before vddio.
 
 7.3 Supply order and slow ramps
 -------------------------------
 
-Either supply may come first. With vdd first, vtiq_ok stays low and the
-logic waits in its first phase until vddio has passed the flag's trip
-and the hold-off has run. With vddio first, the LDO regulates from vddio
-alone, the flag is low while vdd is absent, and the logic starts once
-vdd, rst_n and then vtiq_ok are up. On a slow vddio ramp the flag rises
-only near 2.6 V, with the rail regulated, so the search never runs on a
-rail that follows vddio. The logic bench runs the search against the
-model at each corner's parameters on vddio ramps of 1 us, 200 us and
-2 ms, and each ends with ready high, cal_fail low and the mid-scale
-transition within 0.5 LSB of vref (logic, signoff run of commit 7f41a36).
+Either supply may come first. vddio must take at least 1 us to rise from
+0 V to its final value, the ramp for which the stress rows of section 4.6
+and the flag's hold-off are shown. A faster ramp overshoots the rail
+further. With vdd first, vtiq_ok stays low and the logic waits in its
+first phase until vddio has passed the flag's trip and the hold-off has
+run. With vddio and vref first, the LDO regulates from vddio alone, the
+flag is low while vdd is absent, and the logic starts once vdd, rst_n and
+then vtiq_ok are up. With vref absent the rail stays near 0 V until vref
+arrives. On a slow vddio ramp the flag rises only near 2.6 V, with the
+rail regulated, so the search never runs on a rail that follows vddio.
+The logic bench runs the search against the model at each corner's
+parameters on vddio ramps of 1 us, 200 us and 2 ms, and each ends with
+ready high, cal_fail low and the mid-scale transition within 0.5 LSB of
+vref (logic, signoff run of commit 7f41a36).
 
 A fall of vtiq_ok while converting, for example when vddio dips below the
 flag's falling trip, clears ready at once and holds the search until the
 flag is back, after which the search reruns from the start. The logic
 bench dips vddio to 1.5 V for 20 us and checks that the rerun ends within
-the calibration row. A rising edge of cal also restarts the search.
+the calibration row. A rising edge of cal also restarts the search. The
+code is found at the temperature and supplies of the search, so cal must
+be raised again after a large change of temperature.
 
 The powerup bench ramps vdd and vddio in 1 us in both orders, 3 us apart,
 with vin at 0 and at vddio, and reads every junction and device of the

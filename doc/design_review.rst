@@ -357,6 +357,13 @@ they were before the fix.
        3.6 V, within the hv limit (doc/failures.rst, section 1.16).
      - powerup rows powerup_hv_stress at every corner and at ss_cold with
        vddio 3.6 V.
+   * - P6
+     - Datasheet sections 4.3 and 7 claimed more than the circuit does on
+       vddio's rise time, supply order, recalibration and the phase
+       margin's conditions.
+     - Low
+     - Statements narrowed or withdrawn in place.
+     - None. The circuit is unchanged.
 
 6 Findings near Nyquist
 =======================

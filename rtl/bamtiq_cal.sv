@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 module bamtiq_cal #(
-    parameter int START_WAIT = 256,  // vtiq_ok's own hold-off has settled the rail
+    parameter int START_WAIT = 256,  // rail settles at code 16
     parameter int STEP_WAIT  = 160,
     parameter int SAMPLES    = 8,
     parameter int KEEP_COUNT = 4,

@@ -63,7 +63,7 @@ search logic (routed).
 | conversion | at most 1 | 1 | 1 | 1 | LSB | extracted |
 | power | at most 4 | 2.03 | | | mW | extracted |
 | ripple | at most 0.25 | 0.053 | 0.083 | 0.037 | LSB | extracted |
-| ldo_phase_margin, 0 to 1 mA | at least 45 | 82.0 | 73.6 | 77.4 | deg | extracted |
+| ldo_phase_margin, trim 16, bank input at vref, 0 to 1 mA added load | at least 45 | 82.0 | 73.6 | 77.4 | deg | extracted |
 | ldo_startup | at most 5 | 0.78 | 0.86 | 0.69 | us | extracted |
 | calibration | at most 0.5 | 0.013 | 0.073 | 0.063 | LSB | model |
 | startup, from vddio passing 3.0 V | at most 20 | 16.61 | 16.91 | 16.20 | us | model |
